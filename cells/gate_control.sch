@@ -1,0 +1,26 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -100 0 0 {name=M1 l=0.45u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 -100 0 0 {name=l1 lab=pull_up}
+C {lab_pin.sym} 20 -130 0 0 {name=l2 lab=hi}
+C {lab_pin.sym} 20 -70 0 0 {name=l3 lab=gate}
+C {lab_pin.sym} 20 -100 0 0 {name=l4 lab=hi}
+T {only one vdd of drive against a 60 um gate} 60 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=M2 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 100 0 0 {name=l5 lab=pull_down}
+C {lab_pin.sym} 20 70 0 0 {name=l6 lab=gate}
+C {lab_pin.sym} 20 130 0 0 {name=l7 lab=lo}
+C {lab_pin.sym} 20 100 0 0 {name=l8 lab=lo}
+T {turn-on is not critical} 60 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 300 0 0 0 {name=C1 model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 300 -30 0 0 {name=l9 lab=gate}
+C {lab_pin.sym} 300 30 0 0 {name=l10 lab=lo}
+C {ipin.sym} -300 -100 0 0 {name=p1 lab=pull_up}
+C {ipin.sym} -300 -60 0 0 {name=p2 lab=pull_down}
+C {opin.sym} -300 -20 0 0 {name=p3 lab=gate}
+C {iopin.sym} -300 20 0 0 {name=p4 lab=hi}
+C {iopin.sym} -300 60 0 0 {name=p5 lab=lo}

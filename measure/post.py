@@ -1,0 +1,110 @@
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from measure import MeasureError, netlist, raw, reverse, stress
+from measure.efficiency import efficiency_pct
+from measure.startup import startup
+
+TRANSFER_SWITCHES = ("m1", "m2", "m3", "m4")
+DEFAULT_NETLISTS = ("spice/pump_core.spice", "spice/kohva.spice")
+DEFAULT_TOPS = ("xgen=nonoverlap", "xcore=pump_core")
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def run_folder(arguments):
+    folder = arguments.dir or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set and no --dir was given")
+    return Path(folder)
+
+
+# BENCHES
+
+def fast(arguments):
+    currents = [f"fwd_{switch}" for switch in TRANSFER_SWITCHES]
+    plot = raw.load(run_folder(arguments) / "fast.raw", ["vout", "vdd", "i_out", "i_supply", *currents])
+    time = plot.time()
+
+    efficiency = efficiency_pct(time, plot.vector("vout"), plot.vector("i_out"), plot.vector("vdd"), plot.vector("i_supply"))
+    shares = {switch: reverse.reverse_pct(time, plot.vector(f"fwd_{switch}"), switch.upper()) for switch in TRANSFER_SWITCHES}
+    _, worst_share = reverse.worst(shares)
+
+    figure("efficiency_pct", efficiency)
+    for switch, share in shares.items():
+        figure(f"reverse_{switch}_pct", share)
+    figure("reverse_pct", worst_share)
+
+
+def startup_bench(arguments):
+    plot = raw.load(run_folder(arguments) / "startup.raw", ["vout", "en", "vdd"])
+    delay, level = startup(plot.time(), plot.vector("vout"), plot.vector("en"), plot.vector("vdd"))
+    figure("startup_us", delay * 1e6)
+    figure("settled_v", level)
+
+
+def slow(arguments):
+    folder = run_folder(arguments)
+    plot = raw.load(folder / "slow.raw")
+
+    if arguments.netlist:
+        files = [Path(path) for path in arguments.netlist]
+    else:
+        # Skip a default file that is missing, because a subcircuit that only it defines fails the flattening anyway.
+        files = [Path(path) for path in DEFAULT_NETLISTS if Path(path).is_file()]
+        if os.environ.get("SIGNOFF_NETLIST"):
+            files.insert(0, Path(os.environ["SIGNOFF_NETLIST"]))
+    deck = Path(arguments.deck) if arguments.deck else folder / "run.sp"
+    if not deck.is_file():
+        raise MeasureError(f"{deck}: no deck to take the top instances' nets from (give --deck)")
+
+    tops = []
+    for text in arguments.top or DEFAULT_TOPS:
+        instance, equals, subcircuit = text.partition("=")
+        if not equals or not instance or not subcircuit:
+            raise MeasureError(f"--top {text}: expected INSTANCE=SUBCIRCUIT")
+        tops.append((instance, subcircuit))
+
+    devices = netlist.flatten(netlist.read(files, deck), tops)
+    stresses = stress.terminal_stress(devices, plot)
+    overall = stress.worst(stresses)
+    low_voltage = [item for item in stresses if item.device.low_voltage]
+    if not low_voltage:
+        raise MeasureError("the top instances hold no low-voltage device")
+    worst_low = stress.worst(low_voltage)
+
+    figure("stress_v", overall.volts)
+    figure("stress_lv_v", worst_low.volts)
+    print(f"# stress_v: {overall.describe()}")
+    print(f"# stress_lv_v: {worst_low.describe()}")
+    print(f"# {len(devices)} devices")
+
+
+BENCHES = {"fast": fast, "startup": startup_bench, "slow": slow}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure.post", description="Figures of a bench from its raw file.")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
+    netlists, tops = " ".join(DEFAULT_NETLISTS), " ".join(DEFAULT_TOPS)
+    parser.add_argument("--netlist", action="append",
+                        help=f"SPICE file with subcircuits, repeated (slow, default $SIGNOFF_NETLIST {netlists})")
+    parser.add_argument("--top", action="append",
+                        help=f"INSTANCE=SUBCIRCUIT on the deck's top level, repeated (slow, default {tops})")
+    parser.add_argument("--deck", help="deck with the top instances (slow, default $SIGNOFF_DIR/run.sp)")
+    arguments = parser.parse_args(argv)
+    try:
+        BENCHES[arguments.bench](arguments)
+    except MeasureError as error:
+        print(f"measure.post {arguments.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,3 @@
+.subckt driver in out vdd vss
+xinv out in vdd vss sg13g2_inv_1
+.ends

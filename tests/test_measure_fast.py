@@ -1,0 +1,203 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from measure import MeasureError, post
+from measure.efficiency import efficiency_pct
+from measure.raw import write_raw
+from measure.reverse import charges, reverse_pct, worst
+from measure.waveform import positive_integral
+
+ROOT = Path(__file__).resolve().parents[1]
+PERIOD = 50e-9
+PERIODS = 10
+SUPPLY = [(0, 0), (4, 0), (5, 500e-6), (19, 500e-6), (20, 0), (29, 0), (30, 500e-6), (44, 500e-6), (45, 0)]
+
+
+def grid(*shapes, extra=400, seed=1):
+    """Whole periods sampled at every corner of the shapes, given as (ns, value), and at random times."""
+    corners = np.array([time for shape in shapes for time, _ in shape]) * 1e-9
+    every = np.concatenate([corners + k * PERIOD for k in range(PERIODS)] + [[PERIODS * PERIOD]])
+    random = np.random.default_rng(seed).uniform(0, PERIODS * PERIOD, extra)
+    return np.unique(np.concatenate([every, random]))
+
+
+def wave(time, shape):
+    corners = np.array([time for time, _ in shape]) * 1e-9
+    values = np.array([value for _, value in shape])
+    return np.interp(time % PERIOD, corners, values, period=PERIOD)
+
+
+def forward_current(share_pct):
+    """A 1 mA forward pulse whose falling edge overshoots to -r, with r set for a known reverse share.
+
+    Per period in mA ns: forward 0.5 + 18 + 0.75 / (1 + r), reverse 0.75 r^2 / (1 + r) + 0.75 r."""
+
+    def error(overshoot):
+        reverse = 0.75 * overshoot**2 / (1 + overshoot) + 0.75 * overshoot
+        forward = 18.5 + 0.75 / (1 + overshoot)
+        return 100 * reverse / forward - share_pct
+
+    overshoot = brentq(error, 0, 5) * 1e-3 if share_pct else 0.0
+    return [(0, 0), (2, 0), (3, 1e-3), (21, 1e-3), (22.5, -overshoot), (24, 0)]
+
+
+def fast_columns(shares):
+    """Supply of 300 uA at 1.2 V on average, output of 50 uA at 4 V, and the four forward currents."""
+    currents = [forward_current(share) for share in shares]
+    time = grid(SUPPLY, *currents)
+    columns = {
+        "time": time,
+        "vout": np.full(time.size, 4.0),
+        "vdd": np.full(time.size, 1.2),
+        "i_out": np.full(time.size, 50e-6),
+        "i_supply": wave(time, SUPPLY),
+    }
+    for index, shape in enumerate(currents, 1):
+        columns[f"fwd_m{index}"] = wave(time, shape)
+    return columns
+
+
+# EFFICIENCY
+
+def test_efficiency_known_ratio():
+    columns = fast_columns([1, 3, 7, 0.5])
+    value = efficiency_pct(columns["time"], columns["vout"], columns["i_out"], columns["vdd"], columns["i_supply"])
+    assert value == pytest.approx(100 * 200e-6 / 360e-6, rel=1e-9)
+
+
+def test_efficiency_counts_the_load_capacitor():
+    time = grid([(0, 0)])
+    span = time[-1] - time[0]
+    vout = 3.9 + 0.1 * time / span
+    capacitor, load = 100e-12, 50e-6
+    i_out = load + capacitor * 0.1 / span
+    vdd, i_supply = np.full(time.size, 1.2), np.full(time.size, 400e-6)
+
+    expected = (load * 3.95 * span + capacitor * (4.0**2 - 3.9**2) / 2) / (1.2 * 400e-6 * span)
+    assert efficiency_pct(time, vout, np.full(time.size, i_out), vdd, i_supply) == pytest.approx(100 * expected, rel=1e-9)
+
+
+def test_efficiency_fails_without_supply_energy():
+    time = grid([(0, 0)])
+    ones = np.ones(time.size)
+    with pytest.raises(MeasureError, match="no energy drawn"):
+        efficiency_pct(time, 4 * ones, 50e-6 * ones, 1.2 * ones, -300e-6 * ones)
+
+
+# REVERSE CHARGE
+
+def test_positive_part_splits_at_the_zero():
+    time = np.array([0.0, 1.0, 3.0])
+    current = np.array([1.0, -1.0, -1.0])
+    assert charges(time, current) == pytest.approx((0.25, 2.25))
+    assert positive_integral(time, np.array([0.0, 2.0, 0.0])) == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("share", [3.0, 7.0, 0.0])
+def test_reverse_share_known(share):
+    shape = forward_current(share)
+    time = grid(shape)
+    assert reverse_pct(time, wave(time, shape)) == pytest.approx(share, abs=1e-9)
+
+
+@pytest.mark.parametrize("shares, expected", [([1, 3, 7, 0.5], ("m3", 7)), ([1, 7, 3, 0.5], ("m2", 7))])
+def test_worst_share_in_both_orders(shares, expected):
+    columns = fast_columns(shares)
+    found = {f"m{index}": reverse_pct(columns["time"], columns[f"fwd_m{index}"]) for index in range(1, 5)}
+    name, value = worst(found)
+    assert name == expected[0]
+    assert value == pytest.approx(expected[1], abs=1e-9)
+
+
+@pytest.mark.parametrize("scale", [0.0, -1.0])
+def test_no_forward_charge_fails(scale):
+    shape = forward_current(3)
+    time = grid(shape)
+    current = wave(time, shape)
+    with pytest.raises(MeasureError, match="no forward charge"):
+        reverse_pct(time, np.minimum(scale * current, 0), "M2")
+
+
+# POST SCRIPT
+
+def run_post(folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    command = [sys.executable, "-m", "measure.post", "fast"]
+    return subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
+
+
+def figures(text):
+    found = {}
+    for line in text.splitlines():
+        if line.startswith("#"):
+            continue
+        name, equals, value = line.partition(" = ")
+        assert equals, f"stray line on stdout: {line!r}"
+        found[name] = float(value)
+    return found
+
+
+def test_post_fast(tmp_path):
+    write_raw(tmp_path / "fast.raw", fast_columns([1, 3, 7, 0.5]), types={"i_out": "current"})
+    done = run_post(tmp_path)
+    assert done.returncode == 0, done.stderr
+    found = figures(done.stdout)
+    assert found == pytest.approx({
+        "efficiency_pct": 100 * 200e-6 / 360e-6,
+        "reverse_m1_pct": 1, "reverse_m2_pct": 3, "reverse_m3_pct": 7, "reverse_m4_pct": 0.5,
+        "reverse_pct": 7,
+    }, rel=1e-5)
+
+
+def test_post_fast_missing_file(tmp_path):
+    done = run_post(tmp_path)
+    assert done.returncode != 0
+    assert "fast.raw: no such raw file" in done.stderr
+    assert " = " not in done.stdout
+
+
+def fails(tmp_path, capsys, match):
+    assert post.main(["fast", "--dir", str(tmp_path)]) != 0
+    captured = capsys.readouterr()
+    assert match in captured.err
+    assert " = " not in captured.out
+
+
+def test_post_fast_missing_vector(tmp_path, capsys):
+    columns = fast_columns([1, 3, 7, 0.5])
+    del columns["fwd_m3"]
+    write_raw(tmp_path / "fast.raw", columns)
+    fails(tmp_path, capsys, "no vector fwd_m3")
+
+
+def test_post_fast_not_a_number(tmp_path, capsys):
+    columns = fast_columns([1, 3, 7, 0.5])
+    columns["i_supply"][20] = np.nan
+    write_raw(tmp_path / "fast.raw", columns)
+    fails(tmp_path, capsys, "i_supply is not a number")
+
+
+def test_post_fast_no_forward_charge(tmp_path, capsys):
+    columns = fast_columns([1, 3, 7, 0.5])
+    columns["fwd_m4"] = -np.abs(columns["fwd_m4"])
+    write_raw(tmp_path / "fast.raw", columns)
+    fails(tmp_path, capsys, "M4 carries no forward charge")
+
+
+def test_post_fast_truncated(tmp_path, capsys):
+    write_raw(tmp_path / "fast.raw", fast_columns([1, 3, 7, 0.5]))
+    data = (tmp_path / "fast.raw").read_bytes()
+    (tmp_path / "fast.raw").write_bytes(data[: len(data) // 2])
+    fails(tmp_path, capsys, "truncated")
+
+
+def test_post_without_run_folder(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert post.main(["fast"]) != 0
+    assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
