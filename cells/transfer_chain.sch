@@ -10,35 +10,35 @@ C {lab_pin.sym} -20 -100 0 0 {name=l1 lab=g1}
 C {lab_pin.sym} 20 -130 0 0 {name=l2 lab=vdd}
 C {lab_pin.sym} 20 -70 0 0 {name=l3 lab=n1}
 C {lab_pin.sym} 20 -100 0 0 {name=l4 lab=n1}
-T {one vdd of drive, so wide} 0 -200 0 0 0.2 0.2 {}
+T {60u: one vdd of drive, 2 Ron C inside the 20 ns on-time at ss_cold} 0 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -100 0 0 {name=M2 l=0.45u w=24u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 -100 0 0 {name=l5 lab=g2}
 C {lab_pin.sym} 320 -130 0 0 {name=l6 lab=n1}
 C {lab_pin.sym} 320 -70 0 0 {name=l7 lab=n2}
 C {lab_pin.sym} 320 -100 0 0 {name=l8 lab=n2}
-T {two vdd of drive} 300 -200 0 0 0.2 0.2 {}
+T {24u: two vdd of drive, 2 Ron C inside the on-time at ss_cold} 300 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 -100 0 0 {name=M3 l=0.45u w=24u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -100 0 0 {name=l9 lab=g3}
 C {lab_pin.sym} 620 -130 0 0 {name=l10 lab=n2}
 C {lab_pin.sym} 620 -70 0 0 {name=l11 lab=n3}
 C {lab_pin.sym} 620 -100 0 0 {name=l12 lab=n3}
-T {two vdd of drive} 600 -200 0 0 0.2 0.2 {}
+T {24u: as M2} 600 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 -100 0 0 {name=M4 l=0.45u w=48u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 880 -100 0 0 {name=l13 lab=g4}
 C {lab_pin.sym} 920 -130 0 0 {name=l14 lab=n3}
 C {lab_pin.sym} 920 -70 0 0 {name=l15 lab=vout}
 C {lab_pin.sym} 920 -100 0 0 {name=l16 lab=vout}
-T {about 0.9 vdd of kicked drive} 900 -200 0 0 0.2 0.2 {}
+T {48u: only about 0.9 vdd of kicked drive, so twice M2} 900 -200 0 0 0.2 0.2 {}
 T {Each well sits on the later node, which is the higher one in both phases.} 0 -320 0 0 0.25 0.25 {}
 T {FLYING CAPACITORS} 0 60 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=C1 model=cap_cmim w=89.4u l=89.4u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 170 0 0 {name=l17 lab=n1}
 C {lab_pin.sym} 0 230 0 0 {name=l18 lab=plate1}
-T {12 pF} 30 240 0 0 0.2 0.2 {}
+T {12 pF: 3/(f C) output resistance holds 2.9 V at 50 uA} 30 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 200 0 0 {name=C2 model=cap_cmim w=89.4u l=89.4u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 170 0 0 {name=l19 lab=n2}
 C {lab_pin.sym} 300 230 0 0 {name=l20 lab=plate2}
-T {12 pF} 330 240 0 0 0.2 0.2 {}
+T {12 pF: as C1} 330 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 200 0 0 {name=C3A model=cap_cmim w=126.5u l=126.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 170 0 0 {name=l21 lab=n3}
 C {lab_pin.sym} 600 230 0 0 {name=l22 lab=mid3}

@@ -9,7 +9,7 @@ from measure.startup import startup
 
 TRANSFER_SWITCHES = ("m1", "m2", "m3", "m4")
 DEFAULT_NETLISTS = ("spice/pump_core.spice", "spice/kohva.spice")
-DEFAULT_TOPS = ("xgen=nonoverlap", "xcore=pump_core")
+DEFAULT_TOPS = ("xdut=kohva_analog",)
 
 
 def figure(name, value):

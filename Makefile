@@ -1,0 +1,45 @@
+CELLS := nonoverlap plate_buffer transfer_chain gate_control gate_control_iso \
+         shifter_hung shifter_hung_gate shifter_standing
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+PYTHON ?= python3
+
+.PHONY: all setup netlists logic test signoff check fast-tt clean
+
+all: netlists logic
+
+# SCHEMATICS
+# xschem wants a writable ~/.xschem, and several netlisters started together
+# need the undo buffer in memory.
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+		-o build/netlist -N $*.spice $<
+	@grep -q '^\.subckt $*' $@
+
+# LOGIC
+logic: build/logic/kohva_ctrl.spice
+
+# SET-UP
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# TESTS AND SIGN-OFF
+test: setup
+	$(PYTHON) -m pytest -q
+
+signoff: setup all
+	signoff run signoff/kohva.toml
+
+# The README's test command
+check: test signoff
+
+# One fast-range run at the typical corner
+fast-tt: setup all
+	signoff sim signoff/kohva.toml fast --corner tt --samples 0 --at vdd=1.2
+
+clean:
+	rm -rf build

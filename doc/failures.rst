@@ -1,0 +1,33 @@
+Design failures
+===============
+
+Each entry is a failure met while building the pump, with its cause and the fix that stands in the tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The steady-state decks stopped with a failed operating point, or started with latches half way between states.
+     - ngspice falls back to a transient operating point when the DC one fails, and that fallback drops every ``.ic``. A stack midpoint or a latch node left out of ``.ic`` has no DC path, so the first solve failed.
+     - Every stateful node of the pump (stage nodes, C3's midpoint, each latch node and each kick-stack midpoint) has an ``.ic`` in ``benches/pump_state.inc``.
+   * - The reverse charge of every transfer switch read zero.
+     - The PSP model reports the channel current ``ids`` as a magnitude, whichever way it flows.
+     - The fast deck gives each switch current the sign of the voltage across the switch before it writes the waveforms.
+   * - The fast deck's ``vout`` figure was the waveform's vector, not the mean.
+     - ``meas tran vout`` makes a vector called ``vout``, which then shadows the node in every later expression.
+     - The mean of the output is measured last, after every other figure.
+   * - The second pass lost the window bounds and the saved nodes.
+     - Each ``tran`` makes a new plot, so vectors made by ``let`` before it are out of scope, and ``reset`` clears the save list.
+     - The deck makes its vectors again after the measured pass and repeats its ``save`` after ``reset``.
+   * - A corner run with ideal phase sources stopped with "timestep too small".
+     - Ideal sources gave edges of a few picoseconds into the HV gate capacitances at ff_hot.
+     - Every phase comes from transistors or a kit inverter with real edges, and ``[spice]`` sets ``method=gear reltol=1e-4``.
+   * - M2 and M3 turned off late, so charge flowed back through them at the start of each gap.
+     - The first gate controls had 4 um pull-ups, which take several nanoseconds to lift a 24 um HV gate.
+     - ``gate_control`` has a 16 um PMOS and a 4 um NMOS, ``gate_control_iso`` 10 um and 3 um.
+   * - The fast deck printed a drift of 53 mV over its window at typical, and a ripple that held the drift.
+     - 40 periods with a 5 pF output were too few for the 12 pF stage capacitors to settle, and the ripple was taken over the whole window.
+     - The first pass runs 120 periods, and the ripple is taken over the last period alone.
