@@ -21,7 +21,18 @@ build/netlist/%.spice: cells/%.sch
 	@grep -q '^\.subckt $*' $@
 
 # LOGIC
+# The SPICE subcircuit is generated from the RTL in the build and never committed.
+STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
 logic: build/logic/kohva_ctrl.spice
+
+build/logic/kohva_ctrl.json: rtl/kohva_ctrl.sv rtl/synth.ys
+	@mkdir -p build/logic
+	cp $(LIBERTY) build/logic/cells.lib
+	TMPDIR=/tmp yosys -q -l build/logic/synth.log -s rtl/synth.ys
+
+build/logic/kohva_ctrl.spice: build/logic/kohva_ctrl.json scripts/logic_spice.py
+	$(PYTHON) scripts/logic_spice.py $< $(STDCELL_SPICE) $@
 
 # SET-UP
 setup:

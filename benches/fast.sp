@@ -63,6 +63,7 @@ reset
 * measured pass starts there by delaying its clock a quarter period.
 let settle_end = (settle_periods - 0.25) * period
 tran 100p $&settle_end
+rusage time
 let last = length(time) - 1
 let found = v(vout)[last]
 * The sawtooth of the output shrinks with the larger capacitor, so its start

@@ -141,24 +141,30 @@ C {lab_pin.sym} 20 1170 0 1 {name=lp_hold_up_a_s lab=vdd}
 C {lab_pin.sym} 20 1230 0 1 {name=lp_hold_up_a_d lab=hold_a}
 C {lab_pin.sym} 20 1200 0 1 {name=lp_hold_up_a_b lab=vdd}
 T {0.6u: hold_a rises at once with the phase} -60 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1200 0 0 {name=Mhold_weak_a l=5.2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1200 0 0 {name=Mhold_weak_a l=5.64u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 1200 0 0 {name=lp_hold_weak_a_g lab=request_a}
 C {lab_pin.sym} 520 1170 0 1 {name=lp_hold_weak_a_d lab=hold_a}
 C {lab_pin.sym} 520 1230 0 1 {name=lp_hold_weak_a_s lab=vss}
 C {lab_pin.sym} 520 1200 0 1 {name=lp_hold_weak_a_b lab=vss}
-T {0.15u/5.2u: alone in the slow range, plate edge 9 ns after the phase} 440 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1200 0 0 {name=Mhold_strong_a l=2.3u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.15u/5.64u: alone in the slow range, plate edge 9 ns after the phase} 440 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1200 0 0 {name=Mhold_strong_a l=1.85u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 1200 0 0 {name=lp_hold_strong_a_g lab=request_a}
-C {lab_pin.sym} 1020 1170 0 1 {name=lp_hold_strong_a_d lab=hold_a}
-C {lab_pin.sym} 1020 1230 0 1 {name=lp_hold_strong_a_s lab=hold_leg_a}
+C {lab_pin.sym} 1020 1170 0 1 {name=lp_hold_strong_a_d lab=hold_leg_a}
+C {lab_pin.sym} 1020 1230 0 1 {name=lp_hold_strong_a_s lab=vss}
 C {lab_pin.sym} 1020 1200 0 1 {name=lp_hold_strong_a_b lab=vss}
-T {0.4u/2.3u: added in the fast range, plate edge after 2 ns} 940 1250 0 0 0.2 0.2 {}
+T {0.4u/1.85u: added in the fast range, plate edge after 2 ns} 940 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1200 0 0 {name=Mhold_enable_a l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 1200 0 0 {name=lp_hold_enable_a_g lab=long_dead_n}
-C {lab_pin.sym} 1520 1170 0 1 {name=lp_hold_enable_a_d lab=hold_leg_a}
-C {lab_pin.sym} 1520 1230 0 1 {name=lp_hold_enable_a_s lab=vss}
+C {lab_pin.sym} 1520 1170 0 1 {name=lp_hold_enable_a_d lab=hold_a}
+C {lab_pin.sym} 1520 1230 0 1 {name=lp_hold_enable_a_s lab=hold_leg_a}
 C {lab_pin.sym} 1520 1200 0 1 {name=lp_hold_enable_a_b lab=vss}
 T {0.3u: switches the strong leg, no timing of its own} 1440 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6000 1500 0 0 {name=Mhold_park_a l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5980 1500 0 0 {name=lp_hold_park_a_g lab=long_dead}
+C {lab_pin.sym} 6020 1470 0 1 {name=lp_hold_park_a_d lab=hold_leg_a}
+C {lab_pin.sym} 6020 1530 0 1 {name=lp_hold_park_a_s lab=vss}
+C {lab_pin.sym} 6020 1500 0 1 {name=lp_hold_park_a_b lab=vss}
+T {0.15u: holds the idle leg at vss, so it cannot float below ground} 5940 1550 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 1200 0 0 {name=Chold_a model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 1170 0 0 {name=lp_hold_a_plus lab=hold_a}
 C {lab_pin.sym} 2000 1230 0 0 {name=lp_hold_a_minus lab=vss}
@@ -243,24 +249,30 @@ C {lab_pin.sym} 1020 1770 0 1 {name=lp_wait_up_a_s lab=vdd}
 C {lab_pin.sym} 1020 1830 0 1 {name=lp_wait_up_a_d lab=wait_a}
 C {lab_pin.sym} 1020 1800 0 1 {name=lp_wait_up_a_b lab=vdd}
 T {0.6u: ready_a drops at once with plate A} 940 1850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1800 0 0 {name=Mwait_weak_a l=5.1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1800 0 0 {name=Mwait_weak_a l=5.45u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 1800 0 0 {name=lp_wait_weak_a_g lab=plate_a}
 C {lab_pin.sym} 1520 1770 0 1 {name=lp_wait_weak_a_d lab=wait_a}
 C {lab_pin.sym} 1520 1830 0 1 {name=lp_wait_weak_a_s lab=vss}
 C {lab_pin.sym} 1520 1800 0 1 {name=lp_wait_weak_a_b lab=vss}
-T {0.15u/5.1u: alone in the slow range, phase 11 ns after the plate} 1440 1850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1800 0 0 {name=Mwait_strong_a l=2.7u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.15u/5.45u: alone in the slow range, phase 11 ns after the plate} 1440 1850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1800 0 0 {name=Mwait_strong_a l=2.2u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1980 1800 0 0 {name=lp_wait_strong_a_g lab=plate_a}
-C {lab_pin.sym} 2020 1770 0 1 {name=lp_wait_strong_a_d lab=wait_a}
-C {lab_pin.sym} 2020 1830 0 1 {name=lp_wait_strong_a_s lab=wait_leg_a}
+C {lab_pin.sym} 2020 1770 0 1 {name=lp_wait_strong_a_d lab=wait_leg_a}
+C {lab_pin.sym} 2020 1830 0 1 {name=lp_wait_strong_a_s lab=vss}
 C {lab_pin.sym} 2020 1800 0 1 {name=lp_wait_strong_a_b lab=vss}
-T {0.4u/2.7u: added in the fast range, phase after 3 ns} 1940 1850 0 0 0.2 0.2 {}
+T {0.4u/2.2u: added in the fast range, phase after 3 ns} 1940 1850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2500 1800 0 0 {name=Mwait_enable_a l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2480 1800 0 0 {name=lp_wait_enable_a_g lab=long_dead_n}
-C {lab_pin.sym} 2520 1770 0 1 {name=lp_wait_enable_a_d lab=wait_leg_a}
-C {lab_pin.sym} 2520 1830 0 1 {name=lp_wait_enable_a_s lab=vss}
+C {lab_pin.sym} 2520 1770 0 1 {name=lp_wait_enable_a_d lab=wait_a}
+C {lab_pin.sym} 2520 1830 0 1 {name=lp_wait_enable_a_s lab=wait_leg_a}
 C {lab_pin.sym} 2520 1800 0 1 {name=lp_wait_enable_a_b lab=vss}
 T {0.3u: switches the strong leg} 2440 1850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6500 2100 0 0 {name=Mwait_park_a l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6480 2100 0 0 {name=lp_wait_park_a_g lab=long_dead}
+C {lab_pin.sym} 6520 2070 0 1 {name=lp_wait_park_a_d lab=wait_leg_a}
+C {lab_pin.sym} 6520 2130 0 1 {name=lp_wait_park_a_s lab=vss}
+C {lab_pin.sym} 6520 2100 0 1 {name=lp_wait_park_a_b lab=vss}
+T {0.15u: holds the idle leg at vss, so it cannot float below ground} 6440 2150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3000 1800 0 0 {name=Cwait_a model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
 C {lab_pin.sym} 3000 1770 0 0 {name=lp_wait_a_plus lab=wait_a}
 C {lab_pin.sym} 3000 1830 0 0 {name=lp_wait_a_minus lab=vss}
@@ -399,24 +411,30 @@ C {lab_pin.sym} 20 3170 0 1 {name=lp_hold_up_b_s lab=vdd}
 C {lab_pin.sym} 20 3230 0 1 {name=lp_hold_up_b_d lab=hold_b}
 C {lab_pin.sym} 20 3200 0 1 {name=lp_hold_up_b_b lab=vdd}
 T {0.6u: hold_b rises at once with the phase} -60 3250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 3200 0 0 {name=Mhold_weak_b l=5.2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 3200 0 0 {name=Mhold_weak_b l=5.64u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 3200 0 0 {name=lp_hold_weak_b_g lab=request_b}
 C {lab_pin.sym} 520 3170 0 1 {name=lp_hold_weak_b_d lab=hold_b}
 C {lab_pin.sym} 520 3230 0 1 {name=lp_hold_weak_b_s lab=vss}
 C {lab_pin.sym} 520 3200 0 1 {name=lp_hold_weak_b_b lab=vss}
-T {0.15u/5.2u: alone in the slow range, plate edge 9 ns after the phase} 440 3250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 3200 0 0 {name=Mhold_strong_b l=2.3u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.15u/5.64u: alone in the slow range, plate edge 9 ns after the phase} 440 3250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 3200 0 0 {name=Mhold_strong_b l=1.85u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 3200 0 0 {name=lp_hold_strong_b_g lab=request_b}
-C {lab_pin.sym} 1020 3170 0 1 {name=lp_hold_strong_b_d lab=hold_b}
-C {lab_pin.sym} 1020 3230 0 1 {name=lp_hold_strong_b_s lab=hold_leg_b}
+C {lab_pin.sym} 1020 3170 0 1 {name=lp_hold_strong_b_d lab=hold_leg_b}
+C {lab_pin.sym} 1020 3230 0 1 {name=lp_hold_strong_b_s lab=vss}
 C {lab_pin.sym} 1020 3200 0 1 {name=lp_hold_strong_b_b lab=vss}
-T {0.4u/2.3u: added in the fast range, plate edge after 2 ns} 940 3250 0 0 0.2 0.2 {}
+T {0.4u/1.85u: added in the fast range, plate edge after 2 ns} 940 3250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 3200 0 0 {name=Mhold_enable_b l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 3200 0 0 {name=lp_hold_enable_b_g lab=long_dead_n}
-C {lab_pin.sym} 1520 3170 0 1 {name=lp_hold_enable_b_d lab=hold_leg_b}
-C {lab_pin.sym} 1520 3230 0 1 {name=lp_hold_enable_b_s lab=vss}
+C {lab_pin.sym} 1520 3170 0 1 {name=lp_hold_enable_b_d lab=hold_b}
+C {lab_pin.sym} 1520 3230 0 1 {name=lp_hold_enable_b_s lab=hold_leg_b}
 C {lab_pin.sym} 1520 3200 0 1 {name=lp_hold_enable_b_b lab=vss}
 T {0.3u: switches the strong leg, no timing of its own} 1440 3250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7000 3500 0 0 {name=Mhold_park_b l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6980 3500 0 0 {name=lp_hold_park_b_g lab=long_dead}
+C {lab_pin.sym} 7020 3470 0 1 {name=lp_hold_park_b_d lab=hold_leg_b}
+C {lab_pin.sym} 7020 3530 0 1 {name=lp_hold_park_b_s lab=vss}
+C {lab_pin.sym} 7020 3500 0 1 {name=lp_hold_park_b_b lab=vss}
+T {0.15u: holds the idle leg at vss, so it cannot float below ground} 6940 3550 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2000 3200 0 0 {name=Chold_b model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 3170 0 0 {name=lp_hold_b_plus lab=hold_b}
 C {lab_pin.sym} 2000 3230 0 0 {name=lp_hold_b_minus lab=vss}
@@ -501,24 +519,30 @@ C {lab_pin.sym} 1020 3770 0 1 {name=lp_wait_up_b_s lab=vdd}
 C {lab_pin.sym} 1020 3830 0 1 {name=lp_wait_up_b_d lab=wait_b}
 C {lab_pin.sym} 1020 3800 0 1 {name=lp_wait_up_b_b lab=vdd}
 T {0.6u: ready_b drops at once with plate B} 940 3850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 3800 0 0 {name=Mwait_weak_b l=5.1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 3800 0 0 {name=Mwait_weak_b l=5.45u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 3800 0 0 {name=lp_wait_weak_b_g lab=plate_b}
 C {lab_pin.sym} 1520 3770 0 1 {name=lp_wait_weak_b_d lab=wait_b}
 C {lab_pin.sym} 1520 3830 0 1 {name=lp_wait_weak_b_s lab=vss}
 C {lab_pin.sym} 1520 3800 0 1 {name=lp_wait_weak_b_b lab=vss}
-T {0.15u/5.1u: alone in the slow range, phase 11 ns after the plate} 1440 3850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 3800 0 0 {name=Mwait_strong_b l=2.7u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.15u/5.45u: alone in the slow range, phase 11 ns after the plate} 1440 3850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 3800 0 0 {name=Mwait_strong_b l=2.2u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1980 3800 0 0 {name=lp_wait_strong_b_g lab=plate_b}
-C {lab_pin.sym} 2020 3770 0 1 {name=lp_wait_strong_b_d lab=wait_b}
-C {lab_pin.sym} 2020 3830 0 1 {name=lp_wait_strong_b_s lab=wait_leg_b}
+C {lab_pin.sym} 2020 3770 0 1 {name=lp_wait_strong_b_d lab=wait_leg_b}
+C {lab_pin.sym} 2020 3830 0 1 {name=lp_wait_strong_b_s lab=vss}
 C {lab_pin.sym} 2020 3800 0 1 {name=lp_wait_strong_b_b lab=vss}
-T {0.4u/2.7u: added in the fast range, phase after 3 ns} 1940 3850 0 0 0.2 0.2 {}
+T {0.4u/2.2u: added in the fast range, phase after 3 ns} 1940 3850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2500 3800 0 0 {name=Mwait_enable_b l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2480 3800 0 0 {name=lp_wait_enable_b_g lab=long_dead_n}
-C {lab_pin.sym} 2520 3770 0 1 {name=lp_wait_enable_b_d lab=wait_leg_b}
-C {lab_pin.sym} 2520 3830 0 1 {name=lp_wait_enable_b_s lab=vss}
+C {lab_pin.sym} 2520 3770 0 1 {name=lp_wait_enable_b_d lab=wait_b}
+C {lab_pin.sym} 2520 3830 0 1 {name=lp_wait_enable_b_s lab=wait_leg_b}
 C {lab_pin.sym} 2520 3800 0 1 {name=lp_wait_enable_b_b lab=vss}
 T {0.3u: switches the strong leg} 2440 3850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7500 4100 0 0 {name=Mwait_park_b l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 7480 4100 0 0 {name=lp_wait_park_b_g lab=long_dead}
+C {lab_pin.sym} 7520 4070 0 1 {name=lp_wait_park_b_d lab=wait_leg_b}
+C {lab_pin.sym} 7520 4130 0 1 {name=lp_wait_park_b_s lab=vss}
+C {lab_pin.sym} 7520 4100 0 1 {name=lp_wait_park_b_b lab=vss}
+T {0.15u: holds the idle leg at vss, so it cannot float below ground} 7440 4150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3000 3800 0 0 {name=Cwait_b model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
 C {lab_pin.sym} 3000 3770 0 0 {name=lp_wait_b_plus lab=wait_b}
 C {lab_pin.sym} 3000 3830 0 0 {name=lp_wait_b_minus lab=vss}

@@ -100,26 +100,26 @@ C {lab_pin.sym} 20 1520 0 1 {name=l62 lab=vdd}
 C {lab_pin.sym} 20 1580 0 1 {name=l63 lab=gate_p_group}
 C {lab_pin.sym} 20 1550 0 1 {name=l64 lab=vdd}
 T {7 x 0.3u} -60 1600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=Mnand_down_release_group l=0.13u w=8.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 1800 0 0 {name=l65 lab=release_p_group}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=Mnand_down_in_group l=0.13u w=8.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 1800 0 0 {name=l65 lab=in}
 C {lab_pin.sym} 20 1770 0 1 {name=l66 lab=gate_p_group}
 C {lab_pin.sym} 20 1830 0 1 {name=l67 lab=nand_stack_group}
 C {lab_pin.sym} 20 1800 0 1 {name=l68 lab=vss}
 T {7 x 1.2u stack: gate_p_group, about 0.3 pF, falls in about 0.2 ns at tt} -60 1850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2050 0 0 {name=Mnand_down_in_group l=0.13u w=8.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 2050 0 0 {name=l69 lab=in}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2050 0 0 {name=Mnand_down_release_group l=0.13u w=8.4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 2050 0 0 {name=l69 lab=release_p_group}
 C {lab_pin.sym} 20 2020 0 1 {name=l70 lab=nand_stack_group}
 C {lab_pin.sym} 20 2080 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 20 2050 0 1 {name=l72 lab=vss}
-T {7 x 1.2u} -60 2100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 1300 0 0 {name=Mnor_up_in_group l=0.13u w=9.1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 1300 0 0 {name=l73 lab=in}
+T {7 x 1.2u: enable next to vss, so the idle stack node stays inside the rails} -60 2100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 1300 0 0 {name=Mnor_up_block_group l=0.13u w=9.1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 480 1300 0 0 {name=l73 lab=block_n_group}
 C {lab_pin.sym} 520 1270 0 1 {name=l74 lab=vdd}
 C {lab_pin.sym} 520 1330 0 1 {name=l75 lab=nor_stack_group}
 C {lab_pin.sym} 520 1300 0 1 {name=l76 lab=vdd}
-T {7 x 1.3u} 440 1350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 1550 0 0 {name=Mnor_up_block_group l=0.13u w=9.1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 1550 0 0 {name=l77 lab=block_n_group}
+T {7 x 1.3u: enable next to vdd, same reason} 440 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 1550 0 0 {name=Mnor_up_in_group l=0.13u w=9.1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 480 1550 0 0 {name=l77 lab=in}
 C {lab_pin.sym} 520 1520 0 1 {name=l78 lab=nor_stack_group}
 C {lab_pin.sym} 520 1580 0 1 {name=l79 lab=gate_n_group}
 C {lab_pin.sym} 520 1550 0 1 {name=l80 lab=vdd}

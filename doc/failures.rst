@@ -31,3 +31,6 @@ Each entry is a failure met while building the pump, with its cause and the fix 
    * - The fast deck printed a drift of 53 mV over its window at typical, and a ripple that held the drift.
      - 40 periods with a 5 pF output were too few for the 12 pF stage capacitors to settle, and the ripple was taken over the whole window.
      - The first pass runs 120 periods, and the ripple is taken over the last period alone.
+   * - The slow bench's ``stress_lv_v`` read 1.45 V at typical, above the 1.32 V of the project row ``stress_lv``, on the strong leg of the generator's hold delay.
+     - In the slow range the leg's enable was off, so the node between it and the strong NMOS floated. The strong NMOS's gate fell at every phase end and pushed the floating node below ground while the hold node rose to vdd.
+     - The enable now sits on top of the leg and a 0.15 um NMOS holds the idle leg at vss in the slow range, in the hold and in the wait delays of both phases. The strong devices were shortened to bring the fast-range gap back to 5.1 ns (``benches/blocks/nonoverlap.sp`` at tt).
