@@ -5,6 +5,7 @@ Kohva fast range, 50 uA, converged start
 
 .include ../spice/pump_core.spice
 .include ../spice/kohva.spice
+.include state_fast.inc
 .include pump_state.inc
 
 * CONDITIONS
@@ -15,7 +16,7 @@ Kohva fast range, 50 uA, converged start
 .param cload_settle=25p
 .param cload_measured=100p
 .param cload={cload_measured}
-.param settle_periods=120
+.param settle_periods=40
 .param run_periods=16
 .param window_periods=12
 .csparam period={period}
@@ -62,7 +63,10 @@ reset
 * The state is taken in the middle of phase B, where no line moves, and the
 * measured pass starts there by delaying its clock a quarter period.
 let settle_end = (settle_periods - 0.25) * period
-tran 100p $&settle_end
+* The state error falls by about a tenth each period, so 40 periods leave
+* under 2 mV at any corner. A 1 ns step limit serves here, because only the
+* end state is used.
+tran 100p $&settle_end 0 1n
 rusage time
 let last = length(time) - 1
 let found = v(vout)[last]

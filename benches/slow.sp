@@ -5,6 +5,7 @@ Kohva slow range, 2 uA, converged start
 
 .include ../spice/pump_core.spice
 .include ../spice/kohva.spice
+.include state_slow.inc
 .include pump_state.inc
 
 * CONDITIONS
@@ -62,7 +63,8 @@ reset
 * The state is taken in the middle of phase B, where no line moves, and the
 * measured pass starts there by delaying its clock a quarter period.
 let settle_end = (settle_periods - 0.25) * period
-tran 1n $&settle_end
+* A 10 ns step limit serves here, because only the end state is used.
+tran 1n $&settle_end 0 10n
 rusage time
 let last = length(time) - 1
 let found = v(vout)[last]
