@@ -6,6 +6,7 @@ from pathlib import Path
 from measure import MeasureError, netlist, raw, reverse, stress
 from measure.efficiency import efficiency_pct
 from measure.startup import startup
+from measure.waveform import mean
 
 TRANSFER_SWITCHES = ("m1", "m2", "m3", "m4")
 DEFAULT_NETLISTS = ("spice/pump_core.spice", "spice/kohva.spice")
@@ -35,6 +36,10 @@ def fast(arguments):
     _, worst_share = reverse.worst(shares)
 
     figure("efficiency_pct", efficiency)
+    # Mean currents, for the loss table
+    figure("supply_ua", 1e6 * mean(time, plot.vector("i_supply")))
+    figure("input_ua", 1e6 * mean(time, plot.vector("fwd_m1")))
+    figure("load_ua", 1e6 * mean(time, plot.vector("i_out")))
     for switch, share in shares.items():
         figure(f"reverse_{switch}_pct", share)
     figure("reverse_pct", worst_share)

@@ -1,9 +1,19 @@
 import numpy as np
 
+from measure import MeasureError
+
 
 def integral(time, values):
     """Trapezoid integral over the samples, for any spacing."""
     return float(np.sum(np.diff(time) * (values[1:] + values[:-1])) / 2)
+
+
+def mean(time, values):
+    """Time average over the record."""
+    span = time[-1] - time[0]
+    if not span > 0:
+        raise MeasureError("the record spans no time")
+    return integral(time, values) / span
 
 
 def positive_integral(time, values):

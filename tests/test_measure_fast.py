@@ -11,7 +11,7 @@ from measure import MeasureError, post
 from measure.efficiency import efficiency_pct
 from measure.raw import write_raw
 from measure.reverse import charges, reverse_pct, worst
-from measure.waveform import positive_integral
+from measure.waveform import mean, positive_integral
 
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 50e-9
@@ -148,11 +148,21 @@ def test_post_fast(tmp_path):
     done = run_post(tmp_path)
     assert done.returncode == 0, done.stderr
     found = figures(done.stdout)
+    overshoot = -min(value for _, value in forward_current(1)) / 1e-3
+    net = 18.5 + 0.75 / (1 + overshoot) - 0.75 * overshoot**2 / (1 + overshoot) - 0.75 * overshoot
     assert found == pytest.approx({
         "efficiency_pct": 100 * 200e-6 / 360e-6,
+        "supply_ua": 300, "input_ua": 1e3 * net / 50, "load_ua": 50,
         "reverse_m1_pct": 1, "reverse_m2_pct": 3, "reverse_m3_pct": 7, "reverse_m4_pct": 0.5,
         "reverse_pct": 7,
     }, rel=1e-5)
+
+
+def test_mean_known_and_empty():
+    time = np.array([0.0, 1.0, 3.0])
+    assert mean(time, np.array([0.0, 2.0, 2.0])) == pytest.approx(5 / 3)
+    with pytest.raises(MeasureError, match="spans no time"):
+        mean(np.array([1.0, 1.0]), np.array([1.0, 2.0]))
 
 
 def test_post_fast_missing_file(tmp_path):
