@@ -7,6 +7,7 @@ Kohva fast range, 50 uA, converged start
 .include ../spice/kohva.spice
 .include state_fast.inc
 .include pump_state.inc
+.include ../build/switches.inc
 
 * CONDITIONS
 .param vdd=1.2
@@ -49,12 +50,12 @@ bload load 0 i={iload*tanh(v(load)/0.1)}
 
 .control
 save v(vout) v(vdd) i(vsupply) i(vsense)
-+ v(xdut.xcore.n1) v(xdut.xcore.n2) v(xdut.xcore.n3) v(xdut.xcore.xchain.mid3)
++ v(xdut.xcore.n1) v(xdut.xcore.n2) v(xdut.xcore.n3) v(xdut.xcore.xchain_mid3)
 + v(xdut.xcore.g1) v(xdut.xcore.g2) v(xdut.xcore.g3) v(xdut.xcore.g4) v(xdut.xcore.g4_n)
 + v(xdut.xcore.pull_up2) v(xdut.xcore.pull_up2_n) v(xdut.xcore.pull_down2) v(xdut.xcore.pull_down2_n)
 + v(xdut.xcore.pull_up3) v(xdut.xcore.pull_up3_n) v(xdut.xcore.pull_down3) v(xdut.xcore.pull_down3_n)
-+ v(xdut.xcore.xhung2.mid_p) v(xdut.xcore.xhung2.mid_n) v(xdut.xcore.xhung3.mid_p)
-+ v(xdut.xcore.xhung3.mid_n) v(xdut.xcore.xhung4.mid_p) v(xdut.xcore.xhung4.mid_n)
++ v(xdut.xcore.xhung2_mid_p) v(xdut.xcore.xhung2_mid_n) v(xdut.xcore.xhung3_mid_p)
++ v(xdut.xcore.xhung3_mid_n) v(xdut.xcore.xhung4_mid_p) v(xdut.xcore.xhung4_mid_n)
 
 * FIRST PASS
 * A small output capacitor lets every stage node and stack midpoint settle.
@@ -80,12 +81,12 @@ foreach node n1 n2 n3 g1 g2 g3 g4 g4_n pull_up2 pull_up2_n pull_down2 pull_down2
   let found = v(xdut.xcore.{$node})[last]
   alterparam ic_{$node} = $&found
 end
-let found = v(xdut.xcore.xchain.mid3)[last]
+let found = v(xdut.xcore.xchain_mid3)[last]
 alterparam ic_mid3 = $&found
 foreach cell xhung2 xhung3 xhung4
-  let found = v(xdut.xcore.{$cell}.mid_p)[last]
+  let found = v(xdut.xcore.{$cell}_mid_p)[last]
   alterparam ic_{$cell}_p = $&found
-  let found = v(xdut.xcore.{$cell}.mid_n)[last]
+  let found = v(xdut.xcore.{$cell}_mid_n)[last]
   alterparam ic_{$cell}_n = $&found
 end
 
@@ -95,10 +96,12 @@ alterparam cload = $&cload_measured
 let quarter = period / 4
 alterparam clock_delay = $&quarter
 reset
-save v(vout) v(vdd) i(vsupply) i(vsense)
-+ @n.xdut.xcore.xchain.xm1.nsg13_hv_pmos[ids] @n.xdut.xcore.xchain.xm2.nsg13_hv_pmos[ids]
-+ @n.xdut.xcore.xchain.xm3.nsg13_hv_pmos[ids] @n.xdut.xcore.xchain.xm4.nsg13_hv_pmos[ids]
-+ v(xdut.xcore.n1) v(xdut.xcore.n2) v(xdut.xcore.n3)
+save v(vout) v(vdd) i(vsupply) i(vsense) v(xdut.xcore.n1) v(xdut.xcore.n2) v(xdut.xcore.n3)
+* Each transfer switch is one device or, once drawn, one device a finger.
+* build/switches.inc lists them.
+foreach finger $m1_fingers $m2_fingers $m3_fingers $m4_fingers
+  save @n.xdut.xcore.{$finger}.nsg13_hv_pmos[ids]
+end
 let run_end = run_periods * period + quarter
 let window_start = (run_periods - window_periods) * period + quarter
 tran 100p $&run_end $&window_start
@@ -112,10 +115,26 @@ let window_start = (run_periods - window_periods) * period + quarter
 * is taken from the voltage across each switch.
 let i_out = i(vsense)
 let i_supply = -i(vsupply)
-let fwd_m1 = abs(@n.xdut.xcore.xchain.xm1.nsg13_hv_pmos[ids]) * ((v(vdd) gt v(xdut.xcore.n1)) - (v(vdd) lt v(xdut.xcore.n1)))
-let fwd_m2 = abs(@n.xdut.xcore.xchain.xm2.nsg13_hv_pmos[ids]) * ((v(xdut.xcore.n1) gt v(xdut.xcore.n2)) - (v(xdut.xcore.n1) lt v(xdut.xcore.n2)))
-let fwd_m3 = abs(@n.xdut.xcore.xchain.xm3.nsg13_hv_pmos[ids]) * ((v(xdut.xcore.n2) gt v(xdut.xcore.n3)) - (v(xdut.xcore.n2) lt v(xdut.xcore.n3)))
-let fwd_m4 = abs(@n.xdut.xcore.xchain.xm4.nsg13_hv_pmos[ids]) * ((v(xdut.xcore.n3) gt v(vout)) - (v(xdut.xcore.n3) lt v(vout)))
+let on_m1 = 0 * time
+foreach finger $m1_fingers
+  let on_m1 = on_m1 + abs(@n.xdut.xcore.{$finger}.nsg13_hv_pmos[ids])
+end
+let on_m2 = 0 * time
+foreach finger $m2_fingers
+  let on_m2 = on_m2 + abs(@n.xdut.xcore.{$finger}.nsg13_hv_pmos[ids])
+end
+let on_m3 = 0 * time
+foreach finger $m3_fingers
+  let on_m3 = on_m3 + abs(@n.xdut.xcore.{$finger}.nsg13_hv_pmos[ids])
+end
+let on_m4 = 0 * time
+foreach finger $m4_fingers
+  let on_m4 = on_m4 + abs(@n.xdut.xcore.{$finger}.nsg13_hv_pmos[ids])
+end
+let fwd_m1 = on_m1 * ((v(vdd) gt v(xdut.xcore.n1)) - (v(vdd) lt v(xdut.xcore.n1)))
+let fwd_m2 = on_m2 * ((v(xdut.xcore.n1) gt v(xdut.xcore.n2)) - (v(xdut.xcore.n1) lt v(xdut.xcore.n2)))
+let fwd_m3 = on_m3 * ((v(xdut.xcore.n2) gt v(xdut.xcore.n3)) - (v(xdut.xcore.n2) lt v(xdut.xcore.n3)))
+let fwd_m4 = on_m4 * ((v(xdut.xcore.n3) gt v(vout)) - (v(xdut.xcore.n3) lt v(vout)))
 write fast.raw v(vout) v(vdd) i_out i_supply fwd_m1 fwd_m2 fwd_m3 fwd_m4
 
 * FIGURES

@@ -49,12 +49,12 @@ bload load 0 i={iload*tanh(v(load)/0.1)}
 
 .control
 save v(vout) v(vdd) i(vsupply) i(vsense)
-+ v(xdut.xcore.n1) v(xdut.xcore.n2) v(xdut.xcore.n3) v(xdut.xcore.xchain.mid3)
++ v(xdut.xcore.n1) v(xdut.xcore.n2) v(xdut.xcore.n3) v(xdut.xcore.xchain_mid3)
 + v(xdut.xcore.g1) v(xdut.xcore.g2) v(xdut.xcore.g3) v(xdut.xcore.g4) v(xdut.xcore.g4_n)
 + v(xdut.xcore.pull_up2) v(xdut.xcore.pull_up2_n) v(xdut.xcore.pull_down2) v(xdut.xcore.pull_down2_n)
 + v(xdut.xcore.pull_up3) v(xdut.xcore.pull_up3_n) v(xdut.xcore.pull_down3) v(xdut.xcore.pull_down3_n)
-+ v(xdut.xcore.xhung2.mid_p) v(xdut.xcore.xhung2.mid_n) v(xdut.xcore.xhung3.mid_p)
-+ v(xdut.xcore.xhung3.mid_n) v(xdut.xcore.xhung4.mid_p) v(xdut.xcore.xhung4.mid_n)
++ v(xdut.xcore.xhung2_mid_p) v(xdut.xcore.xhung2_mid_n) v(xdut.xcore.xhung3_mid_p)
++ v(xdut.xcore.xhung3_mid_n) v(xdut.xcore.xhung4_mid_p) v(xdut.xcore.xhung4_mid_n)
 
 * FIRST PASS
 * A small output capacitor lets every stage node and stack midpoint settle.
@@ -78,12 +78,12 @@ foreach node n1 n2 n3 g1 g2 g3 g4 g4_n pull_up2 pull_up2_n pull_down2 pull_down2
   let found = v(xdut.xcore.{$node})[last]
   alterparam ic_{$node} = $&found
 end
-let found = v(xdut.xcore.xchain.mid3)[last]
+let found = v(xdut.xcore.xchain_mid3)[last]
 alterparam ic_mid3 = $&found
 foreach cell xhung2 xhung3 xhung4
-  let found = v(xdut.xcore.{$cell}.mid_p)[last]
+  let found = v(xdut.xcore.{$cell}_mid_p)[last]
   alterparam ic_{$cell}_p = $&found
-  let found = v(xdut.xcore.{$cell}.mid_n)[last]
+  let found = v(xdut.xcore.{$cell}_mid_n)[last]
   alterparam ic_{$cell}_n = $&found
 end
 

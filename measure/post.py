@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from measure import MeasureError, netlist, raw, reverse, stress
+from measure import MeasureError, netlist, raw, reverse, stress, switches
 from measure.efficiency import efficiency_pct
 from measure.startup import startup
 from measure.waveform import mean
@@ -17,6 +17,16 @@ def figure(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def netlist_files(arguments):
+    if arguments.netlist:
+        return [Path(path) for path in arguments.netlist]
+    # Skip a default file that is missing, because a subcircuit that only it defines fails the flattening anyway.
+    files = [Path(path) for path in DEFAULT_NETLISTS if Path(path).is_file()]
+    if os.environ.get("SIGNOFF_NETLIST"):
+        files.insert(0, Path(os.environ["SIGNOFF_NETLIST"]))
+    return files
+
+
 def run_folder(arguments):
     folder = arguments.dir or os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -27,6 +37,11 @@ def run_folder(arguments):
 # BENCHES
 
 def fast(arguments):
+    # A finger list from another drawing would sum the wrong devices, so it must be the simulated netlist's own.
+    used = switches.read_include(arguments.switches)
+    if used != switches.fingers(netlist_files(arguments)):
+        raise MeasureError(f"{arguments.switches} does not name the transfer switches of the simulated netlist")
+
     currents = [f"fwd_{switch}" for switch in TRANSFER_SWITCHES]
     plot = raw.load(run_folder(arguments) / "fast.raw", ["vout", "vdd", "i_out", "i_supply", *currents])
     time = plot.time()
@@ -56,13 +71,7 @@ def slow(arguments):
     folder = run_folder(arguments)
     plot = raw.load(folder / "slow.raw")
 
-    if arguments.netlist:
-        files = [Path(path) for path in arguments.netlist]
-    else:
-        # Skip a default file that is missing, because a subcircuit that only it defines fails the flattening anyway.
-        files = [Path(path) for path in DEFAULT_NETLISTS if Path(path).is_file()]
-        if os.environ.get("SIGNOFF_NETLIST"):
-            files.insert(0, Path(os.environ["SIGNOFF_NETLIST"]))
+    files = netlist_files(arguments)
     deck = Path(arguments.deck) if arguments.deck else folder / "run.sp"
     if not deck.is_file():
         raise MeasureError(f"{deck}: no deck to take the top instances' nets from (give --deck)")
@@ -98,10 +107,12 @@ def main(argv=None):
     parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
     netlists, tops = " ".join(DEFAULT_NETLISTS), " ".join(DEFAULT_TOPS)
     parser.add_argument("--netlist", action="append",
-                        help=f"SPICE file with subcircuits, repeated (slow, default $SIGNOFF_NETLIST {netlists})")
+                        help=f"SPICE file with subcircuits, repeated (fast and slow, default $SIGNOFF_NETLIST {netlists})")
     parser.add_argument("--top", action="append",
                         help=f"INSTANCE=SUBCIRCUIT on the deck's top level, repeated (slow, default {tops})")
     parser.add_argument("--deck", help="deck with the top instances (slow, default $SIGNOFF_DIR/run.sp)")
+    parser.add_argument("--switches", default="build/switches.inc",
+                        help="finger lists of the transfer switches that the deck included (fast)")
     arguments = parser.parse_args(argv)
     try:
         BENCHES[arguments.bench](arguments)

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from measure import MeasureError, post
+from measure import MeasureError, post, switches
 from measure.efficiency import efficiency_pct
 from measure.raw import write_raw
 from measure.reverse import charges, reverse_pct, worst
@@ -126,9 +126,20 @@ def test_no_forward_charge_fails(scale):
 
 # POST SCRIPT
 
+CORE = ROOT / "tests/cases/switch_core.spice"
+
+
+def switch_arguments(folder):
+    """The case core as the simulated netlist, with the finger include written from it."""
+    include = folder / "switches.inc"
+    if not include.exists():
+        switches.main([str(CORE), "-o", str(include)])
+    return ["--netlist", str(CORE), "--switches", str(include)]
+
+
 def run_post(folder):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    command = [sys.executable, "-m", "measure.post", "fast"]
+    command = [sys.executable, "-m", "measure.post", "fast", *switch_arguments(folder)]
     return subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
 
 
@@ -173,7 +184,7 @@ def test_post_fast_missing_file(tmp_path):
 
 
 def fails(tmp_path, capsys, match):
-    assert post.main(["fast", "--dir", str(tmp_path)]) != 0
+    assert post.main(["fast", "--dir", str(tmp_path), *switch_arguments(tmp_path)]) != 0
     captured = capsys.readouterr()
     assert match in captured.err
     assert " = " not in captured.out
@@ -207,7 +218,21 @@ def test_post_fast_truncated(tmp_path, capsys):
     fails(tmp_path, capsys, "truncated")
 
 
-def test_post_without_run_folder(monkeypatch, capsys):
+def test_post_fast_stale_switches(tmp_path, capsys):
+    write_raw(tmp_path / "fast.raw", fast_columns([1, 3, 7, 0.5]))
+    (tmp_path / "switches.inc").write_text(".control\n" + "".join(
+        f"set m{index}_fingers = ( x{index} )\n" for index in range(1, 5)) + ".endc\n")
+    fails(tmp_path, capsys, "does not name the transfer switches")
+
+
+def test_post_fast_missing_switches(tmp_path, capsys):
+    write_raw(tmp_path / "fast.raw", fast_columns([1, 3, 7, 0.5]))
+    assert post.main(["fast", "--dir", str(tmp_path), "--netlist", str(CORE),
+                      "--switches", str(tmp_path / "absent.inc")]) != 0
+    assert "no switch include" in capsys.readouterr().err
+
+
+def test_post_without_run_folder(monkeypatch, tmp_path, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    assert post.main(["fast"]) != 0
+    assert post.main(["fast", *switch_arguments(tmp_path)]) != 0
     assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
