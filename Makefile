@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 PYTHON ?= python3
 
-.PHONY: all setup netlists logic test signoff check fast-tt clean
+.PHONY: all setup netlists logic layout test signoff check fast-tt clean
 
 all: netlists logic
 
@@ -54,3 +54,23 @@ fast-tt: setup all
 
 clean:
 	rm -rf build
+
+# LAYOUT
+# pump_core is drawn by a Magic script from the schematic netlists. The GDS is built, never committed.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORE_CELLS := plate_buffer transfer_chain gate_control gate_control_iso \
+              shifter_hung shifter_hung_gate shifter_standing
+
+layout: build/layout/pump_core.gds build/lvs/pump_core.spice
+
+build/layout/pump_core.gds: layout/pump_core.tcl spice/pump_core.spice $(NETLISTS)
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pump_core.tcl > build/layout/magic.log 2>&1 </dev/null
+	@grep -q '^BOUNDS' build/layout/magic.log || (tail -20 build/layout/magic.log; exit 1)
+
+# The LVS schematic holds devices only. The estimated wire loads go, and so do the isolation
+# boxes, because Magic extracts no isolbox: the isolated p-well and its NWell ring are drawn,
+# and the NMOS body is still compared through the p-well tie.
+build/lvs/pump_core.spice: $(CORE_CELLS:%=build/netlist/%.spice) spice/pump_core.spice
+	@mkdir -p build/lvs
+	cat $^ | grep -v -i -e ' cparasitic ' -e ' isolbox ' > $@

@@ -1,0 +1,599 @@
+# Magic batch script: draws pump_core from its schematic netlists into build/layout.
+# Run from the project root with the kit's magicrc (make layout).
+
+# SIZES AND PITCHES (um)
+# Every device size is read from the schematic netlists, so a resized device is redrawn
+# by running this script again.
+set netlist_files [concat [lsort [glob build/netlist/*.spice]] spice/pump_core.spice]
+set top pump_core
+set skipped_cells {nonoverlap}
+
+set grid 0.005
+set slot_pitch 0.6          ;# stub pitch along a row
+set contact_gap 0.40        ;# source or drain stripe between gates
+set dogbone_gap 0.46        ;# stripe where the finger is under 0.3 um
+set device_gap 0.6          ;# between device outlines in a row
+set row_width_max 110.0
+set track_width 0.3
+set track_wide 1.0
+set channel_min 3.0
+set row_gap 4.0             ;# keeps wells and nBuLay of adjacent rows apart
+set mim_area_max 5600.0     ;# MIM.g allows 5625 um2 a device
+set mim_gap 1.2             ;# between units of one capacitor
+set block_gap 2.0
+set shelf_width_max 280.0
+set spine_gap 1.0
+set spine_narrow 0.6
+set spine_wide 3.0
+set wide_nets {vdd vss n1 n2 n3 vout plate1 plate2 plate3 mid3}
+
+# NETLIST
+proc read_cards {files} {
+    set cards {}
+    foreach file $files {
+        set handle [open $file]
+        set text [read $handle]
+        close $handle
+        foreach line [split $text "\n"] {
+            set line [string trim $line]
+            if {$line eq "" || [string index $line 0] eq "*"} continue
+            if {[string index $line 0] eq "+"} {
+                set last [expr {[llength $cards] - 1}]
+                lset cards $last "[lindex $cards $last] [string range $line 1 end]"
+            } else {
+                lappend cards $line
+            }
+        }
+    }
+    return $cards
+}
+
+proc read_subcircuits {files} {
+    global subcircuits ports
+    set name ""
+    foreach card [read_cards $files] {
+        set words [string tolower [regsub -all {\s+} $card " "]]
+        set first [lindex $words 0]
+        if {$first eq ".subckt"} {
+            set name [lindex $words 1]
+            set ports($name) [lrange $words 2 end]
+            set subcircuits($name) {}
+        } elseif {$first eq ".ends"} {
+            set name ""
+        } elseif {$name ne "" && [string index $first 0] eq "x"} {
+            lappend subcircuits($name) $words
+        }
+    }
+}
+
+proc spice_number {text} {
+    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3}
+    if {[regexp {^([-+0-9.eE]+)([a-z]*)$} $text -> value unit]} {
+        set unit [string index $unit 0]
+        if {[dict exists $scale $unit]} { return [expr {$value * [dict get $scale $unit]}] }
+        return $value
+    }
+    error "cannot read the number $text"
+}
+
+# Flattened devices: {kind model nets params}, nets named as the extraction names them (x1/n).
+proc flatten {cell prefix netmap} {
+    global subcircuits ports devices
+    foreach words $subcircuits($cell) {
+        set nodes {}
+        set params {}
+        foreach word [lrange $words 1 end] {
+            if {[string first "=" $word] > 0} {
+                lassign [split $word "="] key value
+                dict set params $key $value
+            } else {
+                lappend nodes $word
+            }
+        }
+        set model [lindex $nodes end]
+        set nodes [lrange $nodes 0 end-1]
+        set nets {}
+        foreach node $nodes {
+            if {[dict exists $netmap $node]} {
+                lappend nets [dict get $netmap $node]
+            } else {
+                lappend nets "$prefix$node"
+            }
+        }
+        set name "$prefix[lindex $words 0]"
+        if {[info exists subcircuits($model)]} {
+            set inner {}
+            foreach port $ports($model) net $nets { dict set inner $port $net }
+            flatten $model "$name/" $inner
+        } elseif {$model ne "cparasitic"} {
+            lappend devices [list $name $model $nets $params]
+        }
+    }
+}
+
+# GEOMETRY
+proc snap {value} {
+    global grid
+    return [expr {round($value / $grid) * $grid}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    set x1 [snap $x1]; set y1 [snap $y1]; set x2 [snap $x2]; set y2 [snap $y2]
+    if {$x2 <= $x1 || $y2 <= $y1} return
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# A square via stack from layer from_metal up to to_metal (1 to 4), centred on x y.
+proc via_stack {x y from_metal to_metal {half 0.13}} {
+    for {set metal $from_metal} {$metal < $to_metal} {incr metal} {
+        rect via$metal [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+}
+
+# ROW KINDS
+# Each row holds transistors of one kind on one body net, with its tap strip and well.
+proc row_kind {model body isolated} {
+    set hv [string match "*hv*" $model]
+    set p [string match "*pmos*" $model]
+    set prefix [expr {$hv ? "hv" : ""}]
+    return [dict create hv $hv p $p \
+        diff [expr {$p ? "${prefix}pdiff" : "${prefix}ndiff"}] \
+        fet [expr {$p ? "${prefix}pfet" : "${prefix}nfet"}] \
+        contact [expr {$p ? "${prefix}pdc" : "${prefix}ndc"}] \
+        tap [expr {$p ? "${prefix}nsd" : "${prefix}psd"}] \
+        tap_contact [expr {$p ? "${prefix}nsc" : "${prefix}psc"}] \
+        well_margin [expr {$hv ? 1.0 : 0.6}] isolated $isolated]
+}
+
+# DEVICE
+# One transistor in a row: gate bar at the bottom, drain bar above it, fingers, source bar on
+# top. Returns {x_end stubs}, each stub {x y net}.
+proc draw_mos {kind x0 device yd hsd_row} {
+    global contact_gap dogbone_gap slot_pitch
+    lassign $device name model nets params
+    lassign $nets drain gate source body
+    set nf [expr {[dict exists $params ng] ? int([dict get $params ng]) : 1}]
+    set w [expr {[spice_number [dict get $params w]] * 1e6}]
+    set l [expr {[spice_number [dict get $params l]] * 1e6}]
+    set finger [snap [expr {$w / $nf}]]
+    set dogbone [expr {$finger < 0.3}]
+    set gap [expr {$dogbone ? $dogbone_gap : $contact_gap}]
+    set hsd [expr {$dogbone ? 0.3 : $finger}]
+    set natural [expr {$nf * $l + ($nf + 1) * $gap}]
+    set outline [expr {max($natural, 3 * $slot_pitch)}]
+    set left [expr {$x0 + ($outline - $natural) / 2.0}]
+    set right [expr {$left + $natural}]
+
+    set diff [dict get $kind diff]
+    set contact [dict get $kind contact]
+
+    # diffusion and gates
+    rect $diff $left $yd $right [expr {$yd + $finger}]
+    set s_top [expr {$yd + $hsd_row + 0.25}]
+    for {set i 0} {$i <= $nf} {incr i} {
+        set cx [expr {$left + $i * ($gap + $l)}]
+        if {$dogbone} {
+            rect $diff [expr {$cx + 0.07}] $yd [expr {$cx + $gap - 0.07}] [expr {$yd + 0.3}]
+        }
+        set mid [expr {$cx + $gap / 2.0}]
+        rect $contact [expr {$mid - 0.08}] [expr {$yd + 0.07}] [expr {$mid + 0.08}] [expr {$yd + $hsd - 0.07}]
+        if {$i % 2 == 0} {
+            rect m1 [expr {$mid - 0.13}] [expr {$yd + 0.07}] [expr {$mid + 0.13}] [expr {$s_top + 0.1}]
+        } else {
+            rect m1 [expr {$mid - 0.13}] 1.63 [expr {$mid + 0.13}] [expr {$yd + $hsd - 0.07}]
+        }
+        if {$i < $nf} {
+            set gx [expr {$cx + $gap}]
+            rect [dict get $kind fet] $gx $yd [expr {$gx + $l}] [expr {$yd + $finger}]
+            rect poly $gx [expr {$yd + $finger}] [expr {$gx + $l}] [expr {$yd + $finger + 0.18}]
+            rect poly $gx 1.1 [expr {$gx + $l}] $yd
+        }
+    }
+
+    # gate, drain and source bars
+    set first_gate [expr {$left + $gap}]
+    set last_gate [expr {$right - $gap}]
+    rect poly $first_gate 1.1 $last_gate 1.46
+    if {$last_gate - $first_gate >= 0.3} {
+        rect pc [expr {$first_gate + 0.07}] 1.2 [expr {$last_gate - 0.07}] 1.36
+    } else {
+        set centre [expr {($first_gate + $last_gate) / 2.0}]
+        rect poly [expr {$centre - 0.15}] 1.1 [expr {$centre + 0.15}] 1.46
+        rect pc [expr {$centre - 0.08}] 1.2 [expr {$centre + 0.08}] 1.36
+    }
+    rect m1 $x0 1.13 [expr {$x0 + $outline}] 1.43
+    rect m1 $x0 1.63 [expr {$x0 + $outline}] 1.93
+    rect m1 $x0 $s_top [expr {$x0 + $outline}] [expr {$s_top + 0.3}]
+
+    set stubs {}
+    lappend stubs [list [expr {$x0 + 0.3}] [expr {$s_top + 0.15}] $source]
+    lappend stubs [list [expr {$x0 + 0.3 + $slot_pitch}] 1.78 $drain]
+    lappend stubs [list [expr {$x0 + 0.3 + 2 * $slot_pitch}] 1.28 $gate]
+    return [list [expr {$x0 + $outline}] $stubs]
+}
+
+# ROW
+# Draws the devices of a row at height y0. Returns {height stubs}; stub y are absolute.
+proc draw_row {kind devices x0 y0 body ring_net} {
+    global device_gap slot_pitch
+    set hsd_row 0.3
+    foreach device $devices {
+        lassign $device name model nets params
+        set nf [expr {[dict exists $params ng] ? int([dict get $params ng]) : 1}]
+        set finger [expr {[spice_number [dict get $params w]] * 1e6 / $nf}]
+        set hsd_row [expr {max($hsd_row, $finger)}]
+    }
+    set yd 2.2
+    set isolated [dict get $kind isolated]
+    set inset [expr {$isolated ? 4.5 : 0.0}]
+
+    pushbox
+    box values 0 0 0 0
+    set stubs {}
+    set x [expr {$x0 + $inset + 1.2}]
+    # draw at the origin's height, then move everything by y0 through the stub list only:
+    # the row is drawn in place by shifting every rect call.
+    global row_offset
+    set row_offset $y0
+    foreach device $devices {
+        lassign [draw_mos_shifted $kind $x $device $yd $hsd_row] x_end found
+        set stubs [concat $stubs $found]
+        set x [expr {$x_end + $device_gap}]
+    }
+    set x_right [expr {$x + 0.6}]
+    set s_top [expr {$yd + $hsd_row + 0.25 + 0.3}]
+
+    # tap strip along the bottom, and its stub at the left end
+    set tap_left [expr {$x0 + $inset + 0.1}]
+    shifted_rect [dict get $kind tap] $tap_left 0 $x_right 0.5
+    shifted_rect [dict get $kind tap_contact] [expr {$tap_left + 0.1}] 0.09 [expr {$x_right - 0.1}] 0.41
+    shifted_rect m1 [expr {$tap_left + 0.05}] 0.07 [expr {$x_right - 0.05}] 0.43
+    shifted_rect m1 $tap_left 0.07 [expr {$tap_left + 0.5}] 0.6
+    lappend stubs [list [expr {$tap_left + 0.25}] [expr {$y0 + 0.25}] $body]
+
+    set margin [dict get $kind well_margin]
+    if {[dict get $kind p]} {
+        shifted_rect nwell [expr {$tap_left - $margin}] [expr {-$margin}] [expr {$x_right + $margin}] [expr {$s_top + $margin}]
+    }
+    set top_edge $s_top
+    if {$isolated} {
+        # nBuLay with an NWell ring; the ring's tap runs along its top side.
+        set outer_left $x0
+        set outer_right [expr {$x_right + $inset}]
+        set outer_bottom -4.0
+        set outer_top [expr {$s_top + 4.0}]
+        shifted_rect dnwell [expr {$outer_left + 1.0}] [expr {$outer_bottom + 1.0}] [expr {$outer_right - 1.0}] [expr {$outer_top - 1.0}]
+        shifted_rect nwell $outer_left $outer_bottom $outer_right [expr {$outer_bottom + 2.8}]
+        shifted_rect nwell $outer_left [expr {$outer_top - 2.8}] $outer_right $outer_top
+        shifted_rect nwell $outer_left $outer_bottom [expr {$outer_left + 2.8}] $outer_top
+        shifted_rect nwell [expr {$outer_right - 2.8}] $outer_bottom $outer_right $outer_top
+        set ring_y [expr {$outer_top - 1.6}]
+        shifted_rect hvnsd [expr {$outer_left + 1.3}] [expr {$ring_y - 0.3}] [expr {$outer_right - 1.3}] [expr {$ring_y + 0.3}]
+        shifted_rect hvnsc [expr {$outer_left + 1.4}] [expr {$ring_y - 0.16}] [expr {$outer_right - 1.4}] [expr {$ring_y + 0.16}]
+        shifted_rect m1 [expr {$outer_left + 1.35}] [expr {$ring_y - 0.2}] [expr {$outer_right - 1.35}] [expr {$ring_y + 0.2}]
+        lappend stubs [list [expr {$outer_left + 1.8}] [expr {$y0 + $ring_y}] $ring_net]
+        set top_edge $outer_top
+        set x_right $outer_right
+    }
+    popbox
+    return [list [expr {$x_right - $x0}] $top_edge $stubs]
+}
+
+proc shifted_rect {layer x1 y1 x2 y2} {
+    global row_offset
+    rect $layer $x1 [expr {$y1 + $row_offset}] $x2 [expr {$y2 + $row_offset}]
+}
+
+# draw_mos with every rectangle moved up by row_offset
+proc draw_mos_shifted {kind x device yd hsd_row} {
+    global row_offset
+    rename rect rect_plain
+    proc rect {layer x1 y1 x2 y2} {
+        global row_offset
+        rect_plain $layer $x1 [expr {$y1 + $row_offset}] $x2 [expr {$y2 + $row_offset}]
+    }
+    set result [draw_mos $kind $x $device $yd $hsd_row]
+    rename rect {}
+    rename rect_plain rect
+    lassign $result x_end stubs
+    set moved {}
+    foreach stub $stubs {
+        lassign $stub sx sy net
+        lappend moved [list $sx [expr {$sy + $row_offset}] $net]
+    }
+    return [list $x_end $moved]
+}
+
+# READ AND GROUP
+read_subcircuits $netlist_files
+set devices {}
+set outer {}
+foreach port $ports($top) { dict set outer $port $port }
+flatten $top "" $outer
+
+set isolation {}
+set transistors {}
+set capacitors {}
+foreach device $devices {
+    lassign $device name model nets params
+    switch -glob -- $model {
+        isolbox { dict set isolation [lindex $nets 0] [lindex $nets 1] }
+        cap_cmim { lappend capacitors $device }
+        sg13_* { lappend transistors $device }
+        default { error "no drawing for $model ($name)" }
+    }
+}
+
+set groups {}
+foreach device $transistors {
+    lassign $device name model nets params
+    set body [lindex $nets 3]
+    set isolated [expr {[string match "*nmos*" $model] && [dict exists $isolation $body]}]
+    dict lappend groups [list $model $body $isolated] $device
+}
+
+# Rows no wider than row_width_max
+proc device_outline {device} {
+    global contact_gap dogbone_gap slot_pitch device_gap
+    lassign $device name model nets params
+    set nf [expr {[dict exists $params ng] ? int([dict get $params ng]) : 1}]
+    set w [expr {[spice_number [dict get $params w]] * 1e6}]
+    set l [expr {[spice_number [dict get $params l]] * 1e6}]
+    set gap [expr {$w / $nf < 0.3 ? $dogbone_gap : $contact_gap}]
+    return [expr {max($nf * $l + ($nf + 1) * $gap, 3 * $slot_pitch) + $device_gap}]
+}
+
+set rows {}
+dict for {key members} $groups {
+    set current {}
+    set width 0
+    foreach device $members {
+        set outline [device_outline $device]
+        if {$width + $outline > $row_width_max && [llength $current]} {
+            lappend rows [list $key $current]
+            set current {}
+            set width 0
+        }
+        lappend current $device
+        set width [expr {$width + $outline}]
+    }
+    lappend rows [list $key $current]
+}
+
+# DRAW
+drc off
+load $top -silent
+select top cell
+erase
+
+# TRANSISTOR ROWS AND CHANNELS
+set y 0.0
+set row_right 0.0
+set tracks {}          ;# {net y width x_min x_max}
+set channel_spans {}
+foreach row $rows {
+    lassign $row key members
+    lassign $key model body isolated
+    set kind [row_kind $model $body $isolated]
+    set ring_net [expr {$isolated ? [dict get $isolation $body] : ""}]
+    set base [expr {$isolated ? $y + 4.5 : $y}]
+    lassign [draw_row $kind $members 0.0 $base $body $ring_net] width top_edge stubs
+    set row_right [expr {max($row_right, $width)}]
+
+    # one track for each net of the row, in the channel above it
+    set nets {}
+    foreach stub $stubs {
+        set net [lindex $stub 2]
+        if {[lsearch -exact $nets $net] < 0} { lappend nets $net }
+    }
+    set track_y [expr {$base + $top_edge + 1.0}]
+    set positions {}
+    foreach net $nets {
+        set width_of [expr {[lsearch -exact $wide_nets $net] >= 0 ? $track_wide : $track_width}]
+        set centre [expr {$track_y + $width_of / 2.0}]
+        dict set positions $net [list $centre $width_of]
+        set track_y [expr {$centre + $width_of / 2.0 + 0.35}]
+    }
+    foreach stub $stubs {
+        lassign $stub sx sy net
+        lassign [dict get $positions $net] ty tw
+        via_stack $sx $sy 1 3
+        rect m2 [expr {$sx - 0.15}] [expr {$sy - 0.25}] [expr {$sx + 0.15}] [expr {$sy + 0.25}]
+        rect m3 [expr {$sx - 0.15}] [expr {$sy - 0.2}] [expr {$sx + 0.15}] [expr {$ty + 0.2}]
+        rect via2 [expr {$sx - 0.13}] [expr {$ty - 0.13}] [expr {$sx + 0.13}] [expr {$ty + 0.13}]
+        dict lappend track_points $net [list $sx $ty $tw]
+    }
+    foreach net $nets {
+        lassign [dict get $positions $net] ty tw
+        set xs {}
+        foreach point [dict get $track_points $net] {
+            if {abs([lindex $point 1] - $ty) < 1e-6} { lappend xs [lindex $point 0] }
+        }
+        lappend tracks [list $net $ty $tw [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    }
+    set y [expr {max($track_y + 0.5, $base + $top_edge + $channel_min) + $row_gap}]
+}
+set rows_top $y
+
+# Nets that leave their row: ports, nets of several rows, and capacitor plates
+set net_rows {}
+foreach track $tracks { dict incr net_rows [lindex $track 0] }
+set spine_nets $ports($top)
+dict for {net count} $net_rows {
+    if {$count > 1 && [lsearch -exact $spine_nets $net] < 0} { lappend spine_nets $net }
+}
+foreach device $capacitors {
+    foreach net [lrange [lindex $device 2] 0 1] {
+        if {[lsearch -exact $spine_nets $net] < 0} { lappend spine_nets $net }
+    }
+}
+
+# CAPACITORS
+# Flying capacitors above MIM.g are split into equal units of the smallest one's unit.
+set unit_area 0
+foreach device $capacitors {
+    lassign $device name model nets params
+    set area [expr {[spice_number [dict get $params w]] * [spice_number [dict get $params l]] * 1e12}]
+    if {$area > $mim_area_max} {
+        set count [expr {int(ceil($area / $mim_area_max))}]
+        set candidate [expr {$area / $count}]
+        if {$unit_area == 0 || $candidate < $unit_area} { set unit_area $candidate }
+    }
+}
+set blocks {}
+foreach device $capacitors {
+    lassign $device name model nets params
+    set w [expr {[spice_number [dict get $params w]] * 1e6}]
+    set l [expr {[spice_number [dict get $params l]] * 1e6}]
+    if {$w * $l > $mim_area_max} {
+        set count [expr {max(1, round($w * $l / $unit_area))}]
+        set side [snap [expr {sqrt($unit_area)}]]
+        set columns [expr {int(ceil(sqrt($count)))}]
+        set lines [expr {int(ceil(double($count) / $columns))}]
+        lappend blocks [list $name $nets $side $side $columns $lines $count]
+    } else {
+        lappend blocks [list $name $nets [snap $w] [snap $l] 1 1 1]
+    }
+}
+proc block_size {block} {
+    global mim_gap
+    lassign $block name nets w l columns lines count
+    return [list [expr {$columns * $w + ($columns - 1) * $mim_gap + 1.2}] [expr {$lines * $l + ($lines - 1) * $mim_gap + 1.2}]]
+}
+set blocks [lsort -decreasing -command {apply {{a b} {
+    expr {[lindex [block_size $a] 1] < [lindex [block_size $b] 1] ? -1 : [lindex [block_size $a] 1] > [lindex [block_size $b] 1] ? 1 : 0}
+}}} $blocks]
+
+# Shelves: each block of a shelf has its own pair of strap heights, so a strap may pass
+# under the blocks to its right on Metal3.
+set straps {}           ;# {net y width x_start}
+set shelf_y [expr {$rows_top + 4.0}]
+set shelf_x 0.0
+set shelf_index 0
+set shelf_height 0.0
+set mim_right 0.0
+foreach block $blocks {
+    lassign $block name nets w l columns lines count
+    lassign [block_size $block] block_w block_h
+    lassign $nets top_net bottom_net
+    set wide [expr {[lsearch -exact $wide_nets $top_net] >= 0 || [lsearch -exact $wide_nets $bottom_net] >= 0}]
+    set pitch [expr {$wide ? 3.6 : 2.4}]
+    set strap [expr {$wide ? 2.0 : 1.0}]
+    set bands_needed [expr {1.5 + $pitch * (2 * $shelf_index + 1) + $strap}]
+    if {$shelf_x + $block_w + 9.0 > $shelf_width_max || ($shelf_index > 0 && $bands_needed > $block_h)} {
+        set shelf_y [expr {$shelf_y + $shelf_height + 3.0}]
+        set shelf_x 0.0
+        set shelf_index 0
+        set shelf_height 0.0
+    }
+    set x0 $shelf_x
+    set y0 $shelf_y
+    set yb [expr {$y0 + 1.5 + $pitch * 2 * $shelf_index}]
+    set yt [expr {$yb + $pitch}]
+
+    # plates
+    rect m5 $x0 $y0 [expr {$x0 + $block_w}] [expr {$y0 + $block_h}]
+    set units_right [expr {$x0 + $block_w - 0.6}]
+    set units_top [expr {$y0 + $block_h - 0.6}]
+    rect m6 [expr {$x0 + 0.6}] [expr {$y0 + 0.6}] $units_right $units_top
+    set placed 0
+    for {set j 0} {$j < $lines} {incr j} {
+        for {set i 0} {$i < $columns && $placed < $count} {incr i} {
+            set ux [expr {$x0 + 0.6 + $i * ($w + $mim_gap)}]
+            set uy [expr {$y0 + 0.6 + $j * ($l + $mim_gap)}]
+            rect mimcap $ux $uy [expr {$ux + $w}] [expr {$uy + $l}]
+            rect mimcc [expr {$ux + 0.4}] [expr {$uy + 0.4}] [expr {$ux + $w - 0.4}] [expr {$uy + $l - 0.4}]
+            incr placed
+        }
+    }
+
+    # bottom plate tab, via4 clear of the MIM (MIM.i)
+    set r $units_right
+    set half [expr {$strap / 2.0 + 0.2}]
+    rect m5 $r [expr {$yb - $half}] [expr {$r + 3.0}] [expr {$yb + $half}]
+    set vx [expr {$r + 2.1}]
+    rect via4 [expr {$vx - 0.5}] [expr {$yb - $strap / 2.0}] [expr {$vx + 0.5}] [expr {$yb + $strap / 2.0}]
+    rect via3 [expr {$vx - 0.5}] [expr {$yb - $strap / 2.0}] [expr {$vx + 0.5}] [expr {$yb + $strap / 2.0}]
+    rect m4 [expr {$vx - 0.7}] [expr {$yb - $half}] [expr {$vx + 0.7}] [expr {$yb + $half}]
+    lappend straps [list $bottom_net $yb $strap [expr {$vx - 0.7}]]
+
+    # top plate tab to an island that drops to Metal3
+    rect m6 [expr {$r - 1.0}] [expr {$yt - $half - 0.2}] [expr {$r + 7.0}] [expr {$yt + $half + 0.2}]
+    set ix [expr {$r + 5.5}]
+    rect m5 [expr {$ix - 1.0}] [expr {$yt - $half}] [expr {$ix + 1.0}] [expr {$yt + $half}]
+    rect via5 [expr {$ix - 0.6}] [expr {$yt - $strap / 2.0 + 0.05}] [expr {$ix + 0.6}] [expr {$yt + $strap / 2.0 - 0.05}]
+    rect via4 [expr {$ix - 0.5}] [expr {$yt - $strap / 2.0}] [expr {$ix + 0.5}] [expr {$yt + $strap / 2.0}]
+    rect via3 [expr {$ix - 0.5}] [expr {$yt - $strap / 2.0}] [expr {$ix + 0.5}] [expr {$yt + $strap / 2.0}]
+    rect m4 [expr {$ix - 0.7}] [expr {$yt - $half}] [expr {$ix + 0.7}] [expr {$yt + $half}]
+    lappend straps [list $top_net $yt $strap [expr {$ix - 0.7}]]
+
+    set shelf_x [expr {$x0 + $block_w + 7.0 + $block_gap}]
+    set shelf_height [expr {max($shelf_height, $block_h)}]
+    set mim_right [expr {max($mim_right, $shelf_x)}]
+    incr shelf_index
+}
+
+# SPINES
+# A Metal4 spine for each net that leaves its row; tracks and straps end on it.
+set spine_x [expr {max($row_right, $mim_right) + 3.0}]
+set spine_at {}
+foreach net $spine_nets {
+    set width_of [expr {[lsearch -exact $wide_nets $net] >= 0 ? $spine_wide : $spine_narrow}]
+    set centre [expr {$spine_x + $width_of / 2.0}]
+    dict set spine_at $net [list $centre $width_of]
+    set spine_x [expr {$centre + $width_of / 2.0 + $spine_gap}]
+}
+set spine_points {}
+foreach track $tracks {
+    lassign $track net ty tw x_min x_max
+    if {[dict exists $spine_at $net]} {
+        lassign [dict get $spine_at $net] sx sw
+        set x_max $sx
+        rect via2 [expr {$sx - 0.13}] [expr {$ty - 0.13}] [expr {$sx + 0.13}] [expr {$ty + 0.13}]
+        rect m3 [expr {$sx - 0.3}] [expr {$ty - 0.3}] [expr {$sx + 0.3}] [expr {$ty + 0.3}]
+        rect via3 [expr {$sx - 0.13}] [expr {$ty - 0.13}] [expr {$sx + 0.13}] [expr {$ty + 0.13}]
+        dict lappend spine_points $net $ty
+    }
+    rect m2 [expr {$x_min - 0.3}] [expr {$ty - $tw / 2.0}] [expr {$x_max + 0.3}] [expr {$ty + $tw / 2.0}]
+}
+foreach strap $straps {
+    lassign $strap net sy width_of x_start
+    lassign [dict get $spine_at $net] sx sw
+    rect m3 $x_start [expr {$sy - $width_of / 2.0}] [expr {$sx + $sw / 2.0}] [expr {$sy + $width_of / 2.0}]
+    rect via3 [expr {$sx - $sw / 2.0 + 0.1}] [expr {$sy - $width_of / 2.0 + 0.1}] [expr {$sx + $sw / 2.0 - 0.1}] [expr {$sy + $width_of / 2.0 - 0.1}]
+    dict lappend spine_points $net $sy
+}
+foreach net $spine_nets {
+    lassign [dict get $spine_at $net] sx sw
+    set ys [dict get $spine_points $net]
+    set low [expr {[tcl::mathfunc::min {*}$ys] - 1.2}]
+    set high [expr {[tcl::mathfunc::max {*}$ys] + 1.2}]
+    rect m4 [expr {$sx - $sw / 2.0}] $low [expr {$sx + $sw / 2.0}] $high
+    if {[lsearch -exact $ports($top) $net] >= 0} {
+        box values [snap [expr {$sx - 0.1}]]um [snap [expr {$low + 0.3}]]um [snap [expr {$sx + 0.1}]]um [snap [expr {$low + 0.5}]]um
+        label $net c m4
+    }
+}
+
+# OUTPUT
+select top cell
+set area [box values]
+puts "BOUNDS [box values]"
+file mkdir build/layout
+cd build/layout
+save $top
+gds write $top.gds
+cd ../..
+if {[info exists env(LAYOUT_DRC)]} {
+    drc style drc(full)
+    drc on
+    select top cell
+    drc check
+    drc catchup
+    puts "DRC COUNT [drc list count total]"
+    foreach {why boxes} [drc listall why] {
+        puts "DRC [llength $boxes] $why [lrange $boxes 0 2]"
+    }
+}
+quit -noprompt
