@@ -206,10 +206,13 @@ proc draw_mos {kind x0 device yd hsd_row} {
     rect m1 $x0 1.63 [expr {$x0 + $outline}] 1.93
     rect m1 $x0 $s_top [expr {$x0 + $outline}] [expr {$s_top + 0.3}]
 
+    # Wide devices get a source, drain and gate stub every three slots.
     set stubs {}
-    lappend stubs [list [expr {$x0 + 0.3}] [expr {$s_top + 0.15}] $source]
-    lappend stubs [list [expr {$x0 + 0.3 + $slot_pitch}] 1.78 $drain]
-    lappend stubs [list [expr {$x0 + 0.3 + 2 * $slot_pitch}] 1.28 $gate]
+    for {set x [expr {$x0 + 0.3}]} {$x + 2 * $slot_pitch + 0.3 < $x0 + $outline + 1e-6} {set x [expr {$x + 3 * $slot_pitch}]} {
+        lappend stubs [list $x [expr {$s_top + 0.15}] $source]
+        lappend stubs [list [expr {$x + $slot_pitch}] 1.78 $drain]
+        lappend stubs [list [expr {$x + 2 * $slot_pitch}] 1.28 $gate]
+    }
     return [list [expr {$x0 + $outline}] $stubs]
 }
 
@@ -247,7 +250,7 @@ proc draw_row {kind devices x0 y0 body ring_net} {
     # tap strip along the bottom, and its stub at the left end
     set tap_left [expr {$x0 + $inset + 0.1}]
     shifted_rect [dict get $kind tap] $tap_left 0 $x_right 0.5
-    shifted_rect [dict get $kind tap_contact] [expr {$tap_left + 0.1}] 0.09 [expr {$x_right - 0.1}] 0.41
+    shifted_rect [dict get $kind tap_contact] [expr {$tap_left + 0.6}] 0.09 [expr {$x_right - 0.1}] 0.41
     shifted_rect m1 [expr {$tap_left + 0.05}] 0.07 [expr {$x_right - 0.05}] 0.43
     shifted_rect m1 $tap_left 0.07 [expr {$tap_left + 0.5}] 0.6
     lappend stubs [list [expr {$tap_left + 0.25}] [expr {$y0 + 0.25}] $body]
@@ -270,9 +273,15 @@ proc draw_row {kind devices x0 y0 body ring_net} {
         shifted_rect nwell [expr {$outer_right - 2.8}] $outer_bottom $outer_right $outer_top
         set ring_y [expr {$outer_top - 1.6}]
         shifted_rect hvnsd [expr {$outer_left + 1.3}] [expr {$ring_y - 0.3}] [expr {$outer_right - 1.3}] [expr {$ring_y + 0.3}]
-        shifted_rect hvnsc [expr {$outer_left + 1.4}] [expr {$ring_y - 0.16}] [expr {$outer_right - 1.4}] [expr {$ring_y + 0.16}]
+        shifted_rect hvnsc [expr {$outer_left + 2.3}] [expr {$ring_y - 0.16}] [expr {$outer_right - 1.4}] [expr {$ring_y + 0.16}]
         shifted_rect m1 [expr {$outer_left + 1.35}] [expr {$ring_y - 0.2}] [expr {$outer_right - 1.35}] [expr {$ring_y + 0.2}]
         lappend stubs [list [expr {$outer_left + 1.8}] [expr {$y0 + $ring_y}] $ring_net]
+
+        # substrate tie below the ring, so that no N+ of the row is far from one
+        shifted_rect hvpsd [expr {$outer_left + 0.1}] -5.6 [expr {$outer_right - 0.1}] -5.0
+        shifted_rect hvpsc [expr {$outer_left + 1.0}] -5.46 [expr {$outer_right - 0.2}] -5.14
+        shifted_rect m1 [expr {$outer_left + 0.15}] -5.5 [expr {$outer_right - 0.15}] -5.1
+        lappend stubs [list [expr {$outer_left + 0.6}] [expr {$y0 - 5.3}] vss]
         set top_edge $outer_top
         set x_right $outer_right
     }
@@ -361,6 +370,18 @@ dict for {key members} $groups {
     lappend rows [list $key $current]
 }
 
+proc row_width {members isolated} {
+    set inset [expr {$isolated ? 4.5 : 0.0}]
+    set width [expr {2 * $inset + 1.8}]
+    foreach device $members { set width [expr {$width + [device_outline $device]}] }
+    return $width
+}
+set row_region 0.0
+foreach row $rows {
+    lassign $row key members
+    set row_region [expr {max($row_region, [row_width $members [lindex $key 2]])}]
+}
+
 # DRAW
 drc off
 load $top -silent
@@ -377,9 +398,10 @@ foreach row $rows {
     lassign $key model body isolated
     set kind [row_kind $model $body $isolated]
     set ring_net [expr {$isolated ? [dict get $isolation $body] : ""}]
-    set base [expr {$isolated ? $y + 4.5 : $y}]
-    lassign [draw_row $kind $members 0.0 $base $body $ring_net] width top_edge stubs
-    set row_right [expr {max($row_right, $width)}]
+    set base [snap [expr {$isolated ? $y + 6.5 : $y}]]
+    set row_left [snap [expr {$row_region - [row_width $members $isolated]}]]
+    lassign [draw_row $kind $members $row_left $base $body $ring_net] width top_edge stubs
+    set row_right [expr {max($row_right, $row_left + $width)}]
 
     # one track for each net of the row, in the channel above it
     set nets {}
@@ -429,6 +451,31 @@ foreach device $capacitors {
     }
 }
 
+# SPINES
+# A Metal3 spine for each net that leaves its row. Tracks (Metal2) come in from the rows
+# on the left and straps (Metal4) from the capacitors on the right, so a wire crosses
+# other spines with no landing pad in its way.
+set spine_x [expr {$row_right + 3.0}]
+set spine_at {}
+foreach net $spine_nets {
+    set width_of [expr {[lsearch -exact $wide_nets $net] >= 0 ? $spine_wide : $spine_narrow}]
+    set centre [expr {$spine_x + $width_of / 2.0}]
+    dict set spine_at $net [list $centre $width_of]
+    set spine_x [expr {$centre + $width_of / 2.0 + $spine_gap}]
+}
+set spine_right $spine_x
+set spine_points {}
+foreach track $tracks {
+    lassign $track net ty tw x_min x_max
+    if {[dict exists $spine_at $net]} {
+        lassign [dict get $spine_at $net] sx sw
+        set x_max [expr {$sx + $sw / 2.0 - 0.3}]
+        rect via2 [expr {$sx - $sw / 2.0 + 0.1}] [expr {$ty - $tw / 2.0 + 0.02}] [expr {$sx + $sw / 2.0 - 0.1}] [expr {$ty + $tw / 2.0 - 0.02}]
+        dict lappend spine_points $net $ty
+    }
+    rect m2 [expr {$x_min - 0.3}] [expr {$ty - $tw / 2.0}] [expr {$x_max + 0.3}] [expr {$ty + $tw / 2.0}]
+}
+
 # CAPACITORS
 # Flying capacitors above MIM.g are split into equal units of the smallest one's unit.
 set unit_area 0
@@ -461,15 +508,26 @@ proc block_size {block} {
     lassign $block name nets w l columns lines count
     return [list [expr {$columns * $w + ($columns - 1) * $mim_gap + 1.2}] [expr {$lines * $l + ($lines - 1) * $mim_gap + 1.2}]]
 }
-set blocks [lsort -decreasing -command {apply {{a b} {
-    expr {[lindex [block_size $a] 1] < [lindex [block_size $b] 1] ? -1 : [lindex [block_size $a] 1] > [lindex [block_size $b] 1] ? 1 : 0}
-}}} $blocks]
+# Flying capacitors first, tallest first; then the kick capacitors, shortest first, so that
+# the taller ones take the later strap heights of a shelf. Each shifter's stacks stay side by side.
+set flying {}
+set kicks {}
+foreach block $blocks {
+    if {[lindex $block 6] > 1} { lappend flying $block } else { lappend kicks $block }
+}
+proc by_height {a b} {
+    set ha [lindex [block_size $a] 1]
+    set hb [lindex [block_size $b] 1]
+    expr {$ha < $hb ? -1 : $ha > $hb ? 1 : 0}
+}
+set blocks [concat [lsort -decreasing -command by_height $flying] [lsort -increasing -command by_height $kicks]]
 
-# Shelves: each block of a shelf has its own pair of strap heights, so a strap may pass
-# under the blocks to its right on Metal3.
-set straps {}           ;# {net y width x_start}
-set shelf_y [expr {$rows_top + 4.0}]
-set shelf_x 0.0
+# Shelves right of the spines. Each block of a shelf has its own pair of strap heights, so a
+# strap may pass on Metal4 under the blocks to its left.
+set straps {}           ;# {net y width x_end}
+set shelf_left [expr {$spine_right + 3.0}]
+set shelf_y 0.0
+set shelf_x $shelf_left
 set shelf_index 0
 set shelf_height 0.0
 set mim_right 0.0
@@ -481,26 +539,25 @@ foreach block $blocks {
     set pitch [expr {$wide ? 3.6 : 2.4}]
     set strap [expr {$wide ? 2.0 : 1.0}]
     set bands_needed [expr {1.5 + $pitch * (2 * $shelf_index + 1) + $strap}]
-    if {$shelf_x + $block_w + 9.0 > $shelf_width_max || ($shelf_index > 0 && $bands_needed > $block_h)} {
+    if {$shelf_x + $block_w + 9.0 - $shelf_left > $shelf_width_max || ($shelf_index > 0 && $bands_needed > $block_h)} {
         set shelf_y [expr {$shelf_y + $shelf_height + 3.0}]
-        set shelf_x 0.0
+        set shelf_x $shelf_left
         set shelf_index 0
         set shelf_height 0.0
     }
-    set x0 $shelf_x
+    set x0 [expr {$shelf_x + 7.0}]
     set y0 $shelf_y
     set yb [expr {$y0 + 1.5 + $pitch * 2 * $shelf_index}]
     set yt [expr {$yb + $pitch}]
 
-    # plates
+    # plates; TopMetal1 goes down before the MIM so that Vmim stays a contact
     rect m5 $x0 $y0 [expr {$x0 + $block_w}] [expr {$y0 + $block_h}]
-    set units_right [expr {$x0 + $block_w - 0.6}]
-    set units_top [expr {$y0 + $block_h - 0.6}]
-    rect m6 [expr {$x0 + 0.6}] [expr {$y0 + 0.6}] $units_right $units_top
+    set units_left [expr {$x0 + 0.6}]
+    rect m6 $units_left [expr {$y0 + 0.6}] [expr {$x0 + $block_w - 0.6}] [expr {$y0 + $block_h - 0.6}]
     set placed 0
     for {set j 0} {$j < $lines} {incr j} {
         for {set i 0} {$i < $columns && $placed < $count} {incr i} {
-            set ux [expr {$x0 + 0.6 + $i * ($w + $mim_gap)}]
+            set ux [expr {$units_left + $i * ($w + $mim_gap)}]
             set uy [expr {$y0 + 0.6 + $j * ($l + $mim_gap)}]
             rect mimcap $ux $uy [expr {$ux + $w}] [expr {$uy + $l}]
             rect mimcc [expr {$ux + 0.4}] [expr {$uy + 0.4}] [expr {$ux + $w - 0.4}] [expr {$uy + $l - 0.4}]
@@ -508,59 +565,34 @@ foreach block $blocks {
         }
     }
 
-    # bottom plate tab, via4 clear of the MIM (MIM.i)
-    set r $units_right
+    # bottom plate tab, its via4 clear of the MIM (MIM.i)
     set half [expr {$strap / 2.0 + 0.2}]
-    rect m5 $r [expr {$yb - $half}] [expr {$r + 3.0}] [expr {$yb + $half}]
-    set vx [expr {$r + 2.1}]
+    rect m5 [expr {$units_left - 3.0}] [expr {$yb - $half}] $units_left [expr {$yb + $half}]
+    set vx [expr {$units_left - 2.1}]
     rect via4 [expr {$vx - 0.5}] [expr {$yb - $strap / 2.0}] [expr {$vx + 0.5}] [expr {$yb + $strap / 2.0}]
-    rect via3 [expr {$vx - 0.5}] [expr {$yb - $strap / 2.0}] [expr {$vx + 0.5}] [expr {$yb + $strap / 2.0}]
     rect m4 [expr {$vx - 0.7}] [expr {$yb - $half}] [expr {$vx + 0.7}] [expr {$yb + $half}]
-    lappend straps [list $bottom_net $yb $strap [expr {$vx - 0.7}]]
+    lappend straps [list $bottom_net $yb $strap [expr {$vx + 0.7}]]
 
-    # top plate tab to an island that drops to Metal3
-    rect m6 [expr {$r - 1.0}] [expr {$yt - $half - 0.2}] [expr {$r + 7.0}] [expr {$yt + $half + 0.2}]
-    set ix [expr {$r + 5.5}]
+    # top plate tab to a Metal5 island that drops to Metal4
+    rect m6 [expr {$units_left - 7.0}] [expr {$yt - $half - 0.2}] [expr {$units_left + 1.0}] [expr {$yt + $half + 0.2}]
+    set ix [expr {$units_left - 5.5}]
     rect m5 [expr {$ix - 1.0}] [expr {$yt - $half}] [expr {$ix + 1.0}] [expr {$yt + $half}]
     rect via5 [expr {$ix - 0.6}] [expr {$yt - $strap / 2.0 + 0.05}] [expr {$ix + 0.6}] [expr {$yt + $strap / 2.0 - 0.05}]
     rect via4 [expr {$ix - 0.5}] [expr {$yt - $strap / 2.0}] [expr {$ix + 0.5}] [expr {$yt + $strap / 2.0}]
-    rect via3 [expr {$ix - 0.5}] [expr {$yt - $strap / 2.0}] [expr {$ix + 0.5}] [expr {$yt + $strap / 2.0}]
     rect m4 [expr {$ix - 0.7}] [expr {$yt - $half}] [expr {$ix + 0.7}] [expr {$yt + $half}]
-    lappend straps [list $top_net $yt $strap [expr {$ix - 0.7}]]
+    lappend straps [list $top_net $yt $strap [expr {$ix + 0.7}]]
 
-    set shelf_x [expr {$x0 + $block_w + 7.0 + $block_gap}]
+    set shelf_x [expr {$x0 + $block_w + $block_gap}]
     set shelf_height [expr {max($shelf_height, $block_h)}]
     set mim_right [expr {max($mim_right, $shelf_x)}]
     incr shelf_index
 }
 
-# SPINES
-# A Metal4 spine for each net that leaves its row; tracks and straps end on it.
-set spine_x [expr {max($row_right, $mim_right) + 3.0}]
-set spine_at {}
-foreach net $spine_nets {
-    set width_of [expr {[lsearch -exact $wide_nets $net] >= 0 ? $spine_wide : $spine_narrow}]
-    set centre [expr {$spine_x + $width_of / 2.0}]
-    dict set spine_at $net [list $centre $width_of]
-    set spine_x [expr {$centre + $width_of / 2.0 + $spine_gap}]
-}
-set spine_points {}
-foreach track $tracks {
-    lassign $track net ty tw x_min x_max
-    if {[dict exists $spine_at $net]} {
-        lassign [dict get $spine_at $net] sx sw
-        set x_max $sx
-        rect via2 [expr {$sx - 0.13}] [expr {$ty - 0.13}] [expr {$sx + 0.13}] [expr {$ty + 0.13}]
-        rect m3 [expr {$sx - 0.3}] [expr {$ty - 0.3}] [expr {$sx + 0.3}] [expr {$ty + 0.3}]
-        rect via3 [expr {$sx - 0.13}] [expr {$ty - 0.13}] [expr {$sx + 0.13}] [expr {$ty + 0.13}]
-        dict lappend spine_points $net $ty
-    }
-    rect m2 [expr {$x_min - 0.3}] [expr {$ty - $tw / 2.0}] [expr {$x_max + 0.3}] [expr {$ty + $tw / 2.0}]
-}
+# SPINE ENDS
 foreach strap $straps {
-    lassign $strap net sy width_of x_start
+    lassign $strap net sy width_of x_end
     lassign [dict get $spine_at $net] sx sw
-    rect m3 $x_start [expr {$sy - $width_of / 2.0}] [expr {$sx + $sw / 2.0}] [expr {$sy + $width_of / 2.0}]
+    rect m4 [expr {$sx - $sw / 2.0}] [expr {$sy - $width_of / 2.0}] $x_end [expr {$sy + $width_of / 2.0}]
     rect via3 [expr {$sx - $sw / 2.0 + 0.1}] [expr {$sy - $width_of / 2.0 + 0.1}] [expr {$sx + $sw / 2.0 - 0.1}] [expr {$sy + $width_of / 2.0 - 0.1}]
     dict lappend spine_points $net $sy
 }
@@ -569,10 +601,10 @@ foreach net $spine_nets {
     set ys [dict get $spine_points $net]
     set low [expr {[tcl::mathfunc::min {*}$ys] - 1.2}]
     set high [expr {[tcl::mathfunc::max {*}$ys] + 1.2}]
-    rect m4 [expr {$sx - $sw / 2.0}] $low [expr {$sx + $sw / 2.0}] $high
+    rect m3 [expr {$sx - $sw / 2.0}] $low [expr {$sx + $sw / 2.0}] $high
     if {[lsearch -exact $ports($top) $net] >= 0} {
         box values [snap [expr {$sx - 0.1}]]um [snap [expr {$low + 0.3}]]um [snap [expr {$sx + 0.1}]]um [snap [expr {$low + 0.5}]]um
-        label $net c m4
+        label $net c m3
     }
 }
 
