@@ -508,8 +508,8 @@ proc block_size {block} {
     lassign $block name nets w l columns lines count
     return [list [expr {$columns * $w + ($columns - 1) * $mim_gap + 1.2}] [expr {$lines * $l + ($lines - 1) * $mim_gap + 1.2}]]
 }
-# Flying capacitors first, tallest first; then the kick capacitors, shortest first, so that
-# the taller ones take the later strap heights of a shelf. Each shifter's stacks stay side by side.
+# Flying capacitors first, then the kick capacitors, each tallest first. Each shifter's
+# stacks stay side by side.
 set flying {}
 set kicks {}
 foreach block $blocks {
@@ -520,35 +520,56 @@ proc by_height {a b} {
     set hb [lindex [block_size $b] 1]
     expr {$ha < $hb ? -1 : $ha > $hb ? 1 : 0}
 }
-set blocks [concat [lsort -decreasing -command by_height $flying] [lsort -increasing -command by_height $kicks]]
+set blocks [concat [lsort -decreasing -command by_height $flying] [lsort -decreasing -command by_height $kicks]]
 
 # Shelves right of the spines. Each block of a shelf has its own pair of strap heights, so a
 # strap may pass on Metal4 under the blocks to its left.
 set straps {}           ;# {net y width x_end}
 set shelf_left [expr {$spine_right + 3.0}]
-set shelf_y 0.0
-set shelf_x $shelf_left
-set shelf_index 0
-set shelf_height 0.0
-set mim_right 0.0
+
+# First fit: a block joins the first shelf with room in width and for one more strap pair.
+proc strap_width {block} {
+    global wide_nets
+    lassign [lindex $block 1] top_net bottom_net
+    return [expr {[lsearch -exact $wide_nets $top_net] >= 0 || [lsearch -exact $wide_nets $bottom_net] >= 0 ? 2.0 : 1.0}]
+}
+set shelves {}          ;# {width_used bands_used height {block bottom_strap_y top_strap_y}...}
 foreach block $blocks {
+    lassign [block_size $block] block_w block_h
+    set strap [strap_width $block]
+    set placed 0
+    for {set k 0} {$k < [llength $shelves]} {incr k} {
+        lassign [lindex $shelves $k] used bands height members
+        set yb [expr {$bands + 1.0 + $strap / 2.0}]
+        set yt [expr {$yb + $strap + 1.0}]
+        if {$used + $block_w + 9.0 <= $shelf_width_max && $yt + $strap / 2.0 + 1.0 <= $height} {
+            lset shelves $k [list [expr {$used + $block_w + 9.0}] [expr {$yt + $strap / 2.0}] $height [concat $members [list [list $block $yb $yt]]]]
+            set placed 1
+            break
+        }
+    }
+    if {!$placed} {
+        set yb [expr {1.0 + $strap / 2.0}]
+        set yt [expr {$yb + $strap + 1.0}]
+        lappend shelves [list [expr {$block_w + 9.0}] [expr {$yt + $strap / 2.0}] $block_h [list [list $block $yb $yt]]]
+    }
+}
+
+set shelf_y 0.0
+set mim_right 0.0
+foreach shelf $shelves {
+  lassign $shelf used bands shelf_height members
+  set shelf_x $shelf_left
+  foreach member $members {
+    lassign $member block yb yt
     lassign $block name nets w l columns lines count
     lassign [block_size $block] block_w block_h
     lassign $nets top_net bottom_net
-    set wide [expr {[lsearch -exact $wide_nets $top_net] >= 0 || [lsearch -exact $wide_nets $bottom_net] >= 0}]
-    set pitch [expr {$wide ? 3.6 : 2.4}]
-    set strap [expr {$wide ? 2.0 : 1.0}]
-    set bands_needed [expr {1.5 + $pitch * (2 * $shelf_index + 1) + $strap}]
-    if {$shelf_x + $block_w + 9.0 - $shelf_left > $shelf_width_max || ($shelf_index > 0 && $bands_needed > $block_h)} {
-        set shelf_y [expr {$shelf_y + $shelf_height + 3.0}]
-        set shelf_x $shelf_left
-        set shelf_index 0
-        set shelf_height 0.0
-    }
+    set strap [strap_width $block]
+    set yb [expr {$shelf_y + $yb}]
+    set yt [expr {$shelf_y + $yt}]
     set x0 [expr {$shelf_x + 7.0}]
     set y0 $shelf_y
-    set yb [expr {$y0 + 1.5 + $pitch * 2 * $shelf_index}]
-    set yt [expr {$yb + $pitch}]
 
     # plates; TopMetal1 goes down before the MIM so that Vmim stays a contact
     rect m5 $x0 $y0 [expr {$x0 + $block_w}] [expr {$y0 + $block_h}]
@@ -565,16 +586,18 @@ foreach block $blocks {
         }
     }
 
-    # bottom plate tab, its via4 clear of the MIM (MIM.i)
+    # Bottom plate tab, its via4 clear of the MIM (MIM.i). It climbs the left side to the
+    # block's strap height, which may lie above a short block.
     set half [expr {$strap / 2.0 + 0.2}]
-    rect m5 [expr {$units_left - 3.0}] [expr {$yb - $half}] $units_left [expr {$yb + $half}]
+    rect m5 [expr {$units_left - 3.0}] $y0 [expr {$units_left - 0.6}] [expr {max($y0 + 1.0, $yb + $half)}]
     set vx [expr {$units_left - 2.1}]
     rect via4 [expr {$vx - 0.5}] [expr {$yb - $strap / 2.0}] [expr {$vx + 0.5}] [expr {$yb + $strap / 2.0}]
     rect m4 [expr {$vx - 0.7}] [expr {$yb - $half}] [expr {$vx + 0.7}] [expr {$yb + $half}]
     lappend straps [list $bottom_net $yb $strap [expr {$vx + 0.7}]]
 
-    # top plate tab to a Metal5 island that drops to Metal4
-    rect m6 [expr {$units_left - 7.0}] [expr {$yt - $half - 0.2}] [expr {$units_left + 1.0}] [expr {$yt + $half + 0.2}]
+    # Top plate tab along the bottom of the plate, then up the far left to a Metal5 island
+    rect m6 [expr {$units_left - 7.0}] [expr {$y0 + 0.6}] [expr {$units_left + 1.0}] [expr {$y0 + 2.6}]
+    rect m6 [expr {$units_left - 7.0}] [expr {$y0 + 0.6}] [expr {$units_left - 4.0}] [expr {$yt + $half + 0.2}]
     set ix [expr {$units_left - 5.5}]
     rect m5 [expr {$ix - 1.0}] [expr {$yt - $half}] [expr {$ix + 1.0}] [expr {$yt + $half}]
     rect via5 [expr {$ix - 0.6}] [expr {$yt - $strap / 2.0 + 0.05}] [expr {$ix + 0.6}] [expr {$yt + $strap / 2.0 - 0.05}]
@@ -583,9 +606,9 @@ foreach block $blocks {
     lappend straps [list $top_net $yt $strap [expr {$ix + 0.7}]]
 
     set shelf_x [expr {$x0 + $block_w + $block_gap}]
-    set shelf_height [expr {max($shelf_height, $block_h)}]
     set mim_right [expr {max($mim_right, $shelf_x)}]
-    incr shelf_index
+  }
+  set shelf_y [expr {$shelf_y + $shelf_height + 3.0}]
 }
 
 # SPINE ENDS
