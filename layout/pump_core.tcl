@@ -9,11 +9,10 @@ set top pump_core
 set skipped_cells {nonoverlap}
 
 set grid 0.005
-set slot_pitch 0.6          ;# stub pitch along a row
+set slot_pitch 1.2          ;# stub pitch along a row; the paired row sits half a pitch over
 set contact_gap 0.40        ;# source or drain stripe between gates
 set dogbone_gap 0.46        ;# stripe where the finger is under 0.3 um
 set device_gap 0.6          ;# between device outlines in a row
-set row_width_max 110.0
 set track_width 0.3
 set track_wide 1.0
 set channel_min 3.0
@@ -147,24 +146,18 @@ proc row_kind {model body isolated} {
 }
 
 # DEVICE
-# One transistor in a row: gate bar at the bottom, drain bar above it, fingers, source bar on
-# top. Returns {x_end stubs}, each stub {x y net}.
-proc draw_mos {kind x0 device yd hsd_row} {
+# One transistor: gate bar at the bottom, drain bar above it, fingers, source bar on top,
+# in the row's own coordinates. Stubs sit on a 1.2 um grid at the row's phase, so the
+# stubs of the two rows that share a channel never meet. Returns {x_end stubs}.
+proc draw_mos {kind x0 device yd hsd_row phase} {
     global contact_gap dogbone_gap slot_pitch
     lassign $device name model nets params
     lassign $nets drain gate source body
-    set nf [expr {[dict exists $params ng] ? int([dict get $params ng]) : 1}]
-    set w [expr {[spice_number [dict get $params w]] * 1e6}]
-    set l [expr {[spice_number [dict get $params l]] * 1e6}]
-    set finger [snap [expr {$w / $nf}]]
+    lassign [device_size $device] nf w l finger gap natural outline
     set dogbone [expr {$finger < 0.3}]
-    set gap [expr {$dogbone ? $dogbone_gap : $contact_gap}]
     set hsd [expr {$dogbone ? 0.3 : $finger}]
-    set natural [expr {$nf * $l + ($nf + 1) * $gap}]
-    set outline [expr {max($natural, 3 * $slot_pitch)}]
     set left [expr {$x0 + ($outline - $natural) / 2.0}]
     set right [expr {$left + $natural}]
-
     set diff [dict get $kind diff]
     set contact [dict get $kind contact]
 
@@ -208,7 +201,7 @@ proc draw_mos {kind x0 device yd hsd_row} {
 
     # Wide devices get a source, drain and gate stub every three slots.
     set stubs {}
-    for {set x [expr {$x0 + 0.3}]} {$x + 2 * $slot_pitch + 0.3 < $x0 + $outline + 1e-6} {set x [expr {$x + 3 * $slot_pitch}]} {
+    for {set x [expr {$x0 + $phase}]} {$x + 2 * $slot_pitch + 0.3 < $x0 + $outline + 1e-6} {set x [expr {$x + 3 * $slot_pitch}]} {
         lappend stubs [list $x [expr {$s_top + 0.15}] $source]
         lappend stubs [list [expr {$x + $slot_pitch}] 1.78 $drain]
         lappend stubs [list [expr {$x + 2 * $slot_pitch}] 1.28 $gate]
@@ -216,102 +209,121 @@ proc draw_mos {kind x0 device yd hsd_row} {
     return [list [expr {$x0 + $outline}] $stubs]
 }
 
+proc device_size {device} {
+    global contact_gap dogbone_gap slot_pitch
+    lassign $device name model nets params
+    set nf [expr {[dict exists $params ng] ? int([dict get $params ng]) : 1}]
+    set w [expr {[spice_number [dict get $params w]] * 1e6}]
+    set l [expr {[spice_number [dict get $params l]] * 1e6}]
+    set finger [snap [expr {$w / $nf}]]
+    set gap [expr {$finger < 0.3 ? $dogbone_gap : $contact_gap}]
+    set natural [expr {$nf * $l + ($nf + 1) * $gap}]
+    set outline [expr {max($natural, 3 * $slot_pitch)}]
+    return [list $nf $w $l $finger $gap $natural $outline]
+}
+
+# ROW PLACEMENT
+# Device left edges on the slot grid, relative to the row's left edge, and the row width.
+proc row_places {members isolated} {
+    global slot_pitch device_gap
+    set inset [expr {$isolated ? 4.8 : 0.0}]
+    set x [expr {$inset + 1.2}]
+    set places {}
+    foreach device $members {
+        set x [expr {ceil($x / $slot_pitch - 1e-6) * $slot_pitch}]
+        lappend places $x
+        set x [expr {$x + [lindex [device_size $device] 6] + $device_gap}]
+    }
+    return [list $places [expr {$x + 0.6 + $inset}]]
+}
+
+# Every rectangle of a row goes through here: moved to the row's height, and turned upside
+# down for the upper row of a pair.
+proc row_rect {layer x1 y1 x2 y2} {
+    global row_offset row_mirror
+    if {$row_mirror} {
+        rect_plain $layer $x1 [expr {$row_offset - $y2}] $x2 [expr {$row_offset - $y1}]
+    } else {
+        rect_plain $layer $x1 [expr {$row_offset + $y1}] $x2 [expr {$row_offset + $y2}]
+    }
+}
+proc row_y {y} {
+    global row_offset row_mirror
+    return [expr {$row_mirror ? $row_offset - $y : $row_offset + $y}]
+}
+
 # ROW
-# Draws the devices of a row at height y0. Returns {height stubs}; stub y are absolute.
-proc draw_row {kind devices x0 y0 body ring_net} {
-    global device_gap slot_pitch
+# Draws a row with its left edge at x0. Its own y runs from the tap strip (0) towards the
+# channel; y0 is where that 0 lands, and mirror turns the row upside down. Returns
+# {width far_edge near_edge stubs}: edges in the row's own y, stubs in absolute y.
+proc draw_row {kind devices x0 y0 body ring_net mirror} {
+    global row_offset row_mirror slot_pitch
+    set row_offset $y0
+    set row_mirror $mirror
+    set phase [expr {$mirror ? 0.9 : 0.3}]
     set hsd_row 0.3
     foreach device $devices {
-        lassign $device name model nets params
-        set nf [expr {[dict exists $params ng] ? int([dict get $params ng]) : 1}]
-        set finger [expr {[spice_number [dict get $params w]] * 1e6 / $nf}]
-        set hsd_row [expr {max($hsd_row, $finger)}]
+        set hsd_row [expr {max($hsd_row, [lindex [device_size $device] 3])}]
     }
     set yd 2.2
     set isolated [dict get $kind isolated]
-    set inset [expr {$isolated ? 4.5 : 0.0}]
+    set inset [expr {$isolated ? 4.8 : 0.0}]
+    lassign [row_places $devices $isolated] places width
 
-    pushbox
-    box values 0 0 0 0
+    rename rect rect_plain
+    rename row_rect rect
     set stubs {}
-    set x [expr {$x0 + $inset + 1.2}]
-    # draw at the origin's height, then move everything by y0 through the stub list only:
-    # the row is drawn in place by shifting every rect call.
-    global row_offset
-    set row_offset $y0
-    foreach device $devices {
-        lassign [draw_mos_shifted $kind $x $device $yd $hsd_row] x_end found
-        set stubs [concat $stubs $found]
-        set x [expr {$x_end + $device_gap}]
+    foreach device $devices place $places {
+        lassign [draw_mos $kind [expr {$x0 + $place}] $device $yd $hsd_row $phase] x_end found
+        foreach stub $found {
+            lassign $stub sx sy net
+            lappend stubs [list $sx [row_y $sy] $net]
+        }
     }
-    set x_right [expr {$x + 0.6}]
+    set x_right [expr {$x0 + $width - $inset}]
     set s_top [expr {$yd + $hsd_row + 0.25 + 0.3}]
 
-    # tap strip along the bottom, and its stub at the left end
+    # tap strip along the far side, its stub at the left end
     set tap_left [expr {$x0 + $inset + 0.1}]
-    shifted_rect [dict get $kind tap] $tap_left 0 $x_right 0.5
-    shifted_rect [dict get $kind tap_contact] [expr {$tap_left + 0.6}] 0.09 [expr {$x_right - 0.1}] 0.41
-    shifted_rect m1 [expr {$tap_left + 0.05}] 0.07 [expr {$x_right - 0.05}] 0.43
-    shifted_rect m1 $tap_left 0.07 [expr {$tap_left + 0.5}] 0.6
-    lappend stubs [list [expr {$tap_left + 0.25}] [expr {$y0 + 0.25}] $body]
+    rect [dict get $kind tap] $tap_left 0 $x_right 0.5
+    rect [dict get $kind tap_contact] [expr {$tap_left + 1.1}] 0.09 [expr {$x_right - 0.1}] 0.41
+    rect m1 [expr {$tap_left + 0.05}] 0.07 [expr {$x_right - 0.05}] 0.43
+    lappend stubs [list [expr {$x0 + $inset + $phase}] [row_y 0.25] $body]
 
     set margin [dict get $kind well_margin]
     if {[dict get $kind p]} {
-        shifted_rect nwell [expr {$tap_left - $margin}] [expr {-$margin}] [expr {$x_right + $margin}] [expr {$s_top + $margin}]
+        rect nwell [expr {$tap_left - $margin}] [expr {-$margin}] [expr {$x_right + $margin}] [expr {$s_top + $margin}]
     }
-    set top_edge $s_top
+    set near $s_top
+    set far [expr {-[dict get $kind well_margin]}]
     if {$isolated} {
-        # nBuLay with an NWell ring; the ring's tap runs along its top side.
+        # nBuLay with an NWell ring; the ring's tap runs along its channel side.
         set outer_left $x0
         set outer_right [expr {$x_right + $inset}]
         set outer_bottom -4.0
         set outer_top [expr {$s_top + 4.0}]
-        shifted_rect dnwell [expr {$outer_left + 1.0}] [expr {$outer_bottom + 1.0}] [expr {$outer_right - 1.0}] [expr {$outer_top - 1.0}]
-        shifted_rect nwell $outer_left $outer_bottom $outer_right [expr {$outer_bottom + 2.8}]
-        shifted_rect nwell $outer_left [expr {$outer_top - 2.8}] $outer_right $outer_top
-        shifted_rect nwell $outer_left $outer_bottom [expr {$outer_left + 2.8}] $outer_top
-        shifted_rect nwell [expr {$outer_right - 2.8}] $outer_bottom $outer_right $outer_top
+        rect dnwell [expr {$outer_left + 1.0}] [expr {$outer_bottom + 1.0}] [expr {$outer_right - 1.0}] [expr {$outer_top - 1.0}]
+        rect nwell $outer_left $outer_bottom $outer_right [expr {$outer_bottom + 2.8}]
+        rect nwell $outer_left [expr {$outer_top - 2.8}] $outer_right $outer_top
+        rect nwell $outer_left $outer_bottom [expr {$outer_left + 2.8}] $outer_top
+        rect nwell [expr {$outer_right - 2.8}] $outer_bottom $outer_right $outer_top
         set ring_y [expr {$outer_top - 1.6}]
-        shifted_rect hvnsd [expr {$outer_left + 1.3}] [expr {$ring_y - 0.3}] [expr {$outer_right - 1.3}] [expr {$ring_y + 0.3}]
-        shifted_rect hvnsc [expr {$outer_left + 2.3}] [expr {$ring_y - 0.16}] [expr {$outer_right - 1.4}] [expr {$ring_y + 0.16}]
-        shifted_rect m1 [expr {$outer_left + 1.35}] [expr {$ring_y - 0.2}] [expr {$outer_right - 1.35}] [expr {$ring_y + 0.2}]
-        lappend stubs [list [expr {$outer_left + 1.8}] [expr {$y0 + $ring_y}] $ring_net]
+        rect hvnsd [expr {$outer_left + 1.3}] [expr {$ring_y - 0.3}] [expr {$outer_right - 1.3}] [expr {$ring_y + 0.3}]
+        rect hvnsc [expr {$outer_left + 2.3}] [expr {$ring_y - 0.16}] [expr {$outer_right - 1.4}] [expr {$ring_y + 0.16}]
+        rect m1 [expr {$outer_left + 1.35}] [expr {$ring_y - 0.2}] [expr {$outer_right - 1.35}] [expr {$ring_y + 0.2}]
+        lappend stubs [list [expr {$outer_left + 1.2 + $phase}] [row_y $ring_y] $ring_net]
 
-        # substrate tie below the ring, so that no N+ of the row is far from one
-        shifted_rect hvpsd [expr {$outer_left + 0.1}] -5.6 [expr {$outer_right - 0.1}] -5.0
-        shifted_rect hvpsc [expr {$outer_left + 1.0}] -5.46 [expr {$outer_right - 0.2}] -5.14
-        shifted_rect m1 [expr {$outer_left + 0.15}] -5.5 [expr {$outer_right - 0.15}] -5.1
-        lappend stubs [list [expr {$outer_left + 0.6}] [expr {$y0 - 5.3}] vss]
-        set top_edge $outer_top
-        set x_right $outer_right
+        # substrate tie beyond the ring, so that no N+ of the row is far from one
+        rect hvpsd [expr {$outer_left + 0.1}] -5.6 [expr {$outer_right - 0.1}] -5.0
+        rect hvpsc [expr {$outer_left + 1.0}] -5.46 [expr {$outer_right - 0.2}] -5.14
+        rect m1 [expr {$outer_left + 0.15}] -5.5 [expr {$outer_right - 0.15}] -5.1
+        lappend stubs [list [expr {$outer_left + $phase}] [row_y -5.3] vss]
+        set near $outer_top
+        set far -5.6
     }
-    popbox
-    return [list [expr {$x_right - $x0}] $top_edge $stubs]
-}
-
-proc shifted_rect {layer x1 y1 x2 y2} {
-    global row_offset
-    rect $layer $x1 [expr {$y1 + $row_offset}] $x2 [expr {$y2 + $row_offset}]
-}
-
-# draw_mos with every rectangle moved up by row_offset
-proc draw_mos_shifted {kind x device yd hsd_row} {
-    global row_offset
-    rename rect rect_plain
-    proc rect {layer x1 y1 x2 y2} {
-        global row_offset
-        rect_plain $layer $x1 [expr {$y1 + $row_offset}] $x2 [expr {$y2 + $row_offset}]
-    }
-    set result [draw_mos $kind $x $device $yd $hsd_row]
-    rename rect {}
+    rename rect row_rect
     rename rect_plain rect
-    lassign $result x_end stubs
-    set moved {}
-    foreach stub $stubs {
-        lassign $stub sx sy net
-        lappend moved [list $sx [expr {$sy + $row_offset}] $net]
-    }
-    return [list $x_end $moved]
+    return [list $width $far $near $stubs]
 }
 
 # READ AND GROUP
@@ -334,53 +346,43 @@ foreach device $devices {
     }
 }
 
-set groups {}
+# Each buffer is a pair of rows. Each transfer switch shares its rows with the shifters and
+# gate control that drive it: PMOS above the channel, NMOS below.
+set bundle_of {
+    xbuffer1 buffer1 xbuffer2 buffer2 xbuffer3 buffer3
+    xchain/xm1 stage1 xgate1 stage1
+    xchain/xm2 stage2 xhung2 stage2 xstand2 stage2 xgate2 stage2
+    xchain/xm3 stage3 xhung3 stage3 xstand3 stage3 xgate3 stage3
+    xchain/xm4 stage4 xhung4 stage4
+}
+set pairs {}
 foreach device $transistors {
     lassign $device name model nets params
+    set bundle ""
+    dict for {prefix candidate} $bundle_of {
+        if {$name eq $prefix || [string match "$prefix/*" $name]} { set bundle $candidate }
+    }
+    if {$bundle eq ""} { error "$name belongs to no row pair" }
     set body [lindex $nets 3]
     set isolated [expr {[string match "*nmos*" $model] && [dict exists $isolation $body]}]
-    dict lappend groups [list $model $body $isolated] $device
-}
-
-# Rows no wider than row_width_max
-proc device_outline {device} {
-    global contact_gap dogbone_gap slot_pitch device_gap
-    lassign $device name model nets params
-    set nf [expr {[dict exists $params ng] ? int([dict get $params ng]) : 1}]
-    set w [expr {[spice_number [dict get $params w]] * 1e6}]
-    set l [expr {[spice_number [dict get $params l]] * 1e6}]
-    set gap [expr {$w / $nf < 0.3 ? $dogbone_gap : $contact_gap}]
-    return [expr {max($nf * $l + ($nf + 1) * $gap, 3 * $slot_pitch) + $device_gap}]
-}
-
-set rows {}
-dict for {key members} $groups {
-    set current {}
-    set width 0
-    foreach device $members {
-        set outline [device_outline $device]
-        if {$width + $outline > $row_width_max && [llength $current]} {
-            lappend rows [list $key $current]
-            set current {}
-            set width 0
-        }
-        lappend current $device
-        set width [expr {$width + $outline}]
+    set side [expr {[string match "*pmos*" $model] ? "upper" : "lower"}]
+    if {[dict exists $pairs $bundle $side]} {
+        lassign [dict get $pairs $bundle $side] key members
+        if {$key ne [list $model $body $isolated]} { error "$name differs in kind or body from its row" }
+        dict set pairs $bundle $side [list $key [concat $members [list $device]]]
+    } else {
+        dict set pairs $bundle $side [list [list $model $body $isolated] [list $device]]
     }
-    lappend rows [list $key $current]
 }
 
-proc row_width {members isolated} {
-    set inset [expr {$isolated ? 4.5 : 0.0}]
-    set width [expr {2 * $inset + 1.8}]
-    foreach device $members { set width [expr {$width + [device_outline $device]}] }
-    return $width
-}
 set row_region 0.0
-foreach row $rows {
-    lassign $row key members
-    set row_region [expr {max($row_region, [row_width $members [lindex $key 2]])}]
+dict for {bundle sides} $pairs {
+    dict for {side row} $sides {
+        lassign $row key members
+        set row_region [expr {max($row_region, [lindex [row_places $members [lindex $key 2]] 1])}]
+    }
 }
+set row_region [expr {ceil($row_region / (2 * $slot_pitch)) * 2 * $slot_pitch}]
 
 # DRAW
 drc off
@@ -390,26 +392,44 @@ erase
 
 # TRANSISTOR ROWS AND CHANNELS
 set y 0.0
-set row_right 0.0
+set row_right $row_region
 set tracks {}          ;# {net y width x_min x_max}
-set channel_spans {}
-foreach row $rows {
-    lassign $row key members
-    lassign $key model body isolated
-    set kind [row_kind $model $body $isolated]
-    set ring_net [expr {$isolated ? [dict get $isolation $body] : ""}]
-    set base [snap [expr {$isolated ? $y + 6.5 : $y}]]
-    set row_left [snap [expr {$row_region - [row_width $members $isolated]}]]
-    lassign [draw_row $kind $members $row_left $base $body $ring_net] width top_edge stubs
-    set row_right [expr {max($row_right, $row_left + $width)}]
+set row_count 0
+dict for {bundle sides} $pairs {
+    set stubs {}
 
-    # one track for each net of the row, in the channel above it
+    # lower row, its tap strip at the bottom
+    set channel_y [expr {$y + 1.0}]
+    if {[dict exists $sides lower]} {
+        lassign [dict get $sides lower] key members
+        lassign $key model body isolated
+        set kind [row_kind $model $body $isolated]
+        set ring_net [expr {$isolated ? [dict get $isolation $body] : ""}]
+        set width [lindex [row_places $members $isolated] 1]
+        set row_left [expr {floor(($row_region - $width) / (2 * $slot_pitch)) * 2 * $slot_pitch}]
+        set base [snap [expr {$y + ($isolated ? 5.6 : [dict get $kind well_margin])}]]
+        lassign [draw_row $kind $members $row_left $base $body $ring_net 0] width far near found
+        set stubs [concat $stubs $found]
+        set channel_y [expr {$base + $near + 1.0}]
+        incr row_count
+    }
+
+    # one track for each net of the pair
     set nets {}
-    foreach stub $stubs {
-        set net [lindex $stub 2]
+    set upper_stubs {}
+    if {[dict exists $sides upper]} {
+        lassign [dict get $sides upper] key members
+        # net list only; the row is drawn once the channel height is known
+        foreach device $members {
+            lassign $device name model device_nets params
+            foreach net [list [lindex $device_nets 0] [lindex $device_nets 1] [lindex $device_nets 2]] { lappend upper_stubs $net }
+        }
+        lappend upper_stubs [lindex $key 1]
+    }
+    foreach net [concat [lmap stub $stubs {lindex $stub 2}] $upper_stubs] {
         if {[lsearch -exact $nets $net] < 0} { lappend nets $net }
     }
-    set track_y [expr {$base + $top_edge + 1.0}]
+    set track_y $channel_y
     set positions {}
     foreach net $nets {
         set width_of [expr {[lsearch -exact $wide_nets $net] >= 0 ? $track_wide : $track_width}]
@@ -417,12 +437,32 @@ foreach row $rows {
         dict set positions $net [list $centre $width_of]
         set track_y [expr {$centre + $width_of / 2.0 + 0.35}]
     }
+    set channel_top [expr {max($track_y + 0.65, $channel_y + $channel_min)}]
+
+    # upper row, upside down, its source bars facing the channel
+    set y_next $channel_top
+    if {[dict exists $sides upper]} {
+        lassign [dict get $sides upper] key members
+        lassign $key model body isolated
+        set kind [row_kind $model $body $isolated]
+        set width [lindex [row_places $members $isolated] 1]
+        set row_left [expr {floor(($row_region - $width) / (2 * $slot_pitch)) * 2 * $slot_pitch}]
+        set hsd_row 0.3
+        foreach device $members { set hsd_row [expr {max($hsd_row, [lindex [device_size $device] 3])}] }
+        set near [expr {2.2 + $hsd_row + 0.25 + 0.3}]
+        set base [snap [expr {$channel_top + $near}]]
+        lassign [draw_row $kind $members $row_left $base $body "" 1] width far near found
+        set stubs [concat $stubs $found]
+        set y_next [expr {$base - $far}]
+        incr row_count
+    }
+
     foreach stub $stubs {
         lassign $stub sx sy net
         lassign [dict get $positions $net] ty tw
         via_stack $sx $sy 1 3
         rect m2 [expr {$sx - 0.15}] [expr {$sy - 0.25}] [expr {$sx + 0.15}] [expr {$sy + 0.25}]
-        rect m3 [expr {$sx - 0.15}] [expr {$sy - 0.2}] [expr {$sx + 0.15}] [expr {$ty + 0.2}]
+        rect m3 [expr {$sx - 0.15}] [expr {min($sy, $ty) - 0.2}] [expr {$sx + 0.15}] [expr {max($sy, $ty) + 0.2}]
         rect via2 [expr {$sx - 0.13}] [expr {$ty - 0.13}] [expr {$sx + 0.13}] [expr {$ty + 0.13}]
         dict lappend track_points $net [list $sx $ty $tw]
     }
@@ -434,11 +474,11 @@ foreach row $rows {
         }
         lappend tracks [list $net $ty $tw [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
     }
-    set y [expr {max($track_y + 0.5, $base + $top_edge + $channel_min) + $row_gap}]
+    set y [expr {$y_next + $row_gap}]
 }
 set rows_top $y
 
-# Nets that leave their row: ports, nets of several rows, and capacitor plates
+# Nets that leave their pair: ports, nets of several pairs, and capacitor plates
 set net_rows {}
 foreach track $tracks { dict incr net_rows [lindex $track 0] }
 set spine_nets $ports($top)
