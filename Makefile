@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 PYTHON ?= python3
 
-.PHONY: all setup netlists logic layout test signoff check fast-tt clean
+.PHONY: all setup netlists logic layout layout-png test signoff check fast-tt clean
 
 all: netlists logic
 
@@ -74,3 +74,7 @@ build/layout/pump_core.gds: layout/pump_core.tcl spice/pump_core.spice $(NETLIST
 build/lvs/pump_core.spice: $(CORE_CELLS:%=build/netlist/%.spice) spice/pump_core.spice
 	@mkdir -p build/lvs
 	cat $^ | grep -v -i -e ' cparasitic ' -e ' isolbox ' > $@
+
+# The committed picture doc/pump_core.png is made by this rule from the built GDS.
+layout-png: build/layout/pump_core.gds
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/pump_core.gds doc/pump_core.png

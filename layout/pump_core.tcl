@@ -1,6 +1,3 @@
-# Magic batch script: draws pump_core from its schematic netlists into build/layout.
-# Run from the project root with the kit's magicrc (make layout).
-
 # SIZES AND PITCHES (um)
 # Every device size is read from the schematic netlists, so a resized device is redrawn
 # by running this script again.

@@ -1,4 +1,3 @@
-"""Render a GDS to a small PNG with the kit's layer colours: layout_png.py GDS PNG."""
 import os
 import sys
 
