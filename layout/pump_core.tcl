@@ -3,7 +3,6 @@
 # by running this script again.
 set netlist_files [concat [lsort [glob build/netlist/*.spice]] spice/pump_core.spice]
 set top pump_core
-set skipped_cells {nonoverlap}
 
 set grid 0.005
 set slot_pitch 1.2          ;# stub pitch along a row; the paired row sits half a pitch over
@@ -391,7 +390,6 @@ erase
 set y 0.0
 set row_right $row_region
 set tracks {}          ;# {net y width x_min x_max}
-set row_count 0
 dict for {bundle sides} $pairs {
     set stubs {}
 
@@ -408,7 +406,6 @@ dict for {bundle sides} $pairs {
         lassign [draw_row $kind $members $row_left $base $body $ring_net 0] width far near found
         set stubs [concat $stubs $found]
         set channel_y [expr {$base + $near + 1.0}]
-        incr row_count
     }
 
     # one track for each net of the pair
@@ -451,7 +448,6 @@ dict for {bundle sides} $pairs {
         lassign [draw_row $kind $members $row_left $base $body "" 1] width far near found
         set stubs [concat $stubs $found]
         set y_next [expr {$base - $far}]
-        incr row_count
     }
 
     foreach stub $stubs {
@@ -670,7 +666,6 @@ foreach net $spine_nets {
 
 # OUTPUT
 select top cell
-set area [box values]
 puts "BOUNDS [box values]"
 file mkdir build/layout
 cd build/layout
