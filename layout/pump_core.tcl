@@ -478,9 +478,28 @@ set spine_nets $ports($top)
 dict for {net count} $net_rows {
     if {$count > 1 && [lsearch -exact $spine_nets $net] < 0} { lappend spine_nets $net }
 }
+
+# A stack midpoint (the bottom of one capacitor and the top of one other, and nothing else)
+# is joined on Metal5 beside its two capacitors and gets no spine.
+set transistor_nets {}
+foreach device $transistors {
+    foreach net [lindex $device 2] { dict set transistor_nets $net 1 }
+}
+set plate_uses {}
+foreach device $capacitors {
+    lassign [lindex $device 2] top_net bottom_net
+    dict lappend plate_uses $top_net top
+    dict lappend plate_uses $bottom_net bottom
+}
+set private {}
+dict for {net uses} $plate_uses {
+    if {[lsort $uses] eq {bottom top} && ![dict exists $transistor_nets $net] && [lsearch -exact $ports($top) $net] < 0} {
+        lappend private $net
+    }
+}
 foreach device $capacitors {
     foreach net [lrange [lindex $device 2] 0 1] {
-        if {[lsearch -exact $spine_nets $net] < 0} { lappend spine_nets $net }
+        if {[lsearch -exact $spine_nets $net] < 0 && [lsearch -exact $private $net] < 0} { lappend spine_nets $net }
     }
 }
 
@@ -541,8 +560,8 @@ proc block_size {block} {
     lassign $block name nets w l columns lines count
     return [list [expr {$columns * $w + ($columns - 1) * $mim_gap + 1.2}] [expr {$lines * $l + ($lines - 1) * $mim_gap + 1.2}]]
 }
-# Flying capacitors first, then the kick capacitors, each tallest first. Each shifter's
-# stacks stay side by side.
+# Flying capacitors first, tallest first, then the kick capacitors in netlist order, so that
+# each shifter's stacks stay side by side.
 set flying {}
 set kicks {}
 foreach block $blocks {
@@ -553,7 +572,18 @@ proc by_height {a b} {
     set hb [lindex [block_size $b] 1]
     expr {$ha < $hb ? -1 : $ha > $hb ? 1 : 0}
 }
-set blocks [concat [lsort -decreasing -command by_height $flying] [lsort -decreasing -command by_height $kicks]]
+set blocks [concat [lsort -decreasing -command by_height $flying] $kicks]
+
+# The two capacitors of a stack are placed as one unit, the lower one right of the upper.
+set units {}
+foreach block $blocks {
+    set top_net [lindex $block 1 0]
+    if {[llength $units] && [lsearch -exact $private $top_net] >= 0 && [lindex [lindex $units end end] 1 1] eq $top_net} {
+        lset units end [concat [lindex $units end] [list $block]]
+    } else {
+        lappend units [list $block]
+    }
+}
 
 # Shelves right of the spines. Each block of a shelf has its own pair of strap heights, so a
 # strap may pass on Metal4 under the blocks to its left.
@@ -564,27 +594,36 @@ set shelf_left [expr {$spine_right + 3.0}]
 proc strap_width {block} {
     global wide_nets
     lassign [lindex $block 1] top_net bottom_net
-    return [expr {[lsearch -exact $wide_nets $top_net] >= 0 || [lsearch -exact $wide_nets $bottom_net] >= 0 ? 2.0 : 1.0}]
+    return [expr {[lsearch -exact $wide_nets $top_net] >= 0 || [lsearch -exact $wide_nets $bottom_net] >= 0 ? 2.0 : 0.5}]
 }
 set shelves {}          ;# {width_used bands_used height {block bottom_strap_y top_strap_y}...}
-foreach block $blocks {
-    lassign [block_size $block] block_w block_h
-    set strap [strap_width $block]
-    set placed 0
-    for {set k 0} {$k < [llength $shelves]} {incr k} {
-        lassign [lindex $shelves $k] used bands height members
+proc place_unit {unit used bands} {
+    set placed {}
+    foreach block $unit {
+        set strap [strap_width $block]
         set yb [expr {$bands + 1.0 + $strap / 2.0}]
         set yt [expr {$yb + $strap + 1.0}]
-        if {$used + $block_w + 9.0 <= $shelf_width_max && $yt + $strap / 2.0 + 1.0 <= $height} {
-            lset shelves $k [list [expr {$used + $block_w + 9.0}] [expr {$yt + $strap / 2.0}] $height [concat $members [list [list $block $yb $yt]]]]
-            set placed 1
+        set bands [expr {$yt + $strap / 2.0}]
+        set used [expr {$used + [lindex [block_size $block] 0] + 9.0}]
+        lappend placed [list $block $yb $yt]
+    }
+    return [list $used $bands $placed]
+}
+foreach unit $units {
+    set unit_h [lindex [block_size [lindex $unit 0]] 1]
+    set done 0
+    for {set k 0} {$k < [llength $shelves]} {incr k} {
+        lassign [lindex $shelves $k] used bands height members
+        lassign [place_unit $unit $used $bands] used_after bands_after placed
+        if {$used_after <= $shelf_width_max && $bands_after + 1.0 <= $height && $unit_h <= $height} {
+            lset shelves $k [list $used_after $bands_after $height [concat $members $placed]]
+            set done 1
             break
         }
     }
-    if {!$placed} {
-        set yb [expr {1.0 + $strap / 2.0}]
-        set yt [expr {$yb + $strap + 1.0}]
-        lappend shelves [list [expr {$block_w + 9.0}] [expr {$yt + $strap / 2.0}] $block_h [list [list $block $yb $yt]]]
+    if {!$done} {
+        lassign [place_unit $unit 0.0 0.0] used_after bands_after placed
+        lappend shelves [list $used_after $bands_after $unit_h $placed]
     }
 }
 
@@ -621,22 +660,31 @@ foreach shelf $shelves {
 
     # Bottom plate tab, its via4 clear of the MIM (MIM.i). It climbs the left side to the
     # block's strap height, which may lie above a short block.
-    set half [expr {$strap / 2.0 + 0.2}]
-    rect m5 [expr {$units_left - 3.0}] $y0 [expr {$units_left - 0.6}] [expr {max($y0 + 1.0, $yb + $half)}]
-    set vx [expr {$units_left - 2.1}]
-    rect via4 [expr {$vx - 0.5}] [expr {$yb - $strap / 2.0}] [expr {$vx + 0.5}] [expr {$yb + $strap / 2.0}]
-    rect m4 [expr {$vx - 0.7}] [expr {$yb - $half}] [expr {$vx + 0.7}] [expr {$yb + $half}]
-    lappend straps [list $bottom_net $yb $strap [expr {$vx + 0.7}]]
+    set half [expr {max($strap / 2.0 + 0.2, 0.65)}]
+    set via_half [expr {max($strap / 2.0 - 0.05, 0.45)}]
+    if {[lsearch -exact $private $bottom_net] < 0} {
+        rect m5 [expr {$units_left - 3.0}] $y0 [expr {$units_left - 0.6}] [expr {max($y0 + 1.0, $yb + $half)}]
+        set vx [expr {$units_left - 2.1}]
+        rect via4 [expr {$vx - 0.5}] [expr {$yb - $strap / 2.0}] [expr {$vx + 0.5}] [expr {$yb + $strap / 2.0}]
+        rect m4 [expr {$vx - 0.7}] [expr {$yb - $half}] [expr {$vx + 0.7}] [expr {$yb + $half}]
+        lappend straps [list $bottom_net $yb $strap [expr {$vx + 0.7}]]
+    }
 
-    # Top plate tab along the bottom of the plate, then up the far left to a Metal5 island
+    # Top plate tab along the bottom of the plate, then up the far left to a Metal5 island.
+    # A stack's lower capacitor drops its top plate at once and joins the upper one's plate.
     rect m6 [expr {$units_left - 7.0}] [expr {$y0 + 0.6}] [expr {$units_left + 1.0}] [expr {$y0 + 2.6}]
-    rect m6 [expr {$units_left - 7.0}] [expr {$y0 + 0.6}] [expr {$units_left - 4.0}] [expr {$yt + $half + 0.2}]
     set ix [expr {$units_left - 5.5}]
-    rect m5 [expr {$ix - 1.0}] [expr {$yt - $half}] [expr {$ix + 1.0}] [expr {$yt + $half}]
-    rect via5 [expr {$ix - 0.6}] [expr {$yt - $strap / 2.0 + 0.05}] [expr {$ix + 0.6}] [expr {$yt + $strap / 2.0 - 0.05}]
-    rect via4 [expr {$ix - 0.5}] [expr {$yt - $strap / 2.0}] [expr {$ix + 0.5}] [expr {$yt + $strap / 2.0}]
-    rect m4 [expr {$ix - 0.7}] [expr {$yt - $half}] [expr {$ix + 0.7}] [expr {$yt + $half}]
-    lappend straps [list $top_net $yt $strap [expr {$ix + 0.7}]]
+    if {[lsearch -exact $private $top_net] >= 0} {
+        rect m5 [expr {$shelf_x - $block_gap - 0.6}] [expr {$y0 + 0.6}] [expr {$ix + 1.0}] [expr {$y0 + 2.6}]
+        rect via5 [expr {$ix - 0.6}] [expr {$y0 + 1.15}] [expr {$ix + 0.6}] [expr {$y0 + 2.05}]
+    } else {
+        rect m6 [expr {$units_left - 7.0}] [expr {$y0 + 0.6}] [expr {$units_left - 4.0}] [expr {$yt + $half + 0.2}]
+        rect m5 [expr {$ix - 1.0}] [expr {$yt - $half}] [expr {$ix + 1.0}] [expr {$yt + $half}]
+        rect via5 [expr {$ix - 0.6}] [expr {$yt - $via_half}] [expr {$ix + 0.6}] [expr {$yt + $via_half}]
+        rect via4 [expr {$ix - 0.5}] [expr {$yt - $strap / 2.0}] [expr {$ix + 0.5}] [expr {$yt + $strap / 2.0}]
+        rect m4 [expr {$ix - 0.7}] [expr {$yt - $half}] [expr {$ix + 0.7}] [expr {$yt + $half}]
+        lappend straps [list $top_net $yt $strap [expr {$ix + 0.7}]]
+    }
 
     set shelf_x [expr {$x0 + $block_w + $block_gap}]
     set mim_right [expr {max($mim_right, $shelf_x)}]
