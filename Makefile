@@ -5,9 +5,9 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 PYTHON ?= python3
 
-.PHONY: all setup netlists logic layout layout-png test signoff check fast-tt clean
+.PHONY: all setup netlists logic layout switches rules layout-png test signoff check fast-tt clean
 
-all: netlists logic
+all: netlists logic layout switches
 
 # SCHEMATICS
 # xschem wants a writable ~/.xschem, and several netlisters started together
@@ -34,27 +34,6 @@ build/logic/kohva_ctrl.json: rtl/kohva_ctrl.sv rtl/synth.ys
 build/logic/kohva_ctrl.spice: build/logic/kohva_ctrl.json scripts/logic_spice.py
 	$(PYTHON) scripts/logic_spice.py $< $(STDCELL_SPICE) $@
 
-# SET-UP
-setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
-
-# TESTS AND SIGN-OFF
-test: setup
-	$(PYTHON) -m pytest -q
-
-signoff: setup all
-	signoff run signoff/kohva.toml
-
-# The README's test command
-check: test signoff
-
-# One fast-range run at the typical corner
-fast-tt: setup all
-	signoff sim signoff/kohva.toml fast --corner tt --samples 0 --at vdd=1.2
-
-clean:
-	rm -rf build
-
 # LAYOUT
 # pump_core is drawn by a Magic script from the schematic netlists. The GDS is built, never committed.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -75,6 +54,42 @@ build/lvs/pump_core.spice: $(CORE_CELLS:%=build/netlist/%.spice) spice/pump_core
 	@mkdir -p build/lvs
 	cat $^ | grep -v -i -e ' cparasitic ' -e ' isolbox ' > $@
 
+# The extraction that signoff simulates names each finger of a transfer switch, and the fast bench
+# includes their names.
+build/extracted/pump_core.spice: build/layout/pump_core.gds build/lvs/pump_core.spice signoff/pump_core.toml
+	signoff extract signoff/pump_core.toml
+
+switches: build/switches.inc
+
+build/switches.inc: build/extracted/pump_core.spice measure/switches.py
+	$(PYTHON) -m measure.switches $< -o $@
+
+# Our own latch-up and wide-line rules on the built GDS
+rules: setup build/layout/pump_core.gds
+	$(PYTHON) scripts/layout_rules.py build/layout/pump_core.gds
+
 # The committed picture doc/pump_core.png is made by this rule from the built GDS.
 layout-png: build/layout/pump_core.gds
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/pump_core.gds doc/pump_core.png
+
+# SET-UP
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# TESTS AND SIGN-OFF
+test: setup
+	$(PYTHON) -m pytest -q
+
+signoff: setup all
+	signoff run signoff/pump_core.toml
+	signoff run signoff/kohva.toml
+
+# The README's test command
+check: test rules signoff
+
+# One fast-range run at the typical corner
+fast-tt: setup all
+	signoff sim signoff/kohva.toml fast --corner tt --samples 0 --at vdd=1.2
+
+clean:
+	rm -rf build
