@@ -64,9 +64,9 @@ switches: build/switches.inc
 build/switches.inc: build/extracted/pump_core.spice measure/switches.py
 	$(PYTHON) -m measure.switches $< -o $@
 
-# Our own latch-up and wide-line rules on the built GDS
+# Our own latch-up and wide-line rules on the built GDS. The core draws nothing on TopMetal2.
 rules: setup build/layout/pump_core.gds
-	$(PYTHON) scripts/layout_rules.py build/layout/pump_core.gds
+	$(PYTHON) scripts/layout_rules.py build/layout/pump_core.gds --undrawn TopMetal2
 
 # The committed picture doc/pump_core.png is made by this rule from the built GDS.
 layout-png: build/layout/pump_core.gds

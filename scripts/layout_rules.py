@@ -157,10 +157,17 @@ def wide_space(layout, name, wider_um, run_um, space_um):
 
 # MAIN
 
-def check(path):
+def check(path, undrawn=()):
+    """Every rule, but the spacing rules of the metals named as undrawn, which must then hold no shape."""
     layout = Layout(path)
     results = [tie_reach(layout)]
     for name, wider, run, space in WIDE_RULES:
+        if name in undrawn:
+            layer, datatype = LAYERS[name]
+            if layout.layout.find_layer(layer, datatype) is not None and not layout.region(name).is_empty():
+                raise RuleError(f"{path}: {name} is named as undrawn but holds shapes")
+            results.append(Result(f"{name} space beside lines wider than {wider:g} um", True, "not drawn in this layout"))
+            continue
         results.append(wide_space(layout, name, wider, run, space))
     return results
 
@@ -168,9 +175,11 @@ def check(path):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Latch-up tie reach and wide-line spacing of an SG13G2 layout.")
     parser.add_argument("gds")
+    parser.add_argument("--undrawn", action="append", default=[], choices=sorted({rule[0] for rule in WIDE_RULES}),
+                        help="a metal that the layout leaves out, whose layer may then be missing (repeated)")
     arguments = parser.parse_args(argv)
     try:
-        results = check(arguments.gds)
+        results = check(arguments.gds, arguments.undrawn)
     except RuleError as error:
         print(f"layout_rules: {error}", file=sys.stderr)
         return 1

@@ -126,3 +126,16 @@ def test_main_exit_codes(cases, capsys):
     assert layout_rules.main([str(cases["m1_space_ok"])]) == 0
     assert layout_rules.main([str(cases["m1_space_short"])]) == 1
     assert "FAIL  Metal1" in capsys.readouterr().out
+
+
+def test_undrawn_metal_may_be_missing(tmp_path, capsys):
+    path = rule_layouts.write("no_tm2", [], tmp_path, leave_out=("TopMetal2",))
+    assert layout_rules.main([str(path)]) == 1
+    assert "TopMetal2" in capsys.readouterr().err
+    assert layout_rules.main([str(path), "--undrawn", "TopMetal2"]) == 0
+    assert "not drawn in this layout" in capsys.readouterr().out
+
+
+def test_undrawn_metal_with_shapes_fails(cases, capsys):
+    assert layout_rules.main([str(cases["tm2_ok"]), "--undrawn", "TopMetal2"]) == 1
+    assert "holds shapes" in capsys.readouterr().err
