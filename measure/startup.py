@@ -63,9 +63,20 @@ def _shape(s, rate):
     return -np.expm1(-rate * s) / rate
 
 
+def last_rise(time, difference):
+    """Last time at which difference passes from below zero to zero or above."""
+    below = difference < 0
+    steps = np.nonzero(below[:-1] & ~below[1:])[0]
+    if not steps.size:
+        return None
+    index = steps[-1]
+    fraction = -difference[index] / (difference[index + 1] - difference[index])
+    return float(time[index] + fraction * (time[index + 1] - time[index]))
+
+
 def startup(time, vout, en, vdd, window=FIT_WINDOW):
-    """Start-up time from en rising through vdd/2 to vout at 90% of its settled level, and that level."""
-    enable = first_rise(time, en - vdd / 2)
+    """Start-up time from the last rise of en through vdd/2 to vout at 90% of its settled level, and that level."""
+    enable = last_rise(time, en - vdd / 2)
     if enable is None:
         raise MeasureError("en never rises through vdd/2")
     if time[-1] - window < enable:

@@ -49,6 +49,20 @@ def test_enable_falling_first_is_skipped():
     assert delay_found == pytest.approx(expected_delay(1.5e-6, 0.3e-6), rel=1e-4)
 
 
+def test_restart_is_timed_from_the_last_rise():
+    time, _, en, vdd = record(ripple=0, end=14e-6)
+    restart = 4.0e-6
+    stopped = (time > 2.5e-6) & (time < restart)
+    en = np.where(stopped, 0.0, en)
+    en = np.where(time >= restart, VDD * np.clip((time - restart) / 1e-6 + 0.5, 0, 1), en)
+    rise = np.clip(time - restart - 0.3e-6, 0, None)
+    vout = np.where(time < restart + 0.3e-6, 1.2, 1.2 + 2.2 * (1 - np.exp(-rise / 1.5e-6)))
+    delay_found, level_found = startup(time, vout, en, vdd)
+    assert level_found == pytest.approx(3.4, rel=1e-5)
+    # 90% of 3.4 V is 3.06 V, reached where the exponential has covered 1.86 of its 2.2 V
+    assert delay_found == pytest.approx(0.3e-6 - 1.5e-6 * math.log(1 - 1.86 / 2.2), rel=1e-3)
+
+
 def test_flat_end_takes_the_mean():
     time, vout, en, vdd = record(tau=0.2e-6)
     delay_found, level_found = startup(time, vout, en, vdd)
