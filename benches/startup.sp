@@ -21,6 +21,11 @@ Kohva start-up, fast range, 50 uA, from a discharged output or after a stop
 .csparam stop_time={stop_time}
 .csparam max_step={max_step}
 
+* The step tolerance is five times looser here than in the steady-state
+* benches, because the start-up time needs 1% and the tighter one doubles
+* this run. The default of 1e-3 stops with a too small step at ss_cold.
+.options reltol=5e-4
+
 * STOP AND RESTART
 * stop_at lies in the middle of the clock's high half, so the stop cuts a
 * switch phase short.

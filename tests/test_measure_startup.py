@@ -129,3 +129,12 @@ def test_post_startup_missing_vector(tmp_path, capsys):
     write_raw(tmp_path / "startup.raw", {"time": time, "vout": vout, "vdd": vdd})
     assert post.main(["startup", "--dir", str(tmp_path)]) != 0
     assert "no vector en" in capsys.readouterr().err
+
+
+def test_post_startup_garbled_raw(tmp_path, capsys):
+    time, vout, en, vdd = record()
+    write_raw(tmp_path / "startup.raw", {"time": time, "vout": vout, "en": en, "vdd": vdd}, binary=False)
+    text = (tmp_path / "startup.raw").read_text()
+    (tmp_path / "startup.raw").write_text(text[: len(text) // 2].replace("\t", " x"))
+    assert post.main(["startup", "--dir", str(tmp_path)]) != 0
+    assert "measure.post startup" in capsys.readouterr().err
