@@ -67,7 +67,9 @@ bload load 0 i={iload*tanh(v(load)/0.1)}
 * INITIAL STATE
 * Discharged (charged=0): every pumped node starts at ground. latch_on=0
 * leaves every shifter latch in its off state, where the skew puts it at
-* power-up; latch_on=1 starts every latch on instead.
+* power-up; latch_on=1 starts every latch on instead. hung_flip=1 starts
+* the latches hung from n2 and n3 in the state opposite to the one their
+* kick lines at rest hold, so the first kick drives the low node further down.
 * Charged (charged=1): stage nodes and output at the levels of a fast run at
 * tt with every plate low, and every latch in the state that its kick lines
 * at rest hold.
@@ -76,6 +78,9 @@ bload load 0 i={iload*tanh(v(load)/0.1)}
 .param latch_on=0
 .param latch={latch_on*vdd}
 .param low={charged ? vdd : latch}
+.param hung_flip=0
+.param flipped={charged ? 0 : hung_flip}
+.param flip={flipped*vdd}
 .param start_out={charged*3.19*vdd}
 .param start_n1={charged*vdd}
 .param start_n2={charged*1.535*vdd}
@@ -83,14 +88,16 @@ bload load 0 i={iload*tanh(v(load)/0.1)}
 .ic v(vout)={start_out} v(load)={start_out} v(xdut.xanalog.xcore.n1)={start_n1}
 + v(xdut.xanalog.xcore.n2)={start_n2} v(xdut.xanalog.xcore.n3)={start_n3}
 + v(xdut.xanalog.xcore.xchain.mid3)={start_n3/2}
-+ v(xdut.xanalog.xcore.pull_up2)={start_n2-low} v(xdut.xanalog.xcore.pull_up2_n)={start_n2}
-+ v(xdut.xanalog.xcore.pull_up3)={start_n3-low} v(xdut.xanalog.xcore.pull_up3_n)={start_n3}
++ v(xdut.xanalog.xcore.pull_up2)={start_n2-low*(1-flipped)} v(xdut.xanalog.xcore.pull_up2_n)={start_n2-flip}
++ v(xdut.xanalog.xcore.pull_up3)={start_n3-low*(1-flipped)} v(xdut.xanalog.xcore.pull_up3_n)={start_n3-flip}
 + v(xdut.xanalog.xcore.pull_down2)={charged ? 0 : latch} v(xdut.xanalog.xcore.pull_down2_n)={charged ? vdd : 0}
 + v(xdut.xanalog.xcore.pull_down3)={charged ? start_n1 : latch}
 + v(xdut.xanalog.xcore.pull_down3_n)={charged ? start_n1+vdd : 0}
 + v(xdut.xanalog.xcore.g4)={charged ? start_out : 0-latch} v(xdut.xanalog.xcore.g4_n)={charged ? start_out-vdd : 0}
-+ v(xdut.xanalog.xcore.xhung2.mid_p)={(start_n2-low)/2} v(xdut.xanalog.xcore.xhung2.mid_n)={(start_n2+vdd)/2}
-+ v(xdut.xanalog.xcore.xhung3.mid_p)={(start_n3-low)/2} v(xdut.xanalog.xcore.xhung3.mid_n)={(start_n3+vdd)/2}
++ v(xdut.xanalog.xcore.xhung2.mid_p)={(start_n2-low*(1-flipped))/2}
++ v(xdut.xanalog.xcore.xhung2.mid_n)={(start_n2-flip+vdd)/2}
++ v(xdut.xanalog.xcore.xhung3.mid_p)={(start_n3-low*(1-flipped))/2}
++ v(xdut.xanalog.xcore.xhung3.mid_n)={(start_n3-flip+vdd)/2}
 + v(xdut.xanalog.xcore.xhung4.mid_p)={charged ? (start_out-vdd)/2 : 0}
 + v(xdut.xanalog.xcore.xhung4.mid_n)={charged ? (start_out+vdd)/2 : (vdd-latch)/2}
 

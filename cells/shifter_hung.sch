@@ -45,31 +45,6 @@ C {lab_pin.sym} 600 130 0 0 {name=l22 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 750 100 0 0 {name=C8 model=cparasitic C=15f spiceprefix=X}
 C {lab_pin.sym} 750 70 0 0 {name=l23 lab=mid_n}
 C {lab_pin.sym} 750 130 0 0 {name=l24 lab=vss}
-T {RAIL CLAMPS} 1000 -260 0 0 0.4 0.4 {}
-T {Each output gets two diode-connected devices from the rail, so a node that a start or a stop leaves more than
-about 2 vdd below the rail is lifted back to where its kick can flip the latch. They pass under 0.5 uA across the
-normal one-vdd swing at ff_hot.} 1000 -240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -100 0 0 {name=M3 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 -100 0 0 {name=l25 lab=clamp_p}
-C {lab_pin.sym} 1020 -130 0 0 {name=l26 lab=rail}
-C {lab_pin.sym} 1020 -70 0 0 {name=l27 lab=clamp_p}
-C {lab_pin.sym} 1020 -100 0 0 {name=l28 lab=rail}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 100 0 0 {name=M4 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 100 0 0 {name=l29 lab=out_p}
-C {lab_pin.sym} 1020 70 0 0 {name=l30 lab=clamp_p}
-C {lab_pin.sym} 1020 130 0 0 {name=l31 lab=out_p}
-C {lab_pin.sym} 1020 100 0 0 {name=l32 lab=rail}
-T {2 um, lifts 3 V of offset within 1 us at ss_cold} 1060 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -100 0 0 {name=M5 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 -100 0 0 {name=l33 lab=clamp_n}
-C {lab_pin.sym} 1320 -130 0 0 {name=l34 lab=rail}
-C {lab_pin.sym} 1320 -70 0 0 {name=l35 lab=clamp_n}
-C {lab_pin.sym} 1320 -100 0 0 {name=l36 lab=rail}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 100 0 0 {name=M6 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1280 100 0 0 {name=l37 lab=out_n}
-C {lab_pin.sym} 1320 70 0 0 {name=l38 lab=clamp_n}
-C {lab_pin.sym} 1320 130 0 0 {name=l39 lab=out_n}
-C {lab_pin.sym} 1320 100 0 0 {name=l40 lab=rail}
 C {ipin.sym} -300 -100 0 0 {name=p1 lab=kick_p}
 C {ipin.sym} -300 -60 0 0 {name=p2 lab=kick_n}
 C {opin.sym} -300 -20 0 0 {name=p3 lab=out_p}
