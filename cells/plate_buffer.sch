@@ -196,6 +196,18 @@ C {lab_pin.sym} 2020 1770 0 1 {name=l126 lab=plate}
 C {lab_pin.sym} 2020 1830 0 1 {name=l127 lab=vss}
 C {lab_pin.sym} 2020 1800 0 1 {name=l128 lab=vss}
 T {63u = 7 x 9u; 72u in all matches the pull-up edge} 1940 1850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1300 0 0 {name=Mhold_up_group l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2580 1300 0 0 {name=l161 lab=fast}
+C {lab_pin.sym} 2620 1270 0 1 {name=l162 lab=vdd}
+C {lab_pin.sym} 2620 1330 0 1 {name=l163 lab=gate_p_group}
+C {lab_pin.sym} 2620 1300 0 1 {name=l164 lab=vdd}
+T {8u: holds the idle group's gate at vdd in the slow range, where a rising plate lifts it through the pull-up's drain overlap} 2540 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 1800 0 0 {name=Mhold_down_group l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2580 1800 0 0 {name=l165 lab=slow}
+C {lab_pin.sym} 2620 1770 0 1 {name=l166 lab=gate_n_group}
+C {lab_pin.sym} 2620 1830 0 1 {name=l167 lab=vss}
+C {lab_pin.sym} 2620 1800 0 1 {name=l168 lab=vss}
+T {4u: same at vss for a falling plate} 2540 1850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 2400 0 0 {name=Mslow_up l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1980 2400 0 0 {name=l129 lab=fast}
 C {lab_pin.sym} 2020 2370 0 1 {name=l130 lab=vdd}

@@ -1,8 +1,11 @@
 plate_buffer bench: plate edges, delay, supply current, output resistance
 
 * fast_range=1: 20 MHz with all segments; fast_range=0: 1 MHz with segment 0 alone
+* floating_top=1 lets the stage node float, as it does while every transfer switch
+* is off in the gap, so the plate drives little more than the top plate's parasitic.
 .param vdd=1.2
 .param fast_range=1
+.param floating_top=0
 .param period={fast_range > 0.5 ? 50n : 1000n}
 .param start=2n
 .param edge=0.2n
@@ -28,10 +31,13 @@ vinput drive in 0
 xbuffer in fast plate vdd 0 plate_buffer
 
 * FLYING CAPACITOR LOAD
-* 89.4 um square gives 12.0 pF at cap_typ; the stage node stands still during a plate edge
+* 89.4 um square gives 12.0 pF at cap_typ. The stage node stands still during a
+* plate edge, or floats on its 0.6 pF parasitic and returns to 2 vdd between edges.
 vplate plate load 0
 xflying stage load cap_cmim w=89.4u l=89.4u
-vstage stage 0 {2 * vdd}
+vstage stage_source 0 {2 * vdd}
+rstage stage_source stage {floating_top ? 100k : 1m}
+ctop stage 0 {floating_top ? 0.6p : 1f}
 xbottom load 0 cparasitic c=0.6p
 iforce 0 load dc 0
 
@@ -44,6 +50,7 @@ iforce 0 load dc 0
 
 .control
 save v(in) v(plate) i(vsupply) i(vinput) i(vplate)
++ v(xbuffer.gate_p_group) v(xbuffer.gate_n_group) v(xbuffer.gate_p0) v(xbuffer.gate_n0)
 let stop_time = start + 2.6 * period
 tran 10p $&stop_time
 
@@ -74,6 +81,18 @@ let own_pf = (-supply_charge - load_charge) / supply * 1e12
 let input_ff = input_charge / supply * 1e15
 print rise_ns fall_ns delay_rise_ns delay_fall_ns
 print supply_ua own_pf input_ff
+
+* GATES BEYOND THE RAILS
+* How far each output gate is pushed past its rail by the plate edges of one cycle.
+meas tran gate_p_group_max max v(xbuffer.gate_p_group) from=$&cycle_start to=$&cycle_end
+meas tran gate_n_group_min min v(xbuffer.gate_n_group) from=$&cycle_start to=$&cycle_end
+meas tran gate_p0_max max v(xbuffer.gate_p0) from=$&cycle_start to=$&cycle_end
+meas tran gate_n0_min min v(xbuffer.gate_n0) from=$&cycle_start to=$&cycle_end
+let group_lift_mv = 1000 * (gate_p_group_max - supply)
+let group_dip_mv = -1000 * gate_n_group_min
+let segment_lift_mv = 1000 * (gate_p0_max - supply)
+let segment_dip_mv = -1000 * gate_n0_min
+print group_lift_mv group_dip_mv segment_lift_mv segment_dip_mv
 
 * OUTPUT RESISTANCE
 alter iforce dc = $&force
