@@ -147,12 +147,12 @@ C {lab_pin.sym} 520 1170 0 1 {name=lp_hold_weak_a_d lab=hold_a}
 C {lab_pin.sym} 520 1230 0 1 {name=lp_hold_weak_a_s lab=vss}
 C {lab_pin.sym} 520 1200 0 1 {name=lp_hold_weak_a_b lab=vss}
 T {0.15u/5.64u: alone in the slow range, plate edge 9 ns after the phase} 440 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1200 0 0 {name=Mhold_strong_a l=1.85u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1200 0 0 {name=Mhold_strong_a l=2.7u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 1200 0 0 {name=lp_hold_strong_a_g lab=request_a}
 C {lab_pin.sym} 1020 1170 0 1 {name=lp_hold_strong_a_d lab=hold_leg_a}
 C {lab_pin.sym} 1020 1230 0 1 {name=lp_hold_strong_a_s lab=vss}
 C {lab_pin.sym} 1020 1200 0 1 {name=lp_hold_strong_a_b lab=vss}
-T {0.4u/1.85u: added in the fast range, plate edge after 2 ns} 940 1250 0 0 0.2 0.2 {}
+T {0.4u/2.7u: added in the fast range, plate edge 2.5 ns after the phase at tt, 3.2 ns at ss_cold} 940 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1200 0 0 {name=Mhold_enable_a l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 1200 0 0 {name=lp_hold_enable_a_g lab=long_dead_n}
 C {lab_pin.sym} 1520 1170 0 1 {name=lp_hold_enable_a_d lab=hold_a}
@@ -255,12 +255,12 @@ C {lab_pin.sym} 1520 1770 0 1 {name=lp_wait_weak_a_d lab=wait_a}
 C {lab_pin.sym} 1520 1830 0 1 {name=lp_wait_weak_a_s lab=vss}
 C {lab_pin.sym} 1520 1800 0 1 {name=lp_wait_weak_a_b lab=vss}
 T {0.15u/5.45u: alone in the slow range, phase 11 ns after the plate} 1440 1850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1800 0 0 {name=Mwait_strong_a l=2.2u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1800 0 0 {name=Mwait_strong_a l=1.45u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1980 1800 0 0 {name=lp_wait_strong_a_g lab=plate_a}
 C {lab_pin.sym} 2020 1770 0 1 {name=lp_wait_strong_a_d lab=wait_leg_a}
 C {lab_pin.sym} 2020 1830 0 1 {name=lp_wait_strong_a_s lab=vss}
 C {lab_pin.sym} 2020 1800 0 1 {name=lp_wait_strong_a_b lab=vss}
-T {0.4u/2.2u: added in the fast range, phase after 3 ns} 1940 1850 0 0 0.2 0.2 {}
+T {0.4u/1.45u: added in the fast range, next phase 2.5 ns after the plate at tt} 1940 1850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2500 1800 0 0 {name=Mwait_enable_a l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2480 1800 0 0 {name=lp_wait_enable_a_g lab=long_dead_n}
 C {lab_pin.sym} 2520 1770 0 1 {name=lp_wait_enable_a_d lab=wait_a}
@@ -417,12 +417,12 @@ C {lab_pin.sym} 520 3170 0 1 {name=lp_hold_weak_b_d lab=hold_b}
 C {lab_pin.sym} 520 3230 0 1 {name=lp_hold_weak_b_s lab=vss}
 C {lab_pin.sym} 520 3200 0 1 {name=lp_hold_weak_b_b lab=vss}
 T {0.15u/5.64u: alone in the slow range, plate edge 9 ns after the phase} 440 3250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 3200 0 0 {name=Mhold_strong_b l=1.85u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 3200 0 0 {name=Mhold_strong_b l=2.7u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 3200 0 0 {name=lp_hold_strong_b_g lab=request_b}
 C {lab_pin.sym} 1020 3170 0 1 {name=lp_hold_strong_b_d lab=hold_leg_b}
 C {lab_pin.sym} 1020 3230 0 1 {name=lp_hold_strong_b_s lab=vss}
 C {lab_pin.sym} 1020 3200 0 1 {name=lp_hold_strong_b_b lab=vss}
-T {0.4u/1.85u: added in the fast range, plate edge after 2 ns} 940 3250 0 0 0.2 0.2 {}
+T {0.4u/2.7u: added in the fast range, plate edge 2.5 ns after the phase at tt, 3.2 ns at ss_cold} 940 3250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 3200 0 0 {name=Mhold_enable_b l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 3200 0 0 {name=lp_hold_enable_b_g lab=long_dead_n}
 C {lab_pin.sym} 1520 3170 0 1 {name=lp_hold_enable_b_d lab=hold_b}
@@ -525,12 +525,12 @@ C {lab_pin.sym} 1520 3770 0 1 {name=lp_wait_weak_b_d lab=wait_b}
 C {lab_pin.sym} 1520 3830 0 1 {name=lp_wait_weak_b_s lab=vss}
 C {lab_pin.sym} 1520 3800 0 1 {name=lp_wait_weak_b_b lab=vss}
 T {0.15u/5.45u: alone in the slow range, phase 11 ns after the plate} 1440 3850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 3800 0 0 {name=Mwait_strong_b l=2.2u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 3800 0 0 {name=Mwait_strong_b l=1.45u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1980 3800 0 0 {name=lp_wait_strong_b_g lab=plate_b}
 C {lab_pin.sym} 2020 3770 0 1 {name=lp_wait_strong_b_d lab=wait_leg_b}
 C {lab_pin.sym} 2020 3830 0 1 {name=lp_wait_strong_b_s lab=vss}
 C {lab_pin.sym} 2020 3800 0 1 {name=lp_wait_strong_b_b lab=vss}
-T {0.4u/2.2u: added in the fast range, phase after 3 ns} 1940 3850 0 0 0.2 0.2 {}
+T {0.4u/1.45u: added in the fast range, next phase 2.5 ns after the plate at tt} 1940 3850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2500 3800 0 0 {name=Mwait_enable_b l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2480 3800 0 0 {name=lp_wait_enable_b_g lab=long_dead_n}
 C {lab_pin.sym} 2520 3770 0 1 {name=lp_wait_enable_b_d lab=wait_b}

@@ -4,7 +4,7 @@ Kohva nonoverlap generator, switch and plate phase timing
 .lib cornerCAP.lib cap_typ
 .include sg13g2_stdcell.spice
 .include ../../build/netlist/nonoverlap.spice
-.temp 27
+* ngspice runs at 27 C unless told otherwise
 
 * CONDITIONS
 * slow_range=1 runs the 1 MHz clock with long_dead high. stop_test=1 drops run in the
