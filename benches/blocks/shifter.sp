@@ -16,21 +16,31 @@ Kohva M2 gate driver, half-latch flip and plate-edge hold
 .include ../../build/netlist/gate_control_iso.spice
 
 * CONDITIONS
+* load_share scales the stage droop, 0 for a rail with its load switched off.
 .param fast_range={case != 1}
 .param vdd={case == 1 ? 1.32 : case == 2 ? 1.08 : 1.2}
 .param temp_c={case == 1 ? 85 : case == 2 ? -20 : 27}
-.param droop={case == 1 ? 0.17 : case == 2 ? 0.22 : 0.21}
+.param load_share=1
+.param droop={load_share * (case == 1 ? 0.17 : case == 2 ? 0.22 : 0.21)}
 .param period={fast_range ? 50n : 1000n}
 .param gap={fast_range ? 5n : 20n}
-.param plate_edge={fast_range ? 1.5n : 10n}
 .param cycles={fast_range ? 10 : 3}
 .param step={fast_range ? 10p : 50p}
 .param edge=0.2n
 .param line_delay={case == 1 ? 0.33n : case == 2 ? 0.66n : 0.45n}
 .param on_time={period/2 - gap}
-.param switch_start={gap/2 - plate_edge/2}
-.param turnoff_limit={fast_range ? 1.5n : 5n}
 .param flip_limit={0.1*on_time}
+
+* PLATE EDGE
+* plate_delay runs from switch_a falling at half swing to the plate starting to move:
+* the generator's plate lead and the buffer's delay at this corner, less half the edge.
+* The top plates float in the gap, so the edge itself is short. M2 must be off
+* plate_margin before the plate moves.
+.param plate_delay={fast_range ? (case == 2 ? 3.6n : 2.8n) : 8n}
+.param plate_rise=0.3n
+.param plate_margin=0.3n
+.param switch_start={gap - plate_delay - plate_rise}
+.param turnoff_limit={plate_delay - plate_margin}
 .options temp={temp_c}
 
 * RAIL LEVELS
@@ -38,7 +48,7 @@ Kohva M2 gate driver, half-latch flip and plate-edge hold
 * one droop in phase B feeding n3 and rises by one droop in phase A from n1.
 * C2 steps n2 by its coupling ratio, plate2 moves by a full vdd.
 .param coupling=0.96
-.param n2_end={fast_range ? 2.54*vdd : 3*vdd - 2*droop}
+.param n2_end={fast_range ? 3*vdd - 0.46*vdd*load_share : 3*vdd - 2*droop}
 .param n2_top={n2_end + droop}
 .param n2_low={n2_end - coupling*vdd}
 .param n2_high={n2_low + droop}
@@ -69,16 +79,16 @@ cswitch_n switch_a_n 0 {c_line}
 * RAILS
 * n1 follows n2 in phase A, so M2 carries no transfer current, and sits
 * two steps below it in phase B.
-vplate2 plate2_source 0 pwl(0 0 {period/2 - plate_edge} 0 {period/2} {vdd}
-+ {period - plate_edge} {vdd} {period} 0) r=0
+vplate2 plate2_source 0 pwl(0 0 {period/2 - plate_rise} 0 {period/2} {vdd}
++ {period - plate_rise} {vdd} {period} 0) r=0
 rplate2 plate2_source plate2 {r_rail}
 
-vn2 n2_source 0 pwl(0 {n2_low} {period/2 - plate_edge} {n2_high} {period/2} {n2_top}
-+ {period - plate_edge} {n2_end} {period} {n2_low}) r=0
+vn2 n2_source 0 pwl(0 {n2_low} {period/2 - plate_rise} {n2_high} {period/2} {n2_top}
++ {period - plate_rise} {n2_end} {period} {n2_low}) r=0
 rn2 n2_source n2 {r_rail}
 
-vn1 n1_source 0 pwl(0 {n2_low} {period/2 - plate_edge} {n2_high} {period/2} {n2_top - 2*coupling*vdd}
-+ {period - plate_edge} {n2_end - 2*coupling*vdd} {period} {n2_low}) r=0
+vn1 n1_source 0 pwl(0 {n2_low} {period/2 - plate_rise} {n2_high} {period/2} {n2_top - 2*coupling*vdd}
++ {period - plate_rise} {n2_end - 2*coupling*vdd} {period} {n2_low}) r=0
 rn1 n1_source n1 {r_rail}
 
 * DEVICE UNDER TEST
@@ -102,7 +112,7 @@ xm2 n2 g2 n1 n2 sg13_hv_pmos w=24u l=0.45u ng=4
 .csparam supply={vdd}
 .csparam period={period}
 .csparam gap={gap}
-.csparam plate_edge={plate_edge}
+.csparam plate_delay={plate_delay}
 .csparam on_time={on_time}
 .csparam switch_start={switch_start}
 .csparam cycles={cycles}
@@ -113,7 +123,7 @@ xm2 n2 g2 n1 n2 sg13_hv_pmos w=24u l=0.45u ng=4
 .options method=gear reltol=1e-4
 
 .control
-save v(switch_a) v(g2) v(n2) v(plate2) v(pull_up2) v(pull_up2_n) v(pull_down2) v(pull_down2_n)
+save v(switch_a) v(g2) v(n2) v(plate2) v(pull_up2) v(pull_up2_n) v(pull_down2) v(pull_down2_n) v(xgate2.stack)
 let rise_last = switch_start + cycles * period
 let fall_last = rise_last - period + on_time
 let stop_time = rise_last + on_time + gap/2
@@ -123,7 +133,7 @@ tran $&step $&stop_time
 * Turn-off at fall_last, hold from the plate edge after it to the next rise of
 * switch_a, flip at rise_last, on state up to the next fall. Each line edge is
 * searched from a quarter gap before its source edge.
-let edge_ab_start = fall_last + gap/2 - plate_edge/2
+let edge_ab_start = fall_last + plate_delay
 let phase_b_start = fall_last + gap
 let phase_b_end = rise_last - gap
 let low = 0.1 * supply
@@ -221,6 +231,22 @@ if stand_n_max > stand_p_max
   let stand_above_v = stand_n_max
 end
 print hung_above_v hung_below_v stand_below_v stand_above_v
+
+* PULL-DOWN STACK STRESS
+* Largest pair voltage of the two stacked NMOS over the last period, and the
+* span from the gate line to the lower gate that a single NMOS would take.
+let upper_ds = abs(v(g2) - v(xgate2.stack))
+let upper_dg = abs(v(g2) - v(pull_up2))
+let upper_db = abs(v(g2) - v(plate2))
+let lower_dg = abs(v(xgate2.stack) - v(pull_down2))
+let span_dg = v(g2) - v(pull_down2)
+meas tran upper_ds_max max upper_ds from=$&cycle_start to=$&stop_time
+meas tran upper_dg_max max upper_dg from=$&cycle_start to=$&stop_time
+meas tran upper_db_max max upper_db from=$&cycle_start to=$&stop_time
+meas tran lower_dg_max max lower_dg from=$&cycle_start to=$&stop_time
+meas tran gate_span_v max span_dg from=$&cycle_start to=$&stop_time
+let stack_stress_v = max(max(upper_ds_max, upper_dg_max), max(upper_db_max, lower_dg_max))
+print stack_stress_v gate_span_v
 
 let shifter_pass = turnoff_pass and flip_pass and hold_pass and latch_pass
 print shifter_pass
