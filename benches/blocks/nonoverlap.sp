@@ -145,9 +145,13 @@ let own_pf = own_supply_ua * 1e-6 * period / supply * 1e12
 print supply_ua load_ua own_supply_ua own_pf
 
 * EVERY PHASE AND GAP
-* Whole phases only: the stopped cycles 10 to 13 are left out.
+* Whole phases only: the stopped cycles 10 to 13 are left out. In each gap the lead
+* runs from the switch phase falling to the first plate edge, the lag from the last
+* plate edge to the next switch phase rising.
 let phase_min = period
 let gap_min = period
+let lead_min = period
+let lag_min = period
 let k = 1
 while k < cycles
   if (stop_test = 0) | (k < 10) | (k > 13)
@@ -161,13 +165,26 @@ while k < cycles
       meas tran up_next when v(switch_a)=$&middle rise=1 td=$&down_b
       let phase_min = min(phase_min, down_b - up_b)
       let gap_min = min(gap_min, min(up_b - down_a, up_next - down_b))
+
+      meas tran edge_plate_a_fall when v(plate_a)=$&middle fall=1 td=$&down_a
+      meas tran edge_plate_b_rise when v(plate_b)=$&middle rise=1 td=$&down_a
+      meas tran edge_plate_b_fall when v(plate_b)=$&middle fall=1 td=$&down_b
+      meas tran edge_plate_a_rise when v(plate_a)=$&middle rise=1 td=$&down_b
+      let lead_ab = min(edge_plate_a_fall, edge_plate_b_rise) - down_a
+      let lead_ba = min(edge_plate_b_fall, edge_plate_a_rise) - down_b
+      let lag_ab = up_b - max(edge_plate_a_fall, edge_plate_b_rise)
+      let lag_ba = up_next - max(edge_plate_b_fall, edge_plate_a_rise)
+      let lead_min = min(lead_min, min(lead_ab, lead_ba))
+      let lag_min = min(lag_min, min(lag_ab, lag_ba))
     end
   end
   let k = k + 1
 end
 let min_phase_ns = phase_min * 1e9
 let min_gap_ns = gap_min * 1e9
-print min_phase_ns min_gap_ns
+let min_plate_lead_ns = lead_min * 1e9
+let min_plate_lag_ns = lag_min * 1e9
+print min_phase_ns min_gap_ns min_plate_lead_ns min_plate_lag_ns
 
 * STOP AND RESTART
 if stop_test = 1
