@@ -33,7 +33,8 @@ Kohva M2 gate driver, half-latch flip and plate-edge hold
 
 * PLATE EDGE
 * plate_delay runs from switch_a falling at half swing to the plate starting to move:
-* the generator's plate lead and the buffer's delay at this corner, less half the edge.
+* the generator's plate lead and the buffer's delay at this corner, less half the edge,
+* rounded down (3.21 + 0.66 ns at ss_cold, 2.50 + 0.44 ns at tt, 9 ns in the slow range).
 * The top plates float in the gap, so the edge itself is short. M2 must be off
 * plate_margin before the plate moves.
 .param plate_delay={fast_range ? (case == 2 ? 3.6n : 2.8n) : 8n}
