@@ -79,7 +79,7 @@ bload load 0 i={iload*tanh(v(load)/0.1)}
 .param latch={latch_on*vdd}
 .param low={charged ? vdd : latch}
 .param hung_flip=0
-.param flipped={charged ? 0 : hung_flip}
+.param flipped={hung_flip*(1-charged)}
 .param flip={flipped*vdd}
 .param start_out={charged*3.19*vdd}
 .param start_n1={charged*vdd}
@@ -87,19 +87,19 @@ bload load 0 i={iload*tanh(v(load)/0.1)}
 .param start_n3={charged*2.535*vdd}
 .ic v(vout)={start_out} v(load)={start_out} v(xdut.xanalog.xcore.n1)={start_n1}
 + v(xdut.xanalog.xcore.n2)={start_n2} v(xdut.xanalog.xcore.n3)={start_n3}
-+ v(xdut.xanalog.xcore.xchain.mid3)={start_n3/2}
++ v(xdut.xanalog.xcore.xchain_mid3)={start_n3/2}
 + v(xdut.xanalog.xcore.pull_up2)={start_n2-low*(1-flipped)} v(xdut.xanalog.xcore.pull_up2_n)={start_n2-flip}
 + v(xdut.xanalog.xcore.pull_up3)={start_n3-low*(1-flipped)} v(xdut.xanalog.xcore.pull_up3_n)={start_n3-flip}
 + v(xdut.xanalog.xcore.pull_down2)={charged ? 0 : latch} v(xdut.xanalog.xcore.pull_down2_n)={charged ? vdd : 0}
 + v(xdut.xanalog.xcore.pull_down3)={charged ? start_n1 : latch}
 + v(xdut.xanalog.xcore.pull_down3_n)={charged ? start_n1+vdd : 0}
 + v(xdut.xanalog.xcore.g4)={charged ? start_out : 0-latch} v(xdut.xanalog.xcore.g4_n)={charged ? start_out-vdd : 0}
-+ v(xdut.xanalog.xcore.xhung2.mid_p)={(start_n2-low*(1-flipped))/2}
-+ v(xdut.xanalog.xcore.xhung2.mid_n)={(start_n2-flip+vdd)/2}
-+ v(xdut.xanalog.xcore.xhung3.mid_p)={(start_n3-low*(1-flipped))/2}
-+ v(xdut.xanalog.xcore.xhung3.mid_n)={(start_n3-flip+vdd)/2}
-+ v(xdut.xanalog.xcore.xhung4.mid_p)={charged ? (start_out-vdd)/2 : 0}
-+ v(xdut.xanalog.xcore.xhung4.mid_n)={charged ? (start_out+vdd)/2 : (vdd-latch)/2}
++ v(xdut.xanalog.xcore.xhung2_mid_p)={(start_n2-low*(1-flipped))/2}
++ v(xdut.xanalog.xcore.xhung2_mid_n)={(start_n2-flip+vdd)/2}
++ v(xdut.xanalog.xcore.xhung3_mid_p)={(start_n3-low*(1-flipped))/2}
++ v(xdut.xanalog.xcore.xhung3_mid_n)={(start_n3-flip+vdd)/2}
++ v(xdut.xanalog.xcore.xhung4_mid_p)={charged ? (start_out-vdd)/2 : 0}
++ v(xdut.xanalog.xcore.xhung4_mid_n)={charged ? (start_out+vdd)/2 : (vdd-latch)/2}
 
 .control
 * The lines are kept only for a stop, whose figures show that they rest.

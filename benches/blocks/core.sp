@@ -49,16 +49,16 @@ bload load 0 i={iload*tanh(v(load)/0.1)}
 * Node levels in the middle of phase B in units of vdd, from the first pass of
 * the fast bench at tt. Stack midpoints have no DC path, so they are set too.
 .ic v(vout)={3.19*vdd} v(load)={3.19*vdd} v(xdut.n1)={1.0*vdd} v(xdut.n2)={2.535*vdd}
-+ v(xdut.n3)={2.535*vdd} v(xdut.xchain.mid3)={1.263*vdd}
++ v(xdut.n3)={2.535*vdd} v(xdut.xchain_mid3)={1.263*vdd}
 + v(xdut.g1)=0 v(xdut.g2)={2.535*vdd} v(xdut.g3)={1.0*vdd} v(xdut.g4)={3.163*vdd}
 + v(xdut.g4_n)={2.34*vdd}
 + v(xdut.pull_up2)={0.935*vdd} v(xdut.pull_up2_n)={2.535*vdd}
 + v(xdut.pull_down2)={0.61*vdd} v(xdut.pull_down2_n)={0.985*vdd}
 + v(xdut.pull_up3)={2.53*vdd} v(xdut.pull_up3_n)={1.80*vdd}
 + v(xdut.pull_down3)={1.79*vdd} v(xdut.pull_down3_n)={1.0*vdd}
-+ v(xdut.xhung2.mid_p)={0.473*vdd} v(xdut.xhung2.mid_n)={1.773*vdd}
-+ v(xdut.xhung3.mid_p)={2.263*vdd} v(xdut.xhung3.mid_n)={0.403*vdd}
-+ v(xdut.xhung4.mid_p)={1.172*vdd} v(xdut.xhung4.mid_n)={2.086*vdd}
++ v(xdut.xhung2_mid_p)={0.473*vdd} v(xdut.xhung2_mid_n)={1.773*vdd}
++ v(xdut.xhung3_mid_p)={2.263*vdd} v(xdut.xhung3_mid_n)={0.403*vdd}
++ v(xdut.xhung4_mid_p)={1.172*vdd} v(xdut.xhung4_mid_n)={2.086*vdd}
 
 .control
 save v(vout) v(xdut.n1) v(xdut.n2) v(xdut.n3)
