@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 PYTHON ?= python3
 
-.PHONY: all setup netlists logic layout switches rules layout-png test signoff check fast-tt clean
+.PHONY: all setup netlists logic layout switches rules layout-png test signoff check fast-tt start-cases clean
 
 all: netlists logic layout switches
 
@@ -90,6 +90,20 @@ check: test rules signoff
 # One fast-range run at the typical corner
 fast-tt: setup all
 	signoff sim signoff/kohva.toml fast --corner tt --samples 0 --at vdd=1.2
+
+# Every start and restart at every corner, outside CI (about 70 minutes on 3 cores)
+STARTS := restart_2v9:charged=1,stop_at=1.0125e-6,restart_v=2.9,stop_time=10.5e-6 \
+	latch_on:latch_on=1,vdd=1.08 hung_flip:hung_flip=1,vdd=1.08 \
+	restart_0v:charged=1,stop_at=1.0125e-6,restart_v=0.05,stop_time=19e-6
+start-cases: setup all
+	mkdir -p build/start-cases
+	set -e; for case in $(STARTS); do \
+		name=$${case%%:*}; settings=$$(echo $${case#*:} | tr ',' ' '); \
+		signoff sim signoff/kohva.toml startup -j 3 --samples 0 --corner tt,ss_cold,ff_hot \
+			$$(for item in $$settings; do echo --at $$item; done) \
+			--out build/start-cases/$$name > build/start-cases/$$name.log 2>&1; \
+	done
+	grep -h '^startup ' build/start-cases/*.log
 
 clean:
 	rm -rf build

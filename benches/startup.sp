@@ -102,17 +102,19 @@ bload load 0 i={iload*tanh(v(load)/0.1)}
 + v(xdut.xanalog.xcore.xhung4_mid_n)={charged ? (start_out+vdd)/2 : (vdd-latch)/2}
 
 .control
-* The lines are kept only for a stop, whose figures show that they rest.
-save v(vout) v(vdd) v(en)
+* A stop keeps every node from stop_at on, for the stress while stopped, and
+* the restart is timed inside that record.
 if stop_at < stop_time
-  save v(xdut.xanalog.switch_a) v(xdut.xanalog.switch_a_n) v(xdut.xanalog.switch_b)
-  save v(xdut.xanalog.switch_b_n) v(xdut.xanalog.plate_a) v(xdut.xanalog.plate_b)
+  save all
+  tran 1n $&stop_time $&stop_at $&max_step
+else
+  save v(vout) v(vdd) v(en)
+  tran 1n $&stop_time 0 $&max_step
 end
-tran 1n $&stop_time 0 $&max_step
 rusage time
 
 if stop_at < stop_time
-  write startup.raw v(vout) v(en) v(vdd)
+  write startup.raw
 
   * STOP FIGURES
   * Every line must hold still from 200 ns after the stop to the restart.

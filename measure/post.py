@@ -3,6 +3,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from measure import MeasureError, netlist, raw, reverse, stress, switches
 from measure.efficiency import efficiency_pct
 from measure.startup import startup
@@ -61,41 +63,71 @@ def fast(arguments):
 
 
 def startup_bench(arguments):
-    plot = raw.load(run_folder(arguments) / "startup.raw", ["vout", "en", "vdd"])
-    delay, level = startup(plot.time(), plot.vector("vout"), plot.vector("en"), plot.vector("vdd"))
+    folder = run_folder(arguments)
+    plot = raw.load(folder / "startup.raw", ["vout", "en", "vdd"])
+    time, en, vdd = plot.time(), plot.vector("en"), plot.vector("vdd")
+    delay, level = startup(time, plot.vector("vout"), en, vdd)
     figure("startup_us", delay * 1e6)
     figure("settled_v", level)
+
+    # A stop holds every node of the IP, and its stress counts from en falling to en rising again.
+    stopped = stop_window(time, en - vdd / 2)
+    if stopped is None:
+        return
+    devices = netlist.flatten(netlist.read(netlist_files(arguments), deck_file(arguments, folder)),
+                              top_instances(arguments, ("xdut=kohva",)))
+    report_stress(stress.terminal_stress(devices, plot, stopped), "stop_")
+
+
+def stop_window(time, difference):
+    """From the last fall of en to its last rise, or None when en never falls after being high."""
+    high = difference >= 0
+    falls = np.nonzero(high[:-1] & ~high[1:])[0]
+    rises = np.nonzero(~high[:-1] & high[1:])[0]
+    if not falls.size:
+        return None
+    if not rises.size or rises[-1] < falls[-1]:
+        raise MeasureError("en falls and never rises again")
+    return float(time[falls[-1]]), float(time[rises[-1] + 1])
+
+
+def deck_file(arguments, folder):
+    deck = Path(arguments.deck) if arguments.deck else folder / "run.sp"
+    if not deck.is_file():
+        raise MeasureError(f"{deck}: no deck to take the top instances' nets from (give --deck)")
+    return deck
+
+
+def top_instances(arguments, default):
+    tops = []
+    for text in arguments.top or default:
+        instance, equals, subcircuit = text.partition("=")
+        if not equals or not instance or not subcircuit:
+            raise MeasureError(f"--top {text}: expected INSTANCE=SUBCIRCUIT")
+        tops.append((instance, subcircuit))
+    return tops
+
+
+def report_stress(stresses, prefix=""):
+    overall = stress.worst(stresses)
+    low_voltage = [item for item in stresses if item.device.low_voltage]
+    if not low_voltage:
+        raise MeasureError("the top instances hold no low-voltage device")
+    worst_low = stress.worst(low_voltage)
+    figure(f"{prefix}stress_v", overall.volts)
+    figure(f"{prefix}stress_lv_v", worst_low.volts)
+    print(f"# {prefix}stress_v: {overall.describe()}")
+    print(f"# {prefix}stress_lv_v: {worst_low.describe()}")
+    print(f"# {len(stresses)} devices")
 
 
 def slow(arguments):
     folder = run_folder(arguments)
     plot = raw.load(folder / "slow.raw")
 
-    files = netlist_files(arguments)
-    deck = Path(arguments.deck) if arguments.deck else folder / "run.sp"
-    if not deck.is_file():
-        raise MeasureError(f"{deck}: no deck to take the top instances' nets from (give --deck)")
-
-    tops = []
-    for text in arguments.top or DEFAULT_TOPS:
-        instance, equals, subcircuit = text.partition("=")
-        if not equals or not instance or not subcircuit:
-            raise MeasureError(f"--top {text}: expected INSTANCE=SUBCIRCUIT")
-        tops.append((instance, subcircuit))
-
-    devices = netlist.flatten(netlist.read(files, deck), tops)
-    stresses = stress.terminal_stress(devices, plot)
-    overall = stress.worst(stresses)
-    low_voltage = [item for item in stresses if item.device.low_voltage]
-    if not low_voltage:
-        raise MeasureError("the top instances hold no low-voltage device")
-    worst_low = stress.worst(low_voltage)
-
-    figure("stress_v", overall.volts)
-    figure("stress_lv_v", worst_low.volts)
-    print(f"# stress_v: {overall.describe()}")
-    print(f"# stress_lv_v: {worst_low.describe()}")
-    print(f"# {len(devices)} devices")
+    devices = netlist.flatten(netlist.read(netlist_files(arguments), deck_file(arguments, folder)),
+                              top_instances(arguments, DEFAULT_TOPS))
+    report_stress(stress.terminal_stress(devices, plot))
 
 
 BENCHES = {"fast": fast, "startup": startup_bench, "slow": slow}
@@ -109,8 +141,8 @@ def main(argv=None):
     parser.add_argument("--netlist", action="append",
                         help=f"SPICE file with subcircuits, repeated (fast and slow, default $SIGNOFF_NETLIST {netlists})")
     parser.add_argument("--top", action="append",
-                        help=f"INSTANCE=SUBCIRCUIT on the deck's top level, repeated (slow, default {tops})")
-    parser.add_argument("--deck", help="deck with the top instances (slow, default $SIGNOFF_DIR/run.sp)")
+                        help=f"INSTANCE=SUBCIRCUIT on the deck's top level, repeated (slow, default {tops}; startup, default xdut=kohva)")
+    parser.add_argument("--deck", help="deck with the top instances (slow and a startup with a stop, default $SIGNOFF_DIR/run.sp)")
     parser.add_argument("--switches", default="build/switches.inc",
                         help="finger lists of the transfer switches that the deck included (fast)")
     arguments = parser.parse_args(argv)

@@ -44,9 +44,17 @@ def device_stress(device, waveforms, time):
     return worst
 
 
-def terminal_stress(devices, plot):
+def terminal_stress(devices, plot, window=None):
+    """Each device's largest terminal-pair voltage, over the record or over the time window (start, end)."""
     waveforms = net_waveforms(devices, plot)
     time = plot.time()
+    if window is not None:
+        start, end = window
+        inside = (time >= start) & (time <= end)
+        if not inside.any():
+            raise MeasureError(f"{plot.path}: no point between {start * 1e6:.4g} and {end * 1e6:.4g} us")
+        waveforms = {net: values[inside] for net, values in waveforms.items()}
+        time = time[inside]
     return [device_stress(device, waveforms, time) for device in devices]
 
 

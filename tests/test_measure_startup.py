@@ -138,3 +138,34 @@ def test_post_startup_garbled_raw(tmp_path, capsys):
     (tmp_path / "startup.raw").write_text(text[: len(text) // 2].replace("\t", " x"))
     assert post.main(["startup", "--dir", str(tmp_path)]) != 0
     assert "measure.post startup" in capsys.readouterr().err
+
+
+# STOP WINDOW
+
+def test_stop_window_from_last_fall_to_last_rise():
+    time = np.linspace(0, 10e-6, 10001)
+    en = np.where((time > 1e-6) & (time < 4e-6), 0.0, VDD)
+    start, end = post.stop_window(time, en - VDD / 2)
+    assert start == pytest.approx(1e-6, abs=2e-9)
+    assert end == pytest.approx(4e-6, abs=2e-9)
+
+
+def test_no_stop_without_a_fall():
+    time = np.linspace(0, 10e-6, 10001)
+    en = np.where(time > 1e-6, VDD, 0.0)
+    assert post.stop_window(time, en - VDD / 2) is None
+
+
+def test_stop_without_restart_fails():
+    time = np.linspace(0, 10e-6, 10001)
+    en = np.where(time < 1e-6, VDD, 0.0)
+    with pytest.raises(MeasureError, match="never rises again"):
+        post.stop_window(time, en - VDD / 2)
+
+
+def test_stop_without_deck_fails(tmp_path, capsys):
+    time, vout, en, vdd = record(ripple=0, end=14e-6)
+    en = np.where((time > 2e-6) & (time < 4e-6), 0.0, np.where(time >= 4e-6, en, VDD))
+    write_raw(tmp_path / "startup.raw", {"time": time, "v(vout)": vout, "v(en)": en, "v(vdd)": vdd})
+    assert post.main(["startup", "--dir", str(tmp_path)]) != 0
+    assert "no deck to take the top instances' nets from" in capsys.readouterr().err

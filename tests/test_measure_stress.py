@@ -157,6 +157,24 @@ def test_worst_device_in_both_orders(tmp_path, split, first, second, expected, e
     assert low.pair in (("d", "g"), ("d", "s"))
 
 
+@pytest.mark.parametrize("window, expected_a", [(None, 1.5), ((0.0, 0.5e-6), 0.0), ((0.68e-6, 0.72e-6), 1.5)])
+def test_stress_inside_a_window(tmp_path, window, expected_a):
+    library = netlist.read([CASES / "stress_pair.spice"])
+    devices = netlist.flatten(library, [("xpair", "pair")], {"xpair": ["top", "a", "b", "0"]})
+    stresses = stress.terminal_stress(devices, pair_record(tmp_path / "slow.raw", 0.4, 1.5, 1.2), window)
+    each = {item.device.name: item.volts for item in stresses}
+    assert each["xpair.xma"] == pytest.approx(expected_a, abs=2e-3)
+    if window == (0.0, 0.5e-6):
+        assert each["xpair.xc1"] == pytest.approx(1.8, abs=1e-9)
+
+
+def test_empty_window_fails(tmp_path):
+    library = netlist.read([CASES / "stress_pair.spice"])
+    devices = netlist.flatten(library, [("xpair", "pair")], {"xpair": ["top", "a", "b", "0"]})
+    with pytest.raises(MeasureError, match="no point between"):
+        stress.terminal_stress(devices, pair_record(tmp_path / "slow.raw", 0.4, 1.5, 1.2), (2e-6, 3e-6))
+
+
 def test_net_without_vector_fails(tmp_path):
     library = netlist.read([CASES / "stress_pair.spice"])
     devices = netlist.flatten(library, [("xpair", "pair")], {"xpair": ["top", "a", "b", "0"]})
