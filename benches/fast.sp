@@ -4,7 +4,6 @@ Kohva fast range, 50 uA, converged start
 * fast range.
 
 .include ../spice/pump_core.spice
-.include ../spice/kohva.spice
 .include state_fast.inc
 .include pump_state.inc
 .include ../build/switches.inc
@@ -28,7 +27,9 @@ Kohva fast range, 50 uA, converged start
 .csparam window_periods={window_periods}
 
 * SUPPLIES
+* The generator has a supply of its own, for the loss table.
 vsupply vdd 0 {vdd}
+vsupply_generator vdd_generator 0 {vdd}
 vbench vdd_bench 0 {vdd}
 
 * CLOCK THROUGH A KIT INVERTER
@@ -39,7 +40,21 @@ vclock clock_source 0 pulse({vdd} 0 {clock_delay} {edge} {edge} {period/2-edge} 
 xclock clk clock_source vdd_bench 0 sg13g2_inv_1
 
 * DEVICE UNDER TEST
-xdut vdd 0 clk vdd vdd 0 vout kohva_analog
+* kohva_analog's two cells as it connects them, with a sense source on each
+* line from the generator to the core, for the loss table. run and fast are
+* high and long_dead low, as in the fast range.
+.subckt sensed_analog vdd vdd_generator vss clk vout
+xgenerator clk vdd_generator vss switch_a_out switch_a_n_out switch_b_out switch_b_n_out plate_a_out
++ plate_b_out vdd_generator vss nonoverlap
+vswitch_a switch_a_out switch_a 0
+vswitch_a_n switch_a_n_out switch_a_n 0
+vswitch_b switch_b_out switch_b 0
+vswitch_b_n switch_b_n_out switch_b_n 0
+vplate_a plate_a_out plate_a 0
+vplate_b plate_b_out plate_b 0
+xcore vdd vss switch_a switch_a_n switch_b switch_b_n plate_a plate_b vdd vout pump_core
+.ends sensed_analog
+xdut vdd vdd_generator 0 clk vout sensed_analog
 
 * LOAD
 * The sink falls to zero near ground, so a pump that has not started draws
@@ -96,11 +111,18 @@ alterparam cload = $&cload_measured
 let quarter = period / 4
 alterparam clock_delay = $&quarter
 reset
-save v(vout) v(vdd) i(vsupply) i(vsense) v(xdut.xcore.n1) v(xdut.xcore.n2) v(xdut.xcore.n3)
+save v(vout) v(vdd) i(vsupply) i(vsupply_generator) i(vsense) v(xdut.xcore.n1) v(xdut.xcore.n2) v(xdut.xcore.n3)
++ v(xdut.xcore.plate1) v(xdut.xcore.plate2) v(xdut.xcore.plate3)
+foreach line switch_a switch_a_n switch_b switch_b_n plate_a plate_b
+  save i(v.xdut.v{$line})
+end
 * Each transfer switch is one device or, once drawn, one device a finger.
 * build/switches.inc lists them.
 foreach finger $m1_fingers $m2_fingers $m3_fingers $m4_fingers
   save @n.xdut.xcore.{$finger}.nsg13_hv_pmos[ids]
+end
+foreach finger $up1_fingers $up2_fingers $up3_fingers
+  save @n.xdut.xcore.{$finger}.nsg13_lv_pmos[ids]
 end
 let run_end = run_periods * period + quarter
 let window_start = (run_periods - window_periods) * period + quarter
@@ -114,7 +136,9 @@ let window_start = (run_periods - window_periods) * period + quarter
 * The PSP model gives the channel current as a magnitude, so its direction
 * is taken from the voltage across each switch.
 let i_out = i(vsense)
-let i_supply = -i(vsupply)
+let i_core = -i(vsupply)
+let i_generator = -i(vsupply_generator)
+let i_supply = i_core + i_generator
 let on_m1 = 0 * time
 foreach finger $m1_fingers
   let on_m1 = on_m1 + abs(@n.xdut.xcore.{$finger}.nsg13_hv_pmos[ids])
@@ -135,7 +159,28 @@ let fwd_m1 = on_m1 * ((v(vdd) gt v(xdut.xcore.n1)) - (v(vdd) lt v(xdut.xcore.n1)
 let fwd_m2 = on_m2 * ((v(xdut.xcore.n1) gt v(xdut.xcore.n2)) - (v(xdut.xcore.n1) lt v(xdut.xcore.n2)))
 let fwd_m3 = on_m3 * ((v(xdut.xcore.n2) gt v(xdut.xcore.n3)) - (v(xdut.xcore.n2) lt v(xdut.xcore.n3)))
 let fwd_m4 = on_m4 * ((v(xdut.xcore.n3) gt v(vout)) - (v(xdut.xcore.n3) lt v(vout)))
-write fast.raw v(vout) v(vdd) i_out i_supply fwd_m1 fwd_m2 fwd_m3 fwd_m4
+* Each pull-up carries current from vdd to its plate, and the current on a
+* line out of the generator is its drive.
+let up1 = 0 * time
+foreach finger $up1_fingers
+  let up1 = up1 + abs(@n.xdut.xcore.{$finger}.nsg13_lv_pmos[ids])
+end
+let up2 = 0 * time
+foreach finger $up2_fingers
+  let up2 = up2 + abs(@n.xdut.xcore.{$finger}.nsg13_lv_pmos[ids])
+end
+let up3 = 0 * time
+foreach finger $up3_fingers
+  let up3 = up3 + abs(@n.xdut.xcore.{$finger}.nsg13_lv_pmos[ids])
+end
+let up1 = up1 * ((v(vdd) gt v(xdut.xcore.plate1)) - (v(vdd) lt v(xdut.xcore.plate1)))
+let up2 = up2 * ((v(vdd) gt v(xdut.xcore.plate2)) - (v(vdd) lt v(xdut.xcore.plate2)))
+let up3 = up3 * ((v(vdd) gt v(xdut.xcore.plate3)) - (v(vdd) lt v(xdut.xcore.plate3)))
+foreach line switch_a switch_a_n switch_b switch_b_n plate_a plate_b
+  let line_{$line} = i(v.xdut.v{$line})
+end
+write fast.raw v(vout) v(vdd) i_out i_supply i_core i_generator fwd_m1 fwd_m2 fwd_m3 fwd_m4 up1 up2 up3
++ line_switch_a line_switch_a_n line_switch_b line_switch_b_n line_plate_a line_plate_b
 
 * FIGURES
 let first_end = window_start + period

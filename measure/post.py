@@ -11,6 +11,8 @@ from measure.startup import startup
 from measure.waveform import mean
 
 TRANSFER_SWITCHES = ("m1", "m2", "m3", "m4")
+SWITCH_LINES = ("switch_a", "switch_a_n", "switch_b", "switch_b_n")
+PLATE_LINES = ("plate_a", "plate_b")
 DEFAULT_NETLISTS = ("spice/pump_core.spice", "spice/kohva.spice")
 DEFAULT_TOPS = ("xdut=kohva_analog",)
 
@@ -45,7 +47,10 @@ def fast(arguments):
         raise MeasureError(f"{arguments.switches} does not name the transfer switches of the simulated netlist")
 
     currents = [f"fwd_{switch}" for switch in TRANSFER_SWITCHES]
-    plot = raw.load(run_folder(arguments) / "fast.raw", ["vout", "vdd", "i_out", "i_supply", *currents])
+    pull_ups = [f"up{plate}" for plate in (1, 2, 3)]
+    lines = [f"line_{line}" for line in (*SWITCH_LINES, *PLATE_LINES)]
+    plot = raw.load(run_folder(arguments) / "fast.raw",
+                    ["vout", "vdd", "i_out", "i_supply", "i_core", "i_generator", *currents, *pull_ups, *lines])
     time = plot.time()
 
     efficiency = efficiency_pct(time, plot.vector("vout"), plot.vector("i_out"), plot.vector("vdd"), plot.vector("i_supply"))
@@ -53,10 +58,29 @@ def fast(arguments):
     _, worst_share = reverse.worst(shares)
 
     figure("efficiency_pct", efficiency)
-    # Mean currents, for the loss table
-    figure("supply_ua", 1e6 * mean(time, plot.vector("i_supply")))
-    figure("input_ua", 1e6 * mean(time, plot.vector("fwd_m1")))
-    figure("load_ua", 1e6 * mean(time, plot.vector("i_out")))
+    # LOSS TABLE
+    # Mean currents in uA. A line draws from the generator's supply only while it rises, when its current is positive.
+    def microamps(values):
+        return 1e6 * mean(time, values)
+
+    drive = {line: microamps(np.maximum(plot.vector(f"line_{line}"), 0)) for line in (*SWITCH_LINES, *PLATE_LINES)}
+    switch_lines = sum(drive[line] for line in SWITCH_LINES)
+    plate_lines = sum(drive[line] for line in PLATE_LINES)
+    generator = microamps(plot.vector("i_generator"))
+    core = microamps(plot.vector("i_core"))
+    chain_input = microamps(plot.vector("fwd_m1"))
+    pull_up = {name: microamps(plot.vector(name)) for name in pull_ups}
+    figure("supply_ua", microamps(plot.vector("i_supply")))
+    figure("generator_ua", generator)
+    figure("generator_own_ua", generator - switch_lines - plate_lines)
+    figure("switch_lines_ua", switch_lines)
+    figure("plate_lines_ua", plate_lines)
+    figure("core_ua", core)
+    for name, value in pull_up.items():
+        figure(f"pull_{name}_ua", value)
+    figure("core_rest_ua", core - chain_input - sum(pull_up.values()))
+    figure("input_ua", chain_input)
+    figure("load_ua", microamps(plot.vector("i_out")))
     for switch, share in shares.items():
         figure(f"reverse_{switch}_pct", share)
     figure("reverse_pct", worst_share)

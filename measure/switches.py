@@ -6,17 +6,20 @@ from measure import MeasureError, netlist
 
 CORE = "pump_core"
 
-# Gate net and the two channel nets of each transfer switch
+# Model, gate net (None for any) and the two channel nets of each transfer switch and plate pull-up
 SWITCHES = {
-    "m1": ("g1", {"vdd", "n1"}),
-    "m2": ("g2", {"n1", "n2"}),
-    "m3": ("g3", {"n2", "n3"}),
-    "m4": ("g4", {"n3", "vout"}),
+    "m1": ("sg13_hv_pmos", "g1", {"vdd", "n1"}),
+    "m2": ("sg13_hv_pmos", "g2", {"n1", "n2"}),
+    "m3": ("sg13_hv_pmos", "g3", {"n2", "n3"}),
+    "m4": ("sg13_hv_pmos", "g4", {"n3", "vout"}),
+    "up1": ("sg13_lv_pmos", None, {"vdd", "plate1"}),
+    "up2": ("sg13_lv_pmos", None, {"vdd", "plate2"}),
+    "up3": ("sg13_lv_pmos", None, {"vdd", "plate3"}),
 }
 
 
 def fingers(paths):
-    """Device paths inside pump_core of each transfer switch, as the netlist draws it: one device, or one a finger."""
+    """Device paths inside pump_core of each transfer switch and plate pull-up, as the netlist draws it: one device, or one a finger."""
     library = netlist.read([Path(path) for path in paths])
     if CORE not in library.subcircuits:
         raise MeasureError(f"{', '.join(str(path) for path in paths)}: no subcircuit {CORE}")
@@ -28,12 +31,12 @@ def fingers(paths):
 
     found = {switch: [] for switch in SWITCHES}
     for device in devices:
-        if device.model != "sg13_hv_pmos":
+        if "g" not in device.terminals:
             continue
         gate = local(device.terminals["g"])
         channel = {local(device.terminals["d"]), local(device.terminals["s"])}
-        for switch, (switch_gate, switch_channel) in SWITCHES.items():
-            if gate == switch_gate and channel == switch_channel:
+        for switch, (model, switch_gate, switch_channel) in SWITCHES.items():
+            if device.model == model and switch_gate in (None, gate) and channel == switch_channel:
                 found[switch].append(device.name.removeprefix("core."))
     missing = [switch.upper() for switch, names in found.items() if not names]
     if missing:
@@ -65,7 +68,7 @@ def read_include(path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.switches",
-                                     description="ngspice include naming the devices of each transfer switch.")
+                                     description="ngspice include naming the devices of each transfer switch and plate pull-up.")
     parser.add_argument("netlist", nargs="+", help="SPICE files that define pump_core and its subcircuits")
     parser.add_argument("-o", "--output", required=True)
     arguments = parser.parse_args(argv)

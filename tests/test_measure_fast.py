@@ -17,6 +17,9 @@ ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 50e-9
 PERIODS = 10
 SUPPLY = [(0, 0), (4, 0), (5, 500e-6), (19, 500e-6), (20, 0), (29, 0), (30, 500e-6), (44, 500e-6), (45, 0)]
+# A line's current per period: 0.5 pC out on its rise, the same back on its fall, so 10 uA drawn
+LINE = [(0, 0), (1, 0.5e-3), (2, 0), (25, 0), (26, -0.5e-3), (27, 0), (50, 0)]
+LINES = ("switch_a", "switch_a_n", "switch_b", "switch_b_n", "plate_a", "plate_b")
 
 
 def grid(*shapes, extra=400, seed=1):
@@ -48,9 +51,10 @@ def forward_current(share_pct):
 
 
 def fast_columns(shares):
-    """Supply of 300 uA at 1.2 V on average, output of 50 uA at 4 V, and the four forward currents."""
+    """Supply of 300 uA at 1.2 V on average, output of 50 uA at 4 V, the four forward currents, and the loss split:
+    core 300 uA, generator 100 uA, pull-ups 30, 20 and 40 uA, and 10 uA drawn by each line."""
     currents = [forward_current(share) for share in shares]
-    time = grid(SUPPLY, *currents)
+    time = grid(SUPPLY, LINE, *currents)
     columns = {
         "time": time,
         "vout": np.full(time.size, 4.0),
@@ -60,6 +64,12 @@ def fast_columns(shares):
     }
     for index, shape in enumerate(currents, 1):
         columns[f"fwd_m{index}"] = wave(time, shape)
+    columns["i_core"] = wave(time, SUPPLY)
+    columns["i_generator"] = np.full(time.size, 100e-6)
+    for plate, value in zip((1, 2, 3), (30e-6, 20e-6, 40e-6)):
+        columns[f"up{plate}"] = np.full(time.size, value)
+    for line in LINES:
+        columns[f"line_{line}"] = wave(time, LINE)
     return columns
 
 
@@ -164,6 +174,8 @@ def test_post_fast(tmp_path):
     assert found == pytest.approx({
         "efficiency_pct": 100 * 200e-6 / 360e-6,
         "supply_ua": 300, "input_ua": 1e3 * net / 50, "load_ua": 50,
+        "generator_ua": 100, "generator_own_ua": 40, "switch_lines_ua": 40, "plate_lines_ua": 20,
+        "core_ua": 300, "pull_up1_ua": 30, "pull_up2_ua": 20, "pull_up3_ua": 40, "core_rest_ua": 210 - 1e3 * net / 50,
         "reverse_m1_pct": 1, "reverse_m2_pct": 3, "reverse_m3_pct": 7, "reverse_m4_pct": 0.5,
         "reverse_pct": 7,
     }, rel=1e-5)
@@ -221,7 +233,7 @@ def test_post_fast_truncated(tmp_path, capsys):
 def test_post_fast_stale_switches(tmp_path, capsys):
     write_raw(tmp_path / "fast.raw", fast_columns([1, 3, 7, 0.5]))
     (tmp_path / "switches.inc").write_text(".control\n" + "".join(
-        f"set m{index}_fingers = ( x{index} )\n" for index in range(1, 5)) + ".endc\n")
+        f"set {name}_fingers = ( x{index} )\n" for index, name in enumerate(switches.SWITCHES, 1)) + ".endc\n")
     fails(tmp_path, capsys, "does not name the transfer switches")
 
 

@@ -10,13 +10,21 @@ ROOT = Path(__file__).resolve().parents[1]
 
 def test_fingers_of_a_flat_core():
     found = switches.fingers([CASES / "switch_core.spice"])
-    assert found == {"m1": ["x3", "x7"], "m2": ["x9"], "m3": ["x11"], "m4": ["x12"]}
+    assert found == {"m1": ["x3", "x7"], "m2": ["x9"], "m3": ["x11"], "m4": ["x12"],
+                     "up1": ["x14", "x15"], "up2": ["x17"], "up3": ["x18"]}
 
 
 def test_missing_switch_fails(tmp_path):
     text = (CASES / "switch_core.spice").read_text().replace("X11 n3 g3 n2", "X11 n3 g3 n1")
     (tmp_path / "core.spice").write_text(text)
     with pytest.raises(MeasureError, match="no device for M3"):
+        switches.fingers([tmp_path / "core.spice"])
+
+
+def test_missing_pull_up_fails(tmp_path):
+    text = (CASES / "switch_core.spice").read_text().replace("X17 plate2 gate_p0 vdd vdd sg13_lv_pmos", "X17 plate2 gate_p0 vdd vdd sg13_lv_nmos")
+    (tmp_path / "core.spice").write_text(text)
+    with pytest.raises(MeasureError, match="no device for UP2"):
         switches.fingers([tmp_path / "core.spice"])
 
 
