@@ -1,9 +1,6 @@
 #!/bin/bash
-# Runs one block deck of benches/blocks at a named crossing, from a copy, outside CI.
-#   scripts/crossing.sh DECK CROSSING [OUT]
-# DECK is shifter, nonoverlap, plate_buffer, logic or core; OUT is a folder for the log.
-# core.sp has no model lines of its own, so it gets them here and runs on the extracted core.
 set -e
+[ $# -ge 2 ] || { echo "usage: scripts/crossing.sh shifter|nonoverlap|plate_buffer|logic|core ss_cold_hi|ff_hot_lo|ss_mim_hi [OUT]"; exit 2; }
 deck=$1
 crossing=$2
 out=${3:-/tmp/crossing}
@@ -24,8 +21,7 @@ copy=$root/benches/blocks/.crossing_${deck}_$crossing.sp
 mkdir -p "$out"
 log=$out/${deck}_$crossing.log
 
-# The shifter deck takes its timing and droop from case and its supply and temperature from
-# vdd and temp_c; the others take vdd and .temp.
+# The shifter keeps its case's timing and droop at the crossing's supply and temperature.
 sed -e "s/^\.lib cornerMOSlv\.lib .*/.lib cornerMOSlv.lib $mos/" \
     -e "s/^\.lib cornerMOShv\.lib .*/.lib cornerMOShv.lib $mos/" \
     -e "s/^\.lib cornerCAP\.lib .*/.lib cornerCAP.lib $cap/" \
@@ -34,6 +30,7 @@ sed -e "s/^\.lib cornerMOSlv\.lib .*/.lib cornerMOSlv.lib $mos/" \
     -e "s/^\.param vdd=.*/.param vdd=$vdd/" \
     -e "s/^\.param temp_c=.*/.param temp_c=$temp/" \
     -e "/^\.temp /d" "$src" > "$copy"
+# core.sp has no model lines of its own and runs on the extracted core
 if [ "$deck" = core ]; then
     sed -i "1a .lib cornerMOSlv.lib $mos\n.lib cornerMOShv.lib $mos\n.lib cornerCAP.lib $cap\n.lib cornerDIO.lib $dio\n.include sg13g2_stdcell.spice\n.include ../../build/extracted/pump_core.spice\n.options method=gear reltol=1e-4" "$copy"
 fi
