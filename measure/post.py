@@ -13,6 +13,7 @@ from measure.waveform import mean
 TRANSFER_SWITCHES = ("m1", "m2", "m3", "m4")
 SWITCH_LINES = ("switch_a", "switch_a_n", "switch_b", "switch_b_n")
 PLATE_LINES = ("plate_a", "plate_b")
+SETTLE_AFTER_STOP = 200e-9
 DEFAULT_NETLISTS = ("spice/pump_core.spice", "spice/kohva.spice")
 DEFAULT_TOPS = ("xdut=kohva_analog",)
 
@@ -94,10 +95,12 @@ def startup_bench(arguments):
     figure("startup_us", delay * 1e6)
     figure("settled_v", level)
 
-    # A stop holds every node of the IP, and its stress counts from en falling to en rising again.
+    # A stop holds every node of the IP. Its stress counts from 200 ns after en falls, when the phase that the stop
+    # cuts short has ended, to en rising again.
     stopped = stop_window(time, en - vdd / 2)
     if stopped is None:
         return
+    stopped = (stopped[0] + SETTLE_AFTER_STOP, stopped[1])
     devices = netlist.flatten(netlist.read(netlist_files(arguments), deck_file(arguments, folder)),
                               top_instances(arguments, ("xdut=kohva",)))
     report_stress(stress.terminal_stress(devices, plot, stopped), "stop_")
