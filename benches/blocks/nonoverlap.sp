@@ -147,11 +147,13 @@ print supply_ua load_ua own_supply_ua own_pf
 * EVERY PHASE AND GAP
 * Whole phases only: the stopped cycles 10 to 13 are left out. In each gap the lead
 * runs from the switch phase falling to the first plate edge, the lag from the last
-* plate edge to the next switch phase rising.
+* plate edge to the next switch phase rising. The skew is the time by which the falling
+* plate line crosses mid-rail after the rising one, negative when it leads.
 let phase_min = period
 let gap_min = period
 let lead_min = period
 let lag_min = period
+let skew_max = -period
 let k = 1
 while k < cycles
   if (stop_test = 0) | (k < 10) | (k > 13)
@@ -176,6 +178,9 @@ while k < cycles
       let lag_ba = up_next - max(edge_plate_b_fall, edge_plate_a_rise)
       let lead_min = min(lead_min, min(lead_ab, lead_ba))
       let lag_min = min(lag_min, min(lag_ab, lag_ba))
+      let skew_ab = edge_plate_a_fall - edge_plate_b_rise
+      let skew_ba = edge_plate_b_fall - edge_plate_a_rise
+      let skew_max = max(skew_max, max(skew_ab, skew_ba))
     end
   end
   let k = k + 1
@@ -184,7 +189,8 @@ let min_phase_ns = phase_min * 1e9
 let min_gap_ns = gap_min * 1e9
 let min_plate_lead_ns = lead_min * 1e9
 let min_plate_lag_ns = lag_min * 1e9
-print min_phase_ns min_gap_ns min_plate_lead_ns min_plate_lag_ns
+let max_plate_skew_ps = skew_max * 1e12
+print min_phase_ns min_gap_ns min_plate_lead_ns min_plate_lag_ns max_plate_skew_ps
 
 * STOP AND RESTART
 if stop_test = 1
