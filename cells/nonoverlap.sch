@@ -141,18 +141,18 @@ C {lab_pin.sym} 20 1170 0 1 {name=lp_hold_up_a_s lab=vdd}
 C {lab_pin.sym} 20 1230 0 1 {name=lp_hold_up_a_d lab=hold_a}
 C {lab_pin.sym} 20 1200 0 1 {name=lp_hold_up_a_b lab=vdd}
 T {0.6u: hold_a rises at once with the phase} -60 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1200 0 0 {name=Mhold_weak_a l=5.9u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1200 0 0 {name=Mhold_weak_a l=6u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 1200 0 0 {name=lp_hold_weak_a_g lab=request_a}
 C {lab_pin.sym} 520 1170 0 1 {name=lp_hold_weak_a_d lab=hold_a}
 C {lab_pin.sym} 520 1230 0 1 {name=lp_hold_weak_a_s lab=vss}
 C {lab_pin.sym} 520 1200 0 1 {name=lp_hold_weak_a_b lab=vss}
-T {0.15u/5.9u: alone in the slow range, plate edge 9 ns after the phase} 440 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1200 0 0 {name=Mhold_strong_a l=2.95u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.15u/6u: alone in the slow range, plate edge 9 ns after the phase} 440 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1200 0 0 {name=Mhold_strong_a l=3.1u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 1200 0 0 {name=lp_hold_strong_a_g lab=request_a}
 C {lab_pin.sym} 1020 1170 0 1 {name=lp_hold_strong_a_d lab=hold_leg_a}
 C {lab_pin.sym} 1020 1230 0 1 {name=lp_hold_strong_a_s lab=vss}
 C {lab_pin.sym} 1020 1200 0 1 {name=lp_hold_strong_a_b lab=vss}
-T {0.4u/2.95u: added in the fast range, plate edge 2.5 ns after the phase at tt, 3.2 ns at ss_cold} 940 1250 0 0 0.2 0.2 {}
+T {0.4u/3.1u: added in the fast range, plate edge 2.5 ns after the phase at tt, 3.2 ns at ss_cold} 940 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1200 0 0 {name=Mhold_enable_a l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 1200 0 0 {name=lp_hold_enable_a_g lab=long_dead_n}
 C {lab_pin.sym} 1520 1170 0 1 {name=lp_hold_enable_a_d lab=hold_a}
@@ -443,18 +443,18 @@ C {lab_pin.sym} 20 3170 0 1 {name=lp_hold_up_b_s lab=vdd}
 C {lab_pin.sym} 20 3230 0 1 {name=lp_hold_up_b_d lab=hold_b}
 C {lab_pin.sym} 20 3200 0 1 {name=lp_hold_up_b_b lab=vdd}
 T {0.6u: hold_b rises at once with the phase} -60 3250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 3200 0 0 {name=Mhold_weak_b l=5.9u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 3200 0 0 {name=Mhold_weak_b l=6u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 3200 0 0 {name=lp_hold_weak_b_g lab=request_b}
 C {lab_pin.sym} 520 3170 0 1 {name=lp_hold_weak_b_d lab=hold_b}
 C {lab_pin.sym} 520 3230 0 1 {name=lp_hold_weak_b_s lab=vss}
 C {lab_pin.sym} 520 3200 0 1 {name=lp_hold_weak_b_b lab=vss}
-T {0.15u/5.9u: alone in the slow range, plate edge 9 ns after the phase} 440 3250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 3200 0 0 {name=Mhold_strong_b l=2.95u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.15u/6u: alone in the slow range, plate edge 9 ns after the phase} 440 3250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 3200 0 0 {name=Mhold_strong_b l=3.1u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 3200 0 0 {name=lp_hold_strong_b_g lab=request_b}
 C {lab_pin.sym} 1020 3170 0 1 {name=lp_hold_strong_b_d lab=hold_leg_b}
 C {lab_pin.sym} 1020 3230 0 1 {name=lp_hold_strong_b_s lab=vss}
 C {lab_pin.sym} 1020 3200 0 1 {name=lp_hold_strong_b_b lab=vss}
-T {0.4u/2.95u: added in the fast range, plate edge 2.5 ns after the phase at tt, 3.2 ns at ss_cold} 940 3250 0 0 0.2 0.2 {}
+T {0.4u/3.1u: added in the fast range, plate edge 2.5 ns after the phase at tt, 3.2 ns at ss_cold} 940 3250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 3200 0 0 {name=Mhold_enable_b l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 3200 0 0 {name=lp_hold_enable_b_g lab=long_dead_n}
 C {lab_pin.sym} 1520 3170 0 1 {name=lp_hold_enable_b_d lab=hold_b}
