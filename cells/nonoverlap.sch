@@ -147,12 +147,12 @@ C {lab_pin.sym} 520 1170 0 1 {name=lp_hold_weak_a_d lab=hold_a}
 C {lab_pin.sym} 520 1230 0 1 {name=lp_hold_weak_a_s lab=vss}
 C {lab_pin.sym} 520 1200 0 1 {name=lp_hold_weak_a_b lab=vss}
 T {0.15u/6u: alone in the slow range, plate edge 9 ns after the phase} 440 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1200 0 0 {name=Mhold_strong_a l=3.1u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1200 0 0 {name=Mhold_strong_a l=2.85u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 1200 0 0 {name=lp_hold_strong_a_g lab=request_a}
 C {lab_pin.sym} 1020 1170 0 1 {name=lp_hold_strong_a_d lab=hold_leg_a}
 C {lab_pin.sym} 1020 1230 0 1 {name=lp_hold_strong_a_s lab=vss}
 C {lab_pin.sym} 1020 1200 0 1 {name=lp_hold_strong_a_b lab=vss}
-T {0.4u/3.1u: added in the fast range, plate edge 2.5 ns after the phase at tt, 3.2 ns at ss_cold} 940 1250 0 0 0.2 0.2 {}
+T {0.4u/2.85u: added in the fast range, plate edge 2.5 ns after the phase at tt, 3.2 ns at ss_cold} 940 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1200 0 0 {name=Mhold_enable_a l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 1200 0 0 {name=lp_hold_enable_a_g lab=long_dead_n}
 C {lab_pin.sym} 1520 1170 0 1 {name=lp_hold_enable_a_d lab=hold_a}
@@ -169,18 +169,18 @@ C {sg13g2_pr/cap_cmim.sym} 2000 1200 0 0 {name=Chold_a model=cap_cmim w=5u l=5u 
 C {lab_pin.sym} 2000 1170 0 0 {name=lp_hold_a_plus lab=hold_a}
 C {lab_pin.sym} 2000 1230 0 0 {name=lp_hold_a_minus lab=vss}
 T {37 fF MIM: low at ss_cold, high at ff_hot, against the devices} 2020 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 1200 0 0 {name=Mhold_inv_up_a l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 1200 0 0 {name=Mhold_inv_up_a l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2480 1200 0 0 {name=lp_hold_inv_up_a_g lab=hold_a}
 C {lab_pin.sym} 2520 1170 0 1 {name=lp_hold_inv_up_a_s lab=vdd}
 C {lab_pin.sym} 2520 1230 0 1 {name=lp_hold_inv_up_a_d lab=hold_inv_a}
 C {lab_pin.sym} 2520 1200 0 1 {name=lp_hold_inv_up_a_b lab=vdd}
-T {1.8u: one mid-rail threshold for both plate edges} 2440 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1200 0 0 {name=Mhold_inv_down_a l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.6u: one mid-rail threshold for both plate edges} 2440 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1200 0 0 {name=Mhold_inv_down_a l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2980 1200 0 0 {name=lp_hold_inv_down_a_g lab=hold_a}
 C {lab_pin.sym} 3020 1170 0 1 {name=lp_hold_inv_down_a_d lab=hold_inv_a}
 C {lab_pin.sym} 3020 1230 0 1 {name=lp_hold_inv_down_a_s lab=vss}
 C {lab_pin.sym} 3020 1200 0 1 {name=lp_hold_inv_down_a_b lab=vss}
-T {0.9u: with the pull-up, loads the hold line as before} 2940 1250 0 0 0.2 0.2 {}
+T {0.3u: switches near mid-rail} 2940 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3500 1200 0 0 {name=Mhold_buf_up_a l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3480 1200 0 0 {name=lp_hold_buf_up_a_g lab=hold_inv_a}
 C {lab_pin.sym} 3520 1170 0 1 {name=lp_hold_buf_up_a_s lab=vdd}
@@ -193,18 +193,18 @@ C {lab_pin.sym} 4020 1170 0 1 {name=lp_hold_buf_down_a_d lab=hold_buf_a}
 C {lab_pin.sym} 4020 1230 0 1 {name=lp_hold_buf_down_a_s lab=vss}
 C {lab_pin.sym} 4020 1200 0 1 {name=lp_hold_buf_down_a_b lab=vss}
 T {0.6u: same} 3940 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4500 1200 0 0 {name=Mhold_n_up_a l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4500 1200 0 0 {name=Mhold_n_up_a l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4480 1200 0 0 {name=lp_hold_n_up_a_g lab=hold_buf_a}
 C {lab_pin.sym} 4520 1170 0 1 {name=lp_hold_n_up_a_s lab=vdd}
 C {lab_pin.sym} 4520 1230 0 1 {name=lp_hold_n_up_a_d lab=hold_a_n}
 C {lab_pin.sym} 4520 1200 0 1 {name=lp_hold_n_up_a_b lab=vdd}
-T {2.4u: sharp hold_a_n, one stage after hold_buf_a} 4440 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5000 1200 0 0 {name=Mhold_n_down_a l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.6u: sharp hold_a_n, one stage after hold_buf_a} 4440 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5000 1200 0 0 {name=Mhold_n_down_a l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4980 1200 0 0 {name=lp_hold_n_down_a_g lab=hold_buf_a}
 C {lab_pin.sym} 5020 1170 0 1 {name=lp_hold_n_down_a_d lab=hold_a_n}
 C {lab_pin.sym} 5020 1230 0 1 {name=lp_hold_n_down_a_s lab=vss}
 C {lab_pin.sym} 5020 1200 0 1 {name=lp_hold_n_down_a_b lab=vss}
-T {1.2u: same} 4940 1250 0 0 0.2 0.2 {}
+T {0.3u: same} 4940 1250 0 0 0.2 0.2 {}
 T {PLATE A, AOI31 plate_n_a = !(hold_buf_a + clk run hold_b_n)} 0 1350 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=Mplate_n_down_hold_a l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 1500 0 0 {name=lp_plate_n_down_hold_a_g lab=hold_buf_a}
@@ -230,30 +230,30 @@ C {lab_pin.sym} 1520 1470 0 1 {name=lp_plate_n_down_run_a_d lab=plate_stack2_a}
 C {lab_pin.sym} 1520 1530 0 1 {name=lp_plate_n_down_run_a_s lab=vss}
 C {lab_pin.sym} 1520 1500 0 1 {name=lp_plate_n_down_run_a_b lab=vss}
 T {0.9u stack: run low keeps plate A at rest} 1440 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1500 0 0 {name=Mplate_n_up_clk_a l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1500 0 0 {name=Mplate_n_up_clk_a l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1980 1500 0 0 {name=lp_plate_n_up_clk_a_g lab=clk}
 C {lab_pin.sym} 2020 1470 0 1 {name=lp_plate_n_up_clk_a_s lab=vdd}
 C {lab_pin.sym} 2020 1530 0 1 {name=lp_plate_n_up_clk_a_d lab=plate_pull_a}
 C {lab_pin.sym} 2020 1500 0 1 {name=lp_plate_n_up_clk_a_b lab=vdd}
-T {1.8u: in series with the hold pull-up} 1940 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 1500 0 0 {name=Mplate_n_up_run_a l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1.2u: in series with the hold pull-up} 1940 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 1500 0 0 {name=Mplate_n_up_run_a l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2480 1500 0 0 {name=lp_plate_n_up_run_a_g lab=run}
 C {lab_pin.sym} 2520 1470 0 1 {name=lp_plate_n_up_run_a_s lab=vdd}
 C {lab_pin.sym} 2520 1530 0 1 {name=lp_plate_n_up_run_a_d lab=plate_pull_a}
 C {lab_pin.sym} 2520 1500 0 1 {name=lp_plate_n_up_run_a_b lab=vdd}
-T {1.8u: same} 2440 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1500 0 0 {name=Mplate_n_up_other_a l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1.2u: same} 2440 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 1500 0 0 {name=Mplate_n_up_other_a l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2980 1500 0 0 {name=lp_plate_n_up_other_a_g lab=hold_b_n}
 C {lab_pin.sym} 3020 1470 0 1 {name=lp_plate_n_up_other_a_s lab=vdd}
 C {lab_pin.sym} 3020 1530 0 1 {name=lp_plate_n_up_other_a_d lab=plate_pull_a}
 C {lab_pin.sym} 3020 1500 0 1 {name=lp_plate_n_up_other_a_b lab=vdd}
-T {1.8u: same} 2940 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3500 1500 0 0 {name=Mplate_n_up_hold_a l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1.2u: same} 2940 1550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3500 1500 0 0 {name=Mplate_n_up_hold_a l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3480 1500 0 0 {name=lp_plate_n_up_hold_a_g lab=hold_buf_a}
 C {lab_pin.sym} 3520 1470 0 1 {name=lp_plate_n_up_hold_a_s lab=plate_pull_a}
 C {lab_pin.sym} 3520 1530 0 1 {name=lp_plate_n_up_hold_a_d lab=plate_n_a}
 C {lab_pin.sym} 3520 1500 0 1 {name=lp_plate_n_up_hold_a_b lab=vdd}
-T {1.8u: wide series pull-up, so plate A falls just ahead of plate B rising} 3440 1550 0 0 0.2 0.2 {}
+T {1.2u: plate A falls with the sharp hold_buf_a, just ahead of plate B rising} 3440 1550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4000 1500 0 0 {name=Mplate_up_a l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3980 1500 0 0 {name=lp_plate_up_a_g lab=plate_n_a}
 C {lab_pin.sym} 4020 1470 0 1 {name=lp_plate_up_a_s lab=vdd}
@@ -449,12 +449,12 @@ C {lab_pin.sym} 520 3170 0 1 {name=lp_hold_weak_b_d lab=hold_b}
 C {lab_pin.sym} 520 3230 0 1 {name=lp_hold_weak_b_s lab=vss}
 C {lab_pin.sym} 520 3200 0 1 {name=lp_hold_weak_b_b lab=vss}
 T {0.15u/6u: alone in the slow range, plate edge 9 ns after the phase} 440 3250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 3200 0 0 {name=Mhold_strong_b l=3.1u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 3200 0 0 {name=Mhold_strong_b l=2.85u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 3200 0 0 {name=lp_hold_strong_b_g lab=request_b}
 C {lab_pin.sym} 1020 3170 0 1 {name=lp_hold_strong_b_d lab=hold_leg_b}
 C {lab_pin.sym} 1020 3230 0 1 {name=lp_hold_strong_b_s lab=vss}
 C {lab_pin.sym} 1020 3200 0 1 {name=lp_hold_strong_b_b lab=vss}
-T {0.4u/3.1u: added in the fast range, plate edge 2.5 ns after the phase at tt, 3.2 ns at ss_cold} 940 3250 0 0 0.2 0.2 {}
+T {0.4u/2.85u: added in the fast range, plate edge 2.5 ns after the phase at tt, 3.2 ns at ss_cold} 940 3250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 3200 0 0 {name=Mhold_enable_b l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 3200 0 0 {name=lp_hold_enable_b_g lab=long_dead_n}
 C {lab_pin.sym} 1520 3170 0 1 {name=lp_hold_enable_b_d lab=hold_b}
@@ -471,18 +471,18 @@ C {sg13g2_pr/cap_cmim.sym} 2000 3200 0 0 {name=Chold_b model=cap_cmim w=5u l=5u 
 C {lab_pin.sym} 2000 3170 0 0 {name=lp_hold_b_plus lab=hold_b}
 C {lab_pin.sym} 2000 3230 0 0 {name=lp_hold_b_minus lab=vss}
 T {37 fF MIM: low at ss_cold, high at ff_hot, against the devices} 2020 3250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 3200 0 0 {name=Mhold_inv_up_b l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 3200 0 0 {name=Mhold_inv_up_b l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2480 3200 0 0 {name=lp_hold_inv_up_b_g lab=hold_b}
 C {lab_pin.sym} 2520 3170 0 1 {name=lp_hold_inv_up_b_s lab=vdd}
 C {lab_pin.sym} 2520 3230 0 1 {name=lp_hold_inv_up_b_d lab=hold_inv_b}
 C {lab_pin.sym} 2520 3200 0 1 {name=lp_hold_inv_up_b_b lab=vdd}
-T {1.8u: one mid-rail threshold for both plate edges} 2440 3250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 3200 0 0 {name=Mhold_inv_down_b l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.6u: one mid-rail threshold for both plate edges} 2440 3250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 3200 0 0 {name=Mhold_inv_down_b l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2980 3200 0 0 {name=lp_hold_inv_down_b_g lab=hold_b}
 C {lab_pin.sym} 3020 3170 0 1 {name=lp_hold_inv_down_b_d lab=hold_inv_b}
 C {lab_pin.sym} 3020 3230 0 1 {name=lp_hold_inv_down_b_s lab=vss}
 C {lab_pin.sym} 3020 3200 0 1 {name=lp_hold_inv_down_b_b lab=vss}
-T {0.9u: with the pull-up, loads the hold line as before} 2940 3250 0 0 0.2 0.2 {}
+T {0.3u: switches near mid-rail} 2940 3250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3500 3200 0 0 {name=Mhold_buf_up_b l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3480 3200 0 0 {name=lp_hold_buf_up_b_g lab=hold_inv_b}
 C {lab_pin.sym} 3520 3170 0 1 {name=lp_hold_buf_up_b_s lab=vdd}
@@ -495,18 +495,18 @@ C {lab_pin.sym} 4020 3170 0 1 {name=lp_hold_buf_down_b_d lab=hold_buf_b}
 C {lab_pin.sym} 4020 3230 0 1 {name=lp_hold_buf_down_b_s lab=vss}
 C {lab_pin.sym} 4020 3200 0 1 {name=lp_hold_buf_down_b_b lab=vss}
 T {0.6u: same} 3940 3250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4500 3200 0 0 {name=Mhold_n_up_b l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4500 3200 0 0 {name=Mhold_n_up_b l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4480 3200 0 0 {name=lp_hold_n_up_b_g lab=hold_buf_b}
 C {lab_pin.sym} 4520 3170 0 1 {name=lp_hold_n_up_b_s lab=vdd}
 C {lab_pin.sym} 4520 3230 0 1 {name=lp_hold_n_up_b_d lab=hold_b_n}
 C {lab_pin.sym} 4520 3200 0 1 {name=lp_hold_n_up_b_b lab=vdd}
-T {2.4u: sharp hold_b_n, one stage after hold_buf_b} 4440 3250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5000 3200 0 0 {name=Mhold_n_down_b l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.6u: sharp hold_b_n, one stage after hold_buf_b} 4440 3250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5000 3200 0 0 {name=Mhold_n_down_b l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4980 3200 0 0 {name=lp_hold_n_down_b_g lab=hold_buf_b}
 C {lab_pin.sym} 5020 3170 0 1 {name=lp_hold_n_down_b_d lab=hold_b_n}
 C {lab_pin.sym} 5020 3230 0 1 {name=lp_hold_n_down_b_s lab=vss}
 C {lab_pin.sym} 5020 3200 0 1 {name=lp_hold_n_down_b_b lab=vss}
-T {1.2u: same} 4940 3250 0 0 0.2 0.2 {}
+T {0.3u: same} 4940 3250 0 0 0.2 0.2 {}
 T {PLATE B, AOI31 plate_n_b = !(hold_buf_b + clk_n run hold_a_n)} 0 3350 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 3500 0 0 {name=Mplate_n_down_hold_b l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 3500 0 0 {name=lp_plate_n_down_hold_b_g lab=hold_buf_b}
@@ -532,30 +532,30 @@ C {lab_pin.sym} 1520 3470 0 1 {name=lp_plate_n_down_run_b_d lab=plate_stack2_b}
 C {lab_pin.sym} 1520 3530 0 1 {name=lp_plate_n_down_run_b_s lab=vss}
 C {lab_pin.sym} 1520 3500 0 1 {name=lp_plate_n_down_run_b_b lab=vss}
 T {0.9u stack: run low keeps plate B at rest} 1440 3550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 3500 0 0 {name=Mplate_n_up_clk_b l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 3500 0 0 {name=Mplate_n_up_clk_b l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1980 3500 0 0 {name=lp_plate_n_up_clk_b_g lab=clk_n}
 C {lab_pin.sym} 2020 3470 0 1 {name=lp_plate_n_up_clk_b_s lab=vdd}
 C {lab_pin.sym} 2020 3530 0 1 {name=lp_plate_n_up_clk_b_d lab=plate_pull_b}
 C {lab_pin.sym} 2020 3500 0 1 {name=lp_plate_n_up_clk_b_b lab=vdd}
-T {1.8u: in series with the hold pull-up} 1940 3550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 3500 0 0 {name=Mplate_n_up_run_b l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1.2u: in series with the hold pull-up} 1940 3550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 3500 0 0 {name=Mplate_n_up_run_b l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2480 3500 0 0 {name=lp_plate_n_up_run_b_g lab=run}
 C {lab_pin.sym} 2520 3470 0 1 {name=lp_plate_n_up_run_b_s lab=vdd}
 C {lab_pin.sym} 2520 3530 0 1 {name=lp_plate_n_up_run_b_d lab=plate_pull_b}
 C {lab_pin.sym} 2520 3500 0 1 {name=lp_plate_n_up_run_b_b lab=vdd}
-T {1.8u: same} 2440 3550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 3500 0 0 {name=Mplate_n_up_other_b l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1.2u: same} 2440 3550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 3500 0 0 {name=Mplate_n_up_other_b l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2980 3500 0 0 {name=lp_plate_n_up_other_b_g lab=hold_a_n}
 C {lab_pin.sym} 3020 3470 0 1 {name=lp_plate_n_up_other_b_s lab=vdd}
 C {lab_pin.sym} 3020 3530 0 1 {name=lp_plate_n_up_other_b_d lab=plate_pull_b}
 C {lab_pin.sym} 3020 3500 0 1 {name=lp_plate_n_up_other_b_b lab=vdd}
-T {1.8u: same} 2940 3550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3500 3500 0 0 {name=Mplate_n_up_hold_b l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1.2u: same} 2940 3550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3500 3500 0 0 {name=Mplate_n_up_hold_b l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3480 3500 0 0 {name=lp_plate_n_up_hold_b_g lab=hold_buf_b}
 C {lab_pin.sym} 3520 3470 0 1 {name=lp_plate_n_up_hold_b_s lab=plate_pull_b}
 C {lab_pin.sym} 3520 3530 0 1 {name=lp_plate_n_up_hold_b_d lab=plate_n_b}
 C {lab_pin.sym} 3520 3500 0 1 {name=lp_plate_n_up_hold_b_b lab=vdd}
-T {1.8u: wide series pull-up, so plate B falls just ahead of plate A rising} 3440 3550 0 0 0.2 0.2 {}
+T {1.2u: plate B falls with the sharp hold_buf_b, just ahead of plate A rising} 3440 3550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4000 3500 0 0 {name=Mplate_up_b l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3980 3500 0 0 {name=lp_plate_up_b_g lab=plate_n_b}
 C {lab_pin.sym} 4020 3470 0 1 {name=lp_plate_up_b_s lab=vdd}
