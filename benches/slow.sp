@@ -63,10 +63,8 @@ reset
 * The state is taken in the middle of phase B, where no line moves, and the
 * measured pass starts there by delaying its clock a quarter period.
 let settle_end = (settle_periods - 0.25) * period
-* A 2 ns step limit serves here, because only the end state is used. With
-* longer steps ngspice met a whole plate edge inside one step after the quiet
-* hold delay and stopped with a too small timestep.
-tran 1n $&settle_end 0 2n
+* A 10 ns step limit serves here, because only the end state is used.
+tran 1n $&settle_end 0 10n
 rusage time
 let last = length(time) - 1
 let found = v(vout)[last]

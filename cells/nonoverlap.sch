@@ -141,18 +141,18 @@ C {lab_pin.sym} 20 1170 0 1 {name=lp_hold_up_a_s lab=vdd}
 C {lab_pin.sym} 20 1230 0 1 {name=lp_hold_up_a_d lab=hold_a}
 C {lab_pin.sym} 20 1200 0 1 {name=lp_hold_up_a_b lab=vdd}
 T {0.6u: hold_a rises at once with the phase} -60 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 1200 0 0 {name=Mhold_weak_a l=6u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1200 0 0 {name=Mhold_weak_a l=5.64u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 1200 0 0 {name=lp_hold_weak_a_g lab=request_a}
 C {lab_pin.sym} 520 1170 0 1 {name=lp_hold_weak_a_d lab=hold_a}
 C {lab_pin.sym} 520 1230 0 1 {name=lp_hold_weak_a_s lab=vss}
 C {lab_pin.sym} 520 1200 0 1 {name=lp_hold_weak_a_b lab=vss}
-T {0.15u/6u: alone in the slow range, plate edge 9 ns after the phase} 440 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1200 0 0 {name=Mhold_strong_a l=2.85u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.15u/5.64u: alone in the slow range, plate edge 9 ns after the phase} 440 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1200 0 0 {name=Mhold_strong_a l=2.7u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 1200 0 0 {name=lp_hold_strong_a_g lab=request_a}
 C {lab_pin.sym} 1020 1170 0 1 {name=lp_hold_strong_a_d lab=hold_leg_a}
 C {lab_pin.sym} 1020 1230 0 1 {name=lp_hold_strong_a_s lab=vss}
 C {lab_pin.sym} 1020 1200 0 1 {name=lp_hold_strong_a_b lab=vss}
-T {0.4u/2.85u: added in the fast range, plate edge 2.5 ns after the phase at tt, 3.2 ns at ss_cold} 940 1250 0 0 0.2 0.2 {}
+T {0.4u/2.7u: added in the fast range, plate edge 2.5 ns after the phase at tt, 3.2 ns at ss_cold} 940 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1200 0 0 {name=Mhold_enable_a l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 1200 0 0 {name=lp_hold_enable_a_g lab=long_dead_n}
 C {lab_pin.sym} 1520 1170 0 1 {name=lp_hold_enable_a_d lab=hold_a}
@@ -169,45 +169,21 @@ C {sg13g2_pr/cap_cmim.sym} 2000 1200 0 0 {name=Chold_a model=cap_cmim w=5u l=5u 
 C {lab_pin.sym} 2000 1170 0 0 {name=lp_hold_a_plus lab=hold_a}
 C {lab_pin.sym} 2000 1230 0 0 {name=lp_hold_a_minus lab=vss}
 T {37 fF MIM: low at ss_cold, high at ff_hot, against the devices} 2020 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 1200 0 0 {name=Mhold_inv_up_a l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2480 1200 0 0 {name=lp_hold_inv_up_a_g lab=hold_a}
-C {lab_pin.sym} 2520 1170 0 1 {name=lp_hold_inv_up_a_s lab=vdd}
-C {lab_pin.sym} 2520 1230 0 1 {name=lp_hold_inv_up_a_d lab=hold_inv_a}
-C {lab_pin.sym} 2520 1200 0 1 {name=lp_hold_inv_up_a_b lab=vdd}
-T {0.6u: one mid-rail threshold for both plate edges} 2440 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1200 0 0 {name=Mhold_inv_down_a l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2980 1200 0 0 {name=lp_hold_inv_down_a_g lab=hold_a}
-C {lab_pin.sym} 3020 1170 0 1 {name=lp_hold_inv_down_a_d lab=hold_inv_a}
-C {lab_pin.sym} 3020 1230 0 1 {name=lp_hold_inv_down_a_s lab=vss}
-C {lab_pin.sym} 3020 1200 0 1 {name=lp_hold_inv_down_a_b lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 1200 0 0 {name=Mhold_n_up_a l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2480 1200 0 0 {name=lp_hold_n_up_a_g lab=hold_a}
+C {lab_pin.sym} 2520 1170 0 1 {name=lp_hold_n_up_a_s lab=vdd}
+C {lab_pin.sym} 2520 1230 0 1 {name=lp_hold_n_up_a_d lab=hold_a_n}
+C {lab_pin.sym} 2520 1200 0 1 {name=lp_hold_n_up_a_b lab=vdd}
+T {0.6u: sharp hold_a_n for the plate of phase B} 2440 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1200 0 0 {name=Mhold_n_down_a l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2980 1200 0 0 {name=lp_hold_n_down_a_g lab=hold_a}
+C {lab_pin.sym} 3020 1170 0 1 {name=lp_hold_n_down_a_d lab=hold_a_n}
+C {lab_pin.sym} 3020 1230 0 1 {name=lp_hold_n_down_a_s lab=vss}
+C {lab_pin.sym} 3020 1200 0 1 {name=lp_hold_n_down_a_b lab=vss}
 T {0.3u: switches near mid-rail} 2940 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3500 1200 0 0 {name=Mhold_buf_up_a l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3480 1200 0 0 {name=lp_hold_buf_up_a_g lab=hold_inv_a}
-C {lab_pin.sym} 3520 1170 0 1 {name=lp_hold_buf_up_a_s lab=vdd}
-C {lab_pin.sym} 3520 1230 0 1 {name=lp_hold_buf_up_a_d lab=hold_buf_a}
-C {lab_pin.sym} 3520 1200 0 1 {name=lp_hold_buf_up_a_b lab=vdd}
-T {1.2u: hold_buf_a, a sharp copy of hold_a} 3440 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4000 1200 0 0 {name=Mhold_buf_down_a l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3980 1200 0 0 {name=lp_hold_buf_down_a_g lab=hold_inv_a}
-C {lab_pin.sym} 4020 1170 0 1 {name=lp_hold_buf_down_a_d lab=hold_buf_a}
-C {lab_pin.sym} 4020 1230 0 1 {name=lp_hold_buf_down_a_s lab=vss}
-C {lab_pin.sym} 4020 1200 0 1 {name=lp_hold_buf_down_a_b lab=vss}
-T {0.6u: same} 3940 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4500 1200 0 0 {name=Mhold_n_up_a l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4480 1200 0 0 {name=lp_hold_n_up_a_g lab=hold_buf_a}
-C {lab_pin.sym} 4520 1170 0 1 {name=lp_hold_n_up_a_s lab=vdd}
-C {lab_pin.sym} 4520 1230 0 1 {name=lp_hold_n_up_a_d lab=hold_a_n}
-C {lab_pin.sym} 4520 1200 0 1 {name=lp_hold_n_up_a_b lab=vdd}
-T {0.6u: sharp hold_a_n, one stage after hold_buf_a} 4440 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5000 1200 0 0 {name=Mhold_n_down_a l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4980 1200 0 0 {name=lp_hold_n_down_a_g lab=hold_buf_a}
-C {lab_pin.sym} 5020 1170 0 1 {name=lp_hold_n_down_a_d lab=hold_a_n}
-C {lab_pin.sym} 5020 1230 0 1 {name=lp_hold_n_down_a_s lab=vss}
-C {lab_pin.sym} 5020 1200 0 1 {name=lp_hold_n_down_a_b lab=vss}
-T {0.3u: same} 4940 1250 0 0 0.2 0.2 {}
-T {PLATE A, AOI31 plate_n_a = !(hold_buf_a + clk run hold_b_n)} 0 1350 0 0 0.4 0.4 {}
+T {PLATE A, AOI31 plate_n_a = !(hold_a + clk run hold_b_n)} 0 1350 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=Mplate_n_down_hold_a l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 1500 0 0 {name=lp_plate_n_down_hold_a_g lab=hold_buf_a}
+C {lab_pin.sym} -20 1500 0 0 {name=lp_plate_n_down_hold_a_g lab=hold_a}
 C {lab_pin.sym} 20 1470 0 1 {name=lp_plate_n_down_hold_a_d lab=plate_n_a}
 C {lab_pin.sym} 20 1530 0 1 {name=lp_plate_n_down_hold_a_s lab=vss}
 C {lab_pin.sym} 20 1500 0 1 {name=lp_plate_n_down_hold_a_b lab=vss}
@@ -249,24 +225,24 @@ C {lab_pin.sym} 3020 1530 0 1 {name=lp_plate_n_up_other_a_d lab=plate_pull_a}
 C {lab_pin.sym} 3020 1500 0 1 {name=lp_plate_n_up_other_a_b lab=vdd}
 T {1.2u: same} 2940 1550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3500 1500 0 0 {name=Mplate_n_up_hold_a l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3480 1500 0 0 {name=lp_plate_n_up_hold_a_g lab=hold_buf_a}
+C {lab_pin.sym} 3480 1500 0 0 {name=lp_plate_n_up_hold_a_g lab=hold_a}
 C {lab_pin.sym} 3520 1470 0 1 {name=lp_plate_n_up_hold_a_s lab=plate_pull_a}
 C {lab_pin.sym} 3520 1530 0 1 {name=lp_plate_n_up_hold_a_d lab=plate_n_a}
 C {lab_pin.sym} 3520 1500 0 1 {name=lp_plate_n_up_hold_a_b lab=vdd}
-T {1.2u: plate A falls with the sharp hold_buf_a, just ahead of plate B rising} 3440 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 1500 0 0 {name=Mplate_up_a l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3980 1500 0 0 {name=lp_plate_up_a_g lab=plate_n_a}
-C {lab_pin.sym} 4020 1470 0 1 {name=lp_plate_up_a_s lab=vdd}
-C {lab_pin.sym} 4020 1530 0 1 {name=lp_plate_up_a_d lab=plate_a}
-C {lab_pin.sym} 4020 1500 0 1 {name=lp_plate_up_a_b lab=vdd}
-T {3u: 0.3 pF of two plate buffers} 3940 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4500 1500 0 0 {name=Mplate_down_a l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4480 1500 0 0 {name=lp_plate_down_a_g lab=plate_n_a}
-C {lab_pin.sym} 4520 1470 0 1 {name=lp_plate_down_a_d lab=plate_a}
-C {lab_pin.sym} 4520 1530 0 1 {name=lp_plate_down_a_s lab=vss}
-C {lab_pin.sym} 4520 1500 0 1 {name=lp_plate_down_a_b lab=vss}
-T {1.5u: same load} 4440 1550 0 0 0.2 0.2 {}
-T {PHASE A READY, SLOW RISE} 0 1650 0 0 0.4 0.4 {}
+T {1.2u: plate A falls where hold_a crosses} 3440 1550 0 0 0.2 0.2 {}
+T {PLATE A DRIVER AND PHASE A READY, SLOW RISE} 0 1650 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=Mplate_up_a l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 1800 0 0 {name=lp_plate_up_a_g lab=plate_n_a}
+C {lab_pin.sym} 20 1770 0 1 {name=lp_plate_up_a_s lab=vdd}
+C {lab_pin.sym} 20 1830 0 1 {name=lp_plate_up_a_d lab=plate_a}
+C {lab_pin.sym} 20 1800 0 1 {name=lp_plate_up_a_b lab=vdd}
+T {3u: 0.3 pF of two plate buffers} -60 1850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 1800 0 0 {name=Mplate_down_a l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 1800 0 0 {name=lp_plate_down_a_g lab=plate_n_a}
+C {lab_pin.sym} 520 1770 0 1 {name=lp_plate_down_a_d lab=plate_a}
+C {lab_pin.sym} 520 1830 0 1 {name=lp_plate_down_a_s lab=vss}
+C {lab_pin.sym} 520 1800 0 1 {name=lp_plate_down_a_b lab=vss}
+T {1.5u: same load} 440 1850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1800 0 0 {name=Mwait_up_a l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 1800 0 0 {name=lp_wait_up_a_g lab=plate_a}
 C {lab_pin.sym} 1020 1770 0 1 {name=lp_wait_up_a_s lab=vdd}
@@ -314,18 +290,6 @@ C {lab_pin.sym} 4020 1830 0 1 {name=lp_ready_down_a_s lab=vss}
 C {lab_pin.sym} 4020 1800 0 1 {name=lp_ready_down_a_b lab=vss}
 T {0.5u: switches near mid-rail} 3940 1850 0 0 0.2 0.2 {}
 T {PHASE A WIRE LOADS} 0 1950 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 2100 0 0 {name=Cwire_plate_n_a model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1600 2070 0 0 {name=lp_wire_plate_n_a_p lab=plate_n_a}
-C {lab_pin.sym} 1600 2130 0 0 {name=lp_wire_plate_n_a_m lab=vss}
-T {local} 1620 2150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 4000 2100 0 0 {name=Cwire_hold_inv_a model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 4000 2070 0 0 {name=lp_wire_hold_inv_a_p lab=hold_inv_a}
-C {lab_pin.sym} 4000 2130 0 0 {name=lp_wire_hold_inv_a_m lab=vss}
-T {local} 4020 2150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 4400 2100 0 0 {name=Cwire_hold_buf_a model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 4400 2070 0 0 {name=lp_wire_hold_buf_a_p lab=hold_buf_a}
-C {lab_pin.sym} 4400 2130 0 0 {name=lp_wire_hold_buf_a_m lab=vss}
-T {local} 4420 2150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 2100 0 0 {name=Cwire_request_a model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 0 2070 0 0 {name=lp_wire_request_a_p lab=request_a}
 C {lab_pin.sym} 0 2130 0 0 {name=lp_wire_request_a_m lab=vss}
@@ -342,6 +306,10 @@ C {sg13g2_pr/cap_cpara.sym} 1200 2100 0 0 {name=Cwire_hold_a_n model=cparasitic 
 C {lab_pin.sym} 1200 2070 0 0 {name=lp_wire_hold_a_n_p lab=hold_a_n}
 C {lab_pin.sym} 1200 2130 0 0 {name=lp_wire_hold_a_n_m lab=vss}
 T {crosses to half B} 1220 2150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 2100 0 0 {name=Cwire_plate_n_a model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1600 2070 0 0 {name=lp_wire_plate_n_a_p lab=plate_n_a}
+C {lab_pin.sym} 1600 2130 0 0 {name=lp_wire_plate_n_a_m lab=vss}
+T {local} 1620 2150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2000 2100 0 0 {name=Cwire_wait_a model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 2000 2070 0 0 {name=lp_wire_wait_a_p lab=wait_a}
 C {lab_pin.sym} 2000 2130 0 0 {name=lp_wire_wait_a_m lab=vss}
@@ -443,18 +411,18 @@ C {lab_pin.sym} 20 3170 0 1 {name=lp_hold_up_b_s lab=vdd}
 C {lab_pin.sym} 20 3230 0 1 {name=lp_hold_up_b_d lab=hold_b}
 C {lab_pin.sym} 20 3200 0 1 {name=lp_hold_up_b_b lab=vdd}
 T {0.6u: hold_b rises at once with the phase} -60 3250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 3200 0 0 {name=Mhold_weak_b l=6u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 3200 0 0 {name=Mhold_weak_b l=5.64u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 3200 0 0 {name=lp_hold_weak_b_g lab=request_b}
 C {lab_pin.sym} 520 3170 0 1 {name=lp_hold_weak_b_d lab=hold_b}
 C {lab_pin.sym} 520 3230 0 1 {name=lp_hold_weak_b_s lab=vss}
 C {lab_pin.sym} 520 3200 0 1 {name=lp_hold_weak_b_b lab=vss}
-T {0.15u/6u: alone in the slow range, plate edge 9 ns after the phase} 440 3250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 3200 0 0 {name=Mhold_strong_b l=2.85u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.15u/5.64u: alone in the slow range, plate edge 9 ns after the phase} 440 3250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 3200 0 0 {name=Mhold_strong_b l=2.7u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 3200 0 0 {name=lp_hold_strong_b_g lab=request_b}
 C {lab_pin.sym} 1020 3170 0 1 {name=lp_hold_strong_b_d lab=hold_leg_b}
 C {lab_pin.sym} 1020 3230 0 1 {name=lp_hold_strong_b_s lab=vss}
 C {lab_pin.sym} 1020 3200 0 1 {name=lp_hold_strong_b_b lab=vss}
-T {0.4u/2.85u: added in the fast range, plate edge 2.5 ns after the phase at tt, 3.2 ns at ss_cold} 940 3250 0 0 0.2 0.2 {}
+T {0.4u/2.7u: added in the fast range, plate edge 2.5 ns after the phase at tt, 3.2 ns at ss_cold} 940 3250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 3200 0 0 {name=Mhold_enable_b l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 3200 0 0 {name=lp_hold_enable_b_g lab=long_dead_n}
 C {lab_pin.sym} 1520 3170 0 1 {name=lp_hold_enable_b_d lab=hold_b}
@@ -471,45 +439,21 @@ C {sg13g2_pr/cap_cmim.sym} 2000 3200 0 0 {name=Chold_b model=cap_cmim w=5u l=5u 
 C {lab_pin.sym} 2000 3170 0 0 {name=lp_hold_b_plus lab=hold_b}
 C {lab_pin.sym} 2000 3230 0 0 {name=lp_hold_b_minus lab=vss}
 T {37 fF MIM: low at ss_cold, high at ff_hot, against the devices} 2020 3250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2500 3200 0 0 {name=Mhold_inv_up_b l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2480 3200 0 0 {name=lp_hold_inv_up_b_g lab=hold_b}
-C {lab_pin.sym} 2520 3170 0 1 {name=lp_hold_inv_up_b_s lab=vdd}
-C {lab_pin.sym} 2520 3230 0 1 {name=lp_hold_inv_up_b_d lab=hold_inv_b}
-C {lab_pin.sym} 2520 3200 0 1 {name=lp_hold_inv_up_b_b lab=vdd}
-T {0.6u: one mid-rail threshold for both plate edges} 2440 3250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 3200 0 0 {name=Mhold_inv_down_b l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2980 3200 0 0 {name=lp_hold_inv_down_b_g lab=hold_b}
-C {lab_pin.sym} 3020 3170 0 1 {name=lp_hold_inv_down_b_d lab=hold_inv_b}
-C {lab_pin.sym} 3020 3230 0 1 {name=lp_hold_inv_down_b_s lab=vss}
-C {lab_pin.sym} 3020 3200 0 1 {name=lp_hold_inv_down_b_b lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 3200 0 0 {name=Mhold_n_up_b l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2480 3200 0 0 {name=lp_hold_n_up_b_g lab=hold_b}
+C {lab_pin.sym} 2520 3170 0 1 {name=lp_hold_n_up_b_s lab=vdd}
+C {lab_pin.sym} 2520 3230 0 1 {name=lp_hold_n_up_b_d lab=hold_b_n}
+C {lab_pin.sym} 2520 3200 0 1 {name=lp_hold_n_up_b_b lab=vdd}
+T {0.6u: sharp hold_b_n for the plate of phase A} 2440 3250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 3200 0 0 {name=Mhold_n_down_b l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2980 3200 0 0 {name=lp_hold_n_down_b_g lab=hold_b}
+C {lab_pin.sym} 3020 3170 0 1 {name=lp_hold_n_down_b_d lab=hold_b_n}
+C {lab_pin.sym} 3020 3230 0 1 {name=lp_hold_n_down_b_s lab=vss}
+C {lab_pin.sym} 3020 3200 0 1 {name=lp_hold_n_down_b_b lab=vss}
 T {0.3u: switches near mid-rail} 2940 3250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3500 3200 0 0 {name=Mhold_buf_up_b l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3480 3200 0 0 {name=lp_hold_buf_up_b_g lab=hold_inv_b}
-C {lab_pin.sym} 3520 3170 0 1 {name=lp_hold_buf_up_b_s lab=vdd}
-C {lab_pin.sym} 3520 3230 0 1 {name=lp_hold_buf_up_b_d lab=hold_buf_b}
-C {lab_pin.sym} 3520 3200 0 1 {name=lp_hold_buf_up_b_b lab=vdd}
-T {1.2u: hold_buf_b, a sharp copy of hold_b} 3440 3250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4000 3200 0 0 {name=Mhold_buf_down_b l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3980 3200 0 0 {name=lp_hold_buf_down_b_g lab=hold_inv_b}
-C {lab_pin.sym} 4020 3170 0 1 {name=lp_hold_buf_down_b_d lab=hold_buf_b}
-C {lab_pin.sym} 4020 3230 0 1 {name=lp_hold_buf_down_b_s lab=vss}
-C {lab_pin.sym} 4020 3200 0 1 {name=lp_hold_buf_down_b_b lab=vss}
-T {0.6u: same} 3940 3250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4500 3200 0 0 {name=Mhold_n_up_b l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4480 3200 0 0 {name=lp_hold_n_up_b_g lab=hold_buf_b}
-C {lab_pin.sym} 4520 3170 0 1 {name=lp_hold_n_up_b_s lab=vdd}
-C {lab_pin.sym} 4520 3230 0 1 {name=lp_hold_n_up_b_d lab=hold_b_n}
-C {lab_pin.sym} 4520 3200 0 1 {name=lp_hold_n_up_b_b lab=vdd}
-T {0.6u: sharp hold_b_n, one stage after hold_buf_b} 4440 3250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5000 3200 0 0 {name=Mhold_n_down_b l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4980 3200 0 0 {name=lp_hold_n_down_b_g lab=hold_buf_b}
-C {lab_pin.sym} 5020 3170 0 1 {name=lp_hold_n_down_b_d lab=hold_b_n}
-C {lab_pin.sym} 5020 3230 0 1 {name=lp_hold_n_down_b_s lab=vss}
-C {lab_pin.sym} 5020 3200 0 1 {name=lp_hold_n_down_b_b lab=vss}
-T {0.3u: same} 4940 3250 0 0 0.2 0.2 {}
-T {PLATE B, AOI31 plate_n_b = !(hold_buf_b + clk_n run hold_a_n)} 0 3350 0 0 0.4 0.4 {}
+T {PLATE B, AOI31 plate_n_b = !(hold_b + clk_n run hold_a_n)} 0 3350 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 3500 0 0 {name=Mplate_n_down_hold_b l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -20 3500 0 0 {name=lp_plate_n_down_hold_b_g lab=hold_buf_b}
+C {lab_pin.sym} -20 3500 0 0 {name=lp_plate_n_down_hold_b_g lab=hold_b}
 C {lab_pin.sym} 20 3470 0 1 {name=lp_plate_n_down_hold_b_d lab=plate_n_b}
 C {lab_pin.sym} 20 3530 0 1 {name=lp_plate_n_down_hold_b_s lab=vss}
 C {lab_pin.sym} 20 3500 0 1 {name=lp_plate_n_down_hold_b_b lab=vss}
@@ -551,24 +495,24 @@ C {lab_pin.sym} 3020 3530 0 1 {name=lp_plate_n_up_other_b_d lab=plate_pull_b}
 C {lab_pin.sym} 3020 3500 0 1 {name=lp_plate_n_up_other_b_b lab=vdd}
 T {1.2u: same} 2940 3550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3500 3500 0 0 {name=Mplate_n_up_hold_b l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3480 3500 0 0 {name=lp_plate_n_up_hold_b_g lab=hold_buf_b}
+C {lab_pin.sym} 3480 3500 0 0 {name=lp_plate_n_up_hold_b_g lab=hold_b}
 C {lab_pin.sym} 3520 3470 0 1 {name=lp_plate_n_up_hold_b_s lab=plate_pull_b}
 C {lab_pin.sym} 3520 3530 0 1 {name=lp_plate_n_up_hold_b_d lab=plate_n_b}
 C {lab_pin.sym} 3520 3500 0 1 {name=lp_plate_n_up_hold_b_b lab=vdd}
-T {1.2u: plate B falls with the sharp hold_buf_b, just ahead of plate A rising} 3440 3550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 3500 0 0 {name=Mplate_up_b l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3980 3500 0 0 {name=lp_plate_up_b_g lab=plate_n_b}
-C {lab_pin.sym} 4020 3470 0 1 {name=lp_plate_up_b_s lab=vdd}
-C {lab_pin.sym} 4020 3530 0 1 {name=lp_plate_up_b_d lab=plate_b}
-C {lab_pin.sym} 4020 3500 0 1 {name=lp_plate_up_b_b lab=vdd}
-T {1.5u: 0.15 pF of one plate buffer} 3940 3550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4500 3500 0 0 {name=Mplate_down_b l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4480 3500 0 0 {name=lp_plate_down_b_g lab=plate_n_b}
-C {lab_pin.sym} 4520 3470 0 1 {name=lp_plate_down_b_d lab=plate_b}
-C {lab_pin.sym} 4520 3530 0 1 {name=lp_plate_down_b_s lab=vss}
-C {lab_pin.sym} 4520 3500 0 1 {name=lp_plate_down_b_b lab=vss}
-T {0.75u: same load} 4440 3550 0 0 0.2 0.2 {}
-T {PHASE B READY, SLOW RISE} 0 3650 0 0 0.4 0.4 {}
+T {1.2u: plate B falls where hold_b crosses} 3440 3550 0 0 0.2 0.2 {}
+T {PLATE B DRIVER AND PHASE B READY, SLOW RISE} 0 3650 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3800 0 0 {name=Mplate_up_b l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 3800 0 0 {name=lp_plate_up_b_g lab=plate_n_b}
+C {lab_pin.sym} 20 3770 0 1 {name=lp_plate_up_b_s lab=vdd}
+C {lab_pin.sym} 20 3830 0 1 {name=lp_plate_up_b_d lab=plate_b}
+C {lab_pin.sym} 20 3800 0 1 {name=lp_plate_up_b_b lab=vdd}
+T {1.5u: one plate buffer, half of plate A, so equal edges} -60 3850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 3800 0 0 {name=Mplate_down_b l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 3800 0 0 {name=lp_plate_down_b_g lab=plate_n_b}
+C {lab_pin.sym} 520 3770 0 1 {name=lp_plate_down_b_d lab=plate_b}
+C {lab_pin.sym} 520 3830 0 1 {name=lp_plate_down_b_s lab=vss}
+C {lab_pin.sym} 520 3800 0 1 {name=lp_plate_down_b_b lab=vss}
+T {0.75u: same} 440 3850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 3800 0 0 {name=Mwait_up_b l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 3800 0 0 {name=lp_wait_up_b_g lab=plate_b}
 C {lab_pin.sym} 1020 3770 0 1 {name=lp_wait_up_b_s lab=vdd}
@@ -616,18 +560,6 @@ C {lab_pin.sym} 4020 3830 0 1 {name=lp_ready_down_b_s lab=vss}
 C {lab_pin.sym} 4020 3800 0 1 {name=lp_ready_down_b_b lab=vss}
 T {0.5u: switches near mid-rail} 3940 3850 0 0 0.2 0.2 {}
 T {PHASE B WIRE LOADS} 0 3950 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 4100 0 0 {name=Cwire_plate_n_b model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1600 4070 0 0 {name=lp_wire_plate_n_b_p lab=plate_n_b}
-C {lab_pin.sym} 1600 4130 0 0 {name=lp_wire_plate_n_b_m lab=vss}
-T {local} 1620 4150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 4000 4100 0 0 {name=Cwire_hold_inv_b model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 4000 4070 0 0 {name=lp_wire_hold_inv_b_p lab=hold_inv_b}
-C {lab_pin.sym} 4000 4130 0 0 {name=lp_wire_hold_inv_b_m lab=vss}
-T {local} 4020 4150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 4400 4100 0 0 {name=Cwire_hold_buf_b model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 4400 4070 0 0 {name=lp_wire_hold_buf_b_p lab=hold_buf_b}
-C {lab_pin.sym} 4400 4130 0 0 {name=lp_wire_hold_buf_b_m lab=vss}
-T {local} 4420 4150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 4100 0 0 {name=Cwire_request_b model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 0 4070 0 0 {name=lp_wire_request_b_p lab=request_b}
 C {lab_pin.sym} 0 4130 0 0 {name=lp_wire_request_b_m lab=vss}
@@ -644,6 +576,10 @@ C {sg13g2_pr/cap_cpara.sym} 1200 4100 0 0 {name=Cwire_hold_b_n model=cparasitic 
 C {lab_pin.sym} 1200 4070 0 0 {name=lp_wire_hold_b_n_p lab=hold_b_n}
 C {lab_pin.sym} 1200 4130 0 0 {name=lp_wire_hold_b_n_m lab=vss}
 T {crosses to half A} 1220 4150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 4100 0 0 {name=Cwire_plate_n_b model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1600 4070 0 0 {name=lp_wire_plate_n_b_p lab=plate_n_b}
+C {lab_pin.sym} 1600 4130 0 0 {name=lp_wire_plate_n_b_m lab=vss}
+T {local} 1620 4150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2000 4100 0 0 {name=Cwire_wait_b model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 2000 4070 0 0 {name=lp_wire_wait_b_p lab=wait_b}
 C {lab_pin.sym} 2000 4130 0 0 {name=lp_wire_wait_b_m lab=vss}
