@@ -147,7 +147,7 @@ C {lab_pin.sym} 520 1170 0 1 {name=lp_hold_weak_a_d lab=hold_a}
 C {lab_pin.sym} 520 1230 0 1 {name=lp_hold_weak_a_s lab=vss}
 C {lab_pin.sym} 520 1200 0 1 {name=lp_hold_weak_a_b lab=vss}
 T {0.15u/5.64u: alone in the slow range, plate edge 9 ns after the phase} 440 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1200 0 0 {name=Mhold_strong_a l=2.7u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1200 0 0 {name=Mhold_strong_a l=3u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 1200 0 0 {name=lp_hold_strong_a_g lab=request_a}
 C {lab_pin.sym} 1020 1170 0 1 {name=lp_hold_strong_a_d lab=hold_leg_a}
 C {lab_pin.sym} 1020 1230 0 1 {name=lp_hold_strong_a_s lab=vss}
@@ -159,6 +159,12 @@ C {lab_pin.sym} 1520 1170 0 1 {name=lp_hold_enable_a_d lab=hold_a}
 C {lab_pin.sym} 1520 1230 0 1 {name=lp_hold_enable_a_s lab=hold_leg_a}
 C {lab_pin.sym} 1520 1200 0 1 {name=lp_hold_enable_a_b lab=vss}
 T {0.3u: switches the strong leg, no timing of its own} 1440 1250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 8500 1200 0 0 {name=Mhold_enable_p_a l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 8480 1200 0 0 {name=lp_hold_enable_p_a_g lab=long_dead}
+C {lab_pin.sym} 8520 1170 0 1 {name=lp_hold_enable_p_a_s lab=hold_a}
+C {lab_pin.sym} 8520 1230 0 1 {name=lp_hold_enable_p_a_d lab=hold_leg_a}
+C {lab_pin.sym} 8520 1200 0 1 {name=lp_hold_enable_p_a_b lab=vdd}
+T {0.3u: with the NMOS a full switch, so the leg never floats above the delay node} 8440 1250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6000 1500 0 0 {name=Mhold_park_a l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5980 1500 0 0 {name=lp_hold_park_a_g lab=long_dead}
 C {lab_pin.sym} 6020 1470 0 1 {name=lp_hold_park_a_d lab=hold_leg_a}
@@ -255,7 +261,7 @@ C {lab_pin.sym} 1520 1770 0 1 {name=lp_wait_weak_a_d lab=wait_a}
 C {lab_pin.sym} 1520 1830 0 1 {name=lp_wait_weak_a_s lab=vss}
 C {lab_pin.sym} 1520 1800 0 1 {name=lp_wait_weak_a_b lab=vss}
 T {0.15u/5.45u: alone in the slow range, phase 11 ns after the plate} 1440 1850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1800 0 0 {name=Mwait_strong_a l=1.45u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1800 0 0 {name=Mwait_strong_a l=1.6u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1980 1800 0 0 {name=lp_wait_strong_a_g lab=plate_a}
 C {lab_pin.sym} 2020 1770 0 1 {name=lp_wait_strong_a_d lab=wait_leg_a}
 C {lab_pin.sym} 2020 1830 0 1 {name=lp_wait_strong_a_s lab=vss}
@@ -267,6 +273,12 @@ C {lab_pin.sym} 2520 1770 0 1 {name=lp_wait_enable_a_d lab=wait_a}
 C {lab_pin.sym} 2520 1830 0 1 {name=lp_wait_enable_a_s lab=wait_leg_a}
 C {lab_pin.sym} 2520 1800 0 1 {name=lp_wait_enable_a_b lab=vss}
 T {0.3u: switches the strong leg} 2440 1850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 9000 1800 0 0 {name=Mwait_enable_p_a l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 8980 1800 0 0 {name=lp_wait_enable_p_a_g lab=long_dead}
+C {lab_pin.sym} 9020 1770 0 1 {name=lp_wait_enable_p_a_s lab=wait_a}
+C {lab_pin.sym} 9020 1830 0 1 {name=lp_wait_enable_p_a_d lab=wait_leg_a}
+C {lab_pin.sym} 9020 1800 0 1 {name=lp_wait_enable_p_a_b lab=vdd}
+T {0.3u: with the NMOS a full switch, so the leg never floats above the delay node} 8940 1850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6500 2100 0 0 {name=Mwait_park_a l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6480 2100 0 0 {name=lp_wait_park_a_g lab=long_dead}
 C {lab_pin.sym} 6520 2070 0 1 {name=lp_wait_park_a_d lab=wait_leg_a}
@@ -417,7 +429,7 @@ C {lab_pin.sym} 520 3170 0 1 {name=lp_hold_weak_b_d lab=hold_b}
 C {lab_pin.sym} 520 3230 0 1 {name=lp_hold_weak_b_s lab=vss}
 C {lab_pin.sym} 520 3200 0 1 {name=lp_hold_weak_b_b lab=vss}
 T {0.15u/5.64u: alone in the slow range, plate edge 9 ns after the phase} 440 3250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 3200 0 0 {name=Mhold_strong_b l=2.7u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 3200 0 0 {name=Mhold_strong_b l=3u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 3200 0 0 {name=lp_hold_strong_b_g lab=request_b}
 C {lab_pin.sym} 1020 3170 0 1 {name=lp_hold_strong_b_d lab=hold_leg_b}
 C {lab_pin.sym} 1020 3230 0 1 {name=lp_hold_strong_b_s lab=vss}
@@ -429,6 +441,12 @@ C {lab_pin.sym} 1520 3170 0 1 {name=lp_hold_enable_b_d lab=hold_b}
 C {lab_pin.sym} 1520 3230 0 1 {name=lp_hold_enable_b_s lab=hold_leg_b}
 C {lab_pin.sym} 1520 3200 0 1 {name=lp_hold_enable_b_b lab=vss}
 T {0.3u: switches the strong leg, no timing of its own} 1440 3250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 8500 3200 0 0 {name=Mhold_enable_p_b l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 8480 3200 0 0 {name=lp_hold_enable_p_b_g lab=long_dead}
+C {lab_pin.sym} 8520 3170 0 1 {name=lp_hold_enable_p_b_s lab=hold_b}
+C {lab_pin.sym} 8520 3230 0 1 {name=lp_hold_enable_p_b_d lab=hold_leg_b}
+C {lab_pin.sym} 8520 3200 0 1 {name=lp_hold_enable_p_b_b lab=vdd}
+T {0.3u: with the NMOS a full switch, so the leg never floats above the delay node} 8440 3250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 7000 3500 0 0 {name=Mhold_park_b l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6980 3500 0 0 {name=lp_hold_park_b_g lab=long_dead}
 C {lab_pin.sym} 7020 3470 0 1 {name=lp_hold_park_b_d lab=hold_leg_b}
@@ -525,7 +543,7 @@ C {lab_pin.sym} 1520 3770 0 1 {name=lp_wait_weak_b_d lab=wait_b}
 C {lab_pin.sym} 1520 3830 0 1 {name=lp_wait_weak_b_s lab=vss}
 C {lab_pin.sym} 1520 3800 0 1 {name=lp_wait_weak_b_b lab=vss}
 T {0.15u/5.45u: alone in the slow range, phase 11 ns after the plate} 1440 3850 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 3800 0 0 {name=Mwait_strong_b l=1.45u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 3800 0 0 {name=Mwait_strong_b l=1.6u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1980 3800 0 0 {name=lp_wait_strong_b_g lab=plate_b}
 C {lab_pin.sym} 2020 3770 0 1 {name=lp_wait_strong_b_d lab=wait_leg_b}
 C {lab_pin.sym} 2020 3830 0 1 {name=lp_wait_strong_b_s lab=vss}
@@ -537,6 +555,12 @@ C {lab_pin.sym} 2520 3770 0 1 {name=lp_wait_enable_b_d lab=wait_b}
 C {lab_pin.sym} 2520 3830 0 1 {name=lp_wait_enable_b_s lab=wait_leg_b}
 C {lab_pin.sym} 2520 3800 0 1 {name=lp_wait_enable_b_b lab=vss}
 T {0.3u: switches the strong leg} 2440 3850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 9000 3800 0 0 {name=Mwait_enable_p_b l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 8980 3800 0 0 {name=lp_wait_enable_p_b_g lab=long_dead}
+C {lab_pin.sym} 9020 3770 0 1 {name=lp_wait_enable_p_b_s lab=wait_b}
+C {lab_pin.sym} 9020 3830 0 1 {name=lp_wait_enable_p_b_d lab=wait_leg_b}
+C {lab_pin.sym} 9020 3800 0 1 {name=lp_wait_enable_p_b_b lab=vdd}
+T {0.3u: with the NMOS a full switch, so the leg never floats above the delay node} 8940 3850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 7500 4100 0 0 {name=Mwait_park_b l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 7480 4100 0 0 {name=lp_wait_park_b_g lab=long_dead}
 C {lab_pin.sym} 7520 4070 0 1 {name=lp_wait_park_b_d lab=wait_leg_b}
