@@ -36,7 +36,7 @@ First review
      - From a discharged output at ss_cold no latch domain reaches its threshold, so the pump could stall in diode mode.
      - serious
      - M1 switches from the first cycle with direct drive, M2's drivers run on C2's own voltage, and the latches are skewed to power up off.
-     - ``startup`` at every corner with 1.08 V in ``signoff run``, and a recorded ss_cold run from the opposite latch state (``latch_on=1``, below). That run stalls at 2.64 V for 5 us and has not settled at 11 us, so the case stays open and listed as ``startup_latch_on``.
+     - ``startup`` at every corner with 1.08 V in ``signoff run``, and the project row ``startup_latch_on`` at ss_cold. The stall of the first landing and its repair are R3 below.
    * - 5
      - Windows shorter than the output time constant leave the starting guess in the figures, and a startup bench that takes its settled level from its own run passes a stuck pump.
      - serious
@@ -46,17 +46,17 @@ First review
      - The CI budget was about twice its time with 450 MOSFETs and 8 separate segments a buffer.
      - serious
      - Buffer segments 1 to 7 are one device group, the logic is tied off in the steady-state benches, and every bench records its CPU time.
-     - The sign-off's time (83 min of wall time, 399 min of CPU time) and each bench's run time in the README. Every bench is over its budget, which stays on the pending list as ``bench_budgets``.
+     - Each bench's run time in the README. The bench time was cut again at its cause in R1 below.
    * - 7
      - Ron was budgeted at the wrong crossing (ss with the MIM at 0.9x).
      - minor
      - M2 and M3 are sized so that 2 Ron C stays inside the on-time with slow devices and the MIM at 1.1x.
-     - Not run yet. The crossing run stays on the pending list.
+     - The crossing runs below (ss with the MIM at 1.1x among them).
    * - 8
      - ``en`` falling just after a switch phase rises gives runt kicks, and forcing the plates low at once moves a plate while a switch turns off.
      - minor
      - Ordered stop in ``nonoverlap``, no phase shorter than the gap, latches skewed to power up off.
-     - The stop and restart case of ``benches/blocks/nonoverlap.sp`` at tt. The startup bench has no enable-falling case yet, which stays on the pending list.
+     - The stop and restart case of ``benches/blocks/nonoverlap.sp`` at tt, and the project rows ``restart``, ``stopped_rest``, ``stopped_stress`` and ``stopped_stress_lv``, where ``en`` falls in the middle of a phase.
    * - 9
      - The coupling stacks load the delay chains directly, so plate A moves while M4 is still on at ss_cold.
      - minor
@@ -89,7 +89,7 @@ Second review
      - Raising ``range_slow`` while the clock still runs at 20 MHz gives a 20 ns gap in a 25 ns half period, so at ss_cold no switch phase is left and the output falls below 2.9 V within 1 us.
      - serious
      - The README's pin table states the order. Slow the clock before raising ``range_slow``. To return, lower ``range_slow`` and wait three clock cycles before raising the clock.
-     - No bench changes range. The case stays on the pending list.
+     - ``benches/range.sp`` changes range each way in the stated order with the load stepped between 50 uA and 2 uA, held by the project row ``range_change`` at ss_cold.
 
 Found while building
 --------------------
@@ -116,12 +116,12 @@ Found while building
    * - B3
      - At ss_cold in the fast range M2's gate reaches n2 2.28 ns after ``switch_a`` falls, against 1.5 ns in the plan's timing. The hung latch pulls the pull-up gate only one kick (about 1.05 V) below n2, close to the HV threshold, and the plate edge starts 1.75 ns after the fall, so M2 is still on at its start.
      - serious
-     - None yet. A wider pull-up alone reaches 2.0 ns, because its gate lowers the kick ratio. The fix (larger kick stacks with the wider pull-up, or a later plate edge at ss_cold) belongs to the corner closing.
-     - ``benches/blocks/shifter.sp`` at ss_cold (``shifter_pass = 0``, a listed miss), and ``reverse_charge`` at ss_cold in ``signoff run``
+     - The fast-range plate edge moved to the middle of the gap, and the shifter bench takes its plate edge from the generator and buffer at each corner. M2 now turns off 3.06 ns after the fall at ss_cold, before the plate moves.
+     - ``benches/blocks/shifter.sp`` at ss_cold (``shifter_pass = 1``), and ``reverse_charge`` at ss_cold in ``signoff run``
    * - B4
      - At every plate edge the hung latch's high node rises up to 0.77 V above its rail, and the standing latch's low node falls up to 0.83 V below its rail, so their drain junctions conduct for a moment. XM2 of ``shifter_hung`` is too small to follow the rail against 0.3 pF of kick stack.
      - minor
-     - None yet. Both latches keep their state by at least 0.18 vdd (the standing latch at ff_hot). The junction charge is a loss that the corner closing sizes out.
+     - Hung half fixed. Its out_n kick stack was sized for out_p and is now 50 fF, and its holder M2 is 8 um, so the hung node stays within 0.36 V of n2 at every corner. The standing half still falls 0.85 to 1.09 V below plate2, because both of its nodes drop with the step and its holder loses its gate drive. No sizing inside the cell fixed it, so it stays listed as ``latch_junction_standing``.
      - ``hung_above_v`` and ``stand_below_v`` of ``benches/blocks/shifter.sp`` at all three corners
    * - B5
      - In the slow range the strong leg of each generator delay floated between its off enable and the strong NMOS. The strong gate's fall pushed the leg below ground while the hold node rose to vdd, so an LV NMOS saw 1.45 V at typical.
@@ -136,8 +136,68 @@ Found while building
    * - B7
      - In the slow range the gate of the idle segment group's pull-up (154 um) is lifted about 0.15 V above vdd at each rising plate edge, through the device's own gate-drain capacitance. At 1.32 V that puts 1.47 V across the LV devices of its NAND.
      - minor
-     - None yet. A holder strong enough to pin a 0.3 pF gate within a nanosecond costs area and drive. The corner closing either strengthens it or clamps the gate.
+     - In the slow range the idle group's gates are held at their rails by their own holders. The lift is gone, but ``stress_lv`` is still missed for another cause (F1 below).
      - ``stress_lv`` in ``signoff run``, listed pending with its figure
+
+Corner closing and the drawn core
+---------------------------------
+
+The review of the first landing found three faults by reading the tree and running its benches (R1 to R3). The rest were met while we closed the corners and drew ``pump_core``. Unless a row says otherwise, a figure is from ``signoff sim`` of one bench on this tree, with ``pump_core`` from its extracted layout and the generator and logic from their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - ``.ci/run`` took 75 min. 88 % of a fast run was its first pass, 120 periods with 25 pF, and a start-up run took 37 min.
+     - serious
+     - The fast first pass runs 40 periods with a 1 ns step limit, because its settling error falls by about 0.9 a period from a state that scales with the supply. The slow bench starts from its own slow-range state. The start-up record is 8 us with a 2.5 ns step limit, and the settled level is fitted from its last 3 us. At tt on the schematics the fast figures moved from 3.951253 to 3.950769 V, 44.2877 to 44.2952 %, and a drift of 3.71 to 3.91 mV, and its CPU time fell from about 400 s to 173 s. At ss_cold they moved from 3.410958 to 3.412380 V and 46.69 to 46.68 %.
+     - ``drift_fast`` and ``drift_slow`` in ``signoff run``, and the CI time and bench times in the README
+   * - R2
+     - The slow bench at ff_hot and 1.32 V with no load gave 4.97 V and 3.51 V across ``xgate2.xm2``, drain to gate.
+     - serious
+     - ``gate_control_iso`` stacks a second HV NMOS under the gate line, so a lagging pull-down gate no longer puts the gate span and the lag across one device. The same case now gives 2.81 V (``stress_v``, 5.10 V at the output).
+     - the project row ``stress_unloaded`` at every corner
+   * - R3
+     - From the opposite latch state at ss_cold and 1.08 V the start stalled at 2.63 V, because M4's gate latch was hung a vdd below its rail and only a 1 um pull-up lifted it back.
+     - serious
+     - Each node of ``shifter_hung_gate`` is clamped to its rail by two diode-connected HV PMOS. ``shifter_hung`` keeps no clamp, because its low node sits two vdd below its stepping rail in every cycle. The start-up bench takes the latch state, a start with the stage-2 and stage-3 latches flipped, and a charged stop and restart as parameters. Before the last cell changes of this issue, ``latch_on=1`` started in 4.06 us and the flipped latches in 6.42 us at ss_cold. On the final tree a restart from 2.9 V takes 0.85 us at ss_cold and 1.65 us at ff_hot with 1.32 V.
+     - the project rows ``startup_latch_on`` (ss_cold) and ``restart`` (ss_cold, ff_hot), and ``make start-cases`` (every start at every corner, below)
+   * - D1
+     - The first extraction gave M2 5.32 % of reverse charge at tt, over the 5 % limit. The latch nodes of the M2 and M3 shifters carried 74 to 105 fF of wiring, which slowed the turn-off of M2.
+     - serious
+     - Stack midpoints are joined on Metal5 beside their capacitors, and the signal straps are narrowed to 0.5 um.
+     - ``reverse_charge`` in ``signoff run`` on the extracted core
+   * - D2
+     - The isolation boxes of the HV NMOS are left out of the LVS netlist and the extraction, so the stress figure sees no isolation-box pair.
+     - minor
+     - None. Every isolation box sits within about a vdd of its devices by construction, which no run checks.
+     - not covered
+   * - D3
+     - The plate current runs through 0.3 um bars and single vias, whose resistance an extraction with ``parasitics = "c"`` leaves out.
+     - minor
+     - None yet. An ``rc`` extraction of the core has not been run.
+     - not covered
+   * - F1
+     - ``stress_lv`` reads 1.56 V at ff_hot and 1.47 V at tt. A plate passes its rail while its own buffer is between its two devices and a neighbouring plate moves by vdd. The generator's rising plate line led the falling one by up to 0.53 ns in the slow range, and each buffer turns on about 0.2 ns later for a rising input than for a falling one.
+     - minor
+     - None that holds. Both plate lines from one squared copy of the hold line removed the skew (at most 67 ps) but left 1.48 to 1.52 V, and ngspice stopped with too small a step in some slow runs with it, so it is not in the tree. Moving either line ahead gave 1.565 V. The next attempt balances the buffer's on-delays, a change to the drawn core.
+     - ``stress_lv`` and ``stress_lv_unloaded`` in ``signoff run``, both listed pending with their figures and attempts
+   * - F2
+     - In the fast range each strong leg of the generator's hold delay floated above vdd less a threshold, and its long NMOS pumped it to 2.47 V at tt and 1.2 V at every phase end (3.38 V at 1.32 V with a 3.1 um strong leg). No row judged the fast range's LV pairs. The stop stress of the first restart run found it.
+     - serious
+     - Each leg's enable is a full switch (a 0.3 um PMOS beside the NMOS), and the strong legs are 3.0 and 1.6 um long to keep the gap (5.01 ns at tt, 5.08 before). The leg now stays below 1.29 V at 1.2 V.
+     - ``benches/blocks/nonoverlap.sp`` with the legs saved (by hand, below), and ``stopped_stress_lv`` in ``signoff run``. The remaining 0.09 V over vdd is listed as ``fast_range_lv_overshoot``.
+   * - F3
+     - While stopped, the plate AOI's NMOS stack floated between its run device at vss and its hold input, and the running clock pumped the stack node to 1.57 V at ff_hot and 1.32 V.
+     - serious
+     - Run sits next to the output, and the clock device next to vss, so no stack node floats above vdd while stopped. The stack nodes stay below 1.12 V at 1.32 V and the timing did not move.
+     - ``stopped_stress_lv`` in ``signoff run``, and the stop case of ``benches/blocks/nonoverlap.sp``
 
 Recorded runs
 -------------
@@ -180,3 +240,54 @@ The block runs below are plain ngspice runs of the decks in ``benches/blocks``, 
    * - ``fast.sp`` by ``signoff sim`` with M2 at a hundredth of its width
      - tt, 1.2 V
      - 1.90 V, ``pump_typical`` missed as the ``weak_transfer`` fault expects
+   * - ``shifter.sp``, fast range, 50 uA, after the corner closing
+     - ss_cold, 1.08 V
+     - turns off in 3.06 ns, flips in 0.96 ns, hung node 0.35 V above n2, standing node 0.85 V below plate2, ``shifter_pass = 1``
+   * - ``shifter.sp``, after the corner closing
+     - tt and ff_hot
+     - hung node 0.34 and 0.36 V above n2, standing node 1.00 and 1.09 V below plate2, ``shifter_pass = 1`` at both
+   * - ``nonoverlap.sp`` with the delay legs saved, fast range, before F2
+     - tt, 1.2 and 1.32 V
+     - hold leg 2.47 V at 1.2 V, and 2.96 and 3.38 V at 1.2 and 1.32 V with a 3.1 um strong leg
+   * - ``nonoverlap.sp`` with the delay legs saved, fast range, after F2
+     - tt, 1.2 V
+     - hold leg 1.29 V, hold node 1.27 V, gap 5.01 ns, plate lead 2.51 ns and lag 2.46 ns
+   * - ``nonoverlap.sp`` stop case with the AOI stack nodes saved
+     - tt, 1.32 V
+     - stack nodes 1.45 V before F3 and 1.12 V after, every line at rest, first phase after the restart 22.4 ns
+   * - ``nonoverlap.sp`` by ``signoff sim``, both ranges, after F2 and F3
+     - tt, ss_cold, ff_hot
+     - fast range gap 5.01, 6.83 and 4.44 ns, slow range 20.3, 24.7 and 20.3 ns. Shortest plate lead 2.47, 3.20 and 2.32 ns, lag 2.46, 3.47 and 2.04 ns in the fast range
+
+Crossing runs
+-------------
+
+Each block's shortest bench ran once at three crossings, by ``scripts/crossing.sh`` from a copy of its deck: slow devices and cold with 1.32 V (ss_cold_hi), fast devices and hot with 1.08 V (ff_hot_lo), and slow devices with the MIM at 1.1x, cold, with 1.08 V (ss_mim_hi). The core ran on its extracted layout, the others on their schematics. These runs came before F2 and F3 changed the generator's delay legs and plate stacks, so its columns show the generator as it was. Every block worked at every crossing, so nothing was mended for them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ss_cold_hi
+     - ff_hot_lo
+     - ss_mim_hi
+   * - ``shifter.sp``
+     - pass, turns off in 1.61 ns, flips in 0.64 ns
+     - pass, turns off in 2.18 ns, flips in 1.77 ns (slow range)
+     - pass, turns off in 2.89 ns, flips in 0.97 ns
+   * - ``nonoverlap.sp``
+     - gap 4.33 ns, plate lead 2.10 ns, lag 2.16 ns
+     - gap 6.00 ns, lead 3.07 ns, lag 2.90 ns
+     - gap 7.71 ns, lead 3.60 ns, lag 3.90 ns
+   * - ``plate_buffer.sp``
+     - edges 0.47 and 0.46 ns, 11.1 ohm
+     - edges 0.56 and 0.62 ns, 11.1 ohm
+     - edges 0.83 and 0.81 ns, 14.5 ohm
+   * - ``logic.sp``
+     - pass, clear in 0.26 ns
+     - pass, clear in 0.27 ns
+     - pass, clear in 0.43 ns
+   * - ``core.sp`` (extracted)
+     - 4.387 V
+     - 3.590 V
+     - 3.586 V

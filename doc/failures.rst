@@ -34,3 +34,27 @@ Each entry is a failure met while building the pump, with its cause and the fix 
    * - The slow bench's ``stress_lv_v`` read 1.45 V at typical, above the 1.32 V of the project row ``stress_lv``, on the strong leg of the generator's hold delay.
      - In the slow range the leg's enable was off, so the node between it and the strong NMOS floated. The strong NMOS's gate fell at every phase end and pushed the floating node below ground while the hold node rose to vdd.
      - The enable now sits on top of the leg and a 0.15 um NMOS holds the idle leg at vss in the slow range, in the hold and in the wait delays of both phases. The strong devices were shortened to bring the fast-range gap back to 5.1 ns (``benches/blocks/nonoverlap.sp`` at tt).
+   * - The benches set no state on the drawn core. Its stage nodes and stack midpoints started at 0 V and the first pass failed.
+     - The extraction flattens ``pump_core``, so an inner net is ``xchain_mid3``, not ``xchain.mid3``, and an ``.ic`` on the old name sets nothing.
+     - Every bench names inner nets as the extraction does, ``benches/pump_state.inc`` among them.
+   * - The fast bench summed the wrong devices as M1 to M4 on the drawn core.
+     - The extraction renumbers devices and draws each switch as several fingers.
+     - ``measure/switches.py`` finds each switch's fingers by their nets and writes ``build/switches.inc``, and the post script fails if that list is not the simulated netlist's own.
+   * - The first extraction gave M2 5.32 % of reverse charge at tt.
+     - The M2 and M3 shifters' latch nodes carried 74 to 105 fF of wiring, which slowed M2's turn-off.
+     - Stack midpoints are joined on Metal5 beside their capacitors and the signal straps are narrower (D1 of the design review).
+   * - The planted weak switch (M2 at a hundredth of its width) could not be drawn.
+     - A hundredth of M2's width is below the kit's smallest device.
+     - The fault patch makes M2 a hundred times longer, which the layout script draws.
+   * - The slow bench's ``stress_lv_v`` read 1.56 V at ff_hot and 1.32 V on the drawn core.
+     - A plate passes its rail while its buffer is between its two devices and a neighbour plate moves. The generator's rising plate line leads the falling one, and the buffer turns on later for a rising input.
+     - Not fixed. Both plate lines from one squared hold line removed the skew but left 1.48 to 1.52 V, and it made ngspice stop with too small a step in some slow runs, so it is not in the tree. ``stress_lv`` stays pending.
+   * - The hung latch's drain junction conducted at every falling plate edge, up to 1.08 V above n2.
+     - Its out_n node carried a 0.3 pF kick stack sized for out_p, which the 1.5 um holder could not carry with the rail in 0.3 ns.
+     - The out_n stack is 50 fF, matching its 15 fF load, and the holder is 8 um, so the node stays within 0.36 V of n2.
+   * - The first stop and restart run showed 2.35 V across an LV NMOS of the generator at ff_hot.
+     - In the fast range the strong leg of each hold delay floated above vdd less a threshold, and the long NMOS under it pumped it up as its channel formed at every phase end.
+     - Each leg's enable is a full switch, and the strong legs are slightly longer to keep the gap.
+   * - While stopped, a plate AOI stack node rose to 1.57 V at ff_hot and 1.32 V.
+     - Run sat at the bottom of the stack, so a stop left the nodes above it floating while the clock device kept switching.
+     - Run sits next to the output and the clock device next to vss.
