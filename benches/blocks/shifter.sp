@@ -103,12 +103,11 @@ xm2 n2 g2 n1 n2 sg13_hv_pmos w=24u l=0.45u ng=4
 * OFF STATE AT TIME ZERO
 * Each low latch node starts one kick of 0.85 vdd from its rail, and each kick
 * stack midpoint at its charge-neutral split of out and kick: two 0.6 pF MIMs
-* on out_p and two 0.1 pF MIMs on out_n, with 15 fF on each midpoint.
+* with 15 fF on the midpoint.
 .param kick=0.85
 .param split={0.6/(1.2 + 0.015)}
-.param split_n={0.1/(0.2 + 0.015)}
 .ic v(g2)={n2_low} v(pull_up2_n)={n2_low} v(pull_up2)={n2_low - kick*vdd}
-+ v(xhung2.mid_p)={split*(n2_low - kick*vdd)} v(xhung2.mid_n)={split_n*(n2_low + vdd)}
++ v(xhung2.mid_p)={split*(n2_low - kick*vdd)} v(xhung2.mid_n)={split*(n2_low + vdd)}
 + v(pull_down2)=0 v(pull_down2_n)={kick*vdd}
 
 .csparam supply={vdd}
