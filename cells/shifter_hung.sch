@@ -16,8 +16,7 @@ C {lab_pin.sym} 280 -100 0 0 {name=l5 lab=out_p}
 C {lab_pin.sym} 320 -130 0 0 {name=l6 lab=rail}
 C {lab_pin.sym} 320 -70 0 0 {name=l7 lab=out_n}
 C {lab_pin.sym} 320 -100 0 0 {name=l8 lab=rail}
-T {holds out_n within 0.4 V of the rail across the plate edges of the off state;
-wider than M1, so the latch powers up with out_n high} 360 -140 0 0 0.2 0.2 {}
+T {holds out_n to the rail across each plate edge of the off state, 0.35 V past it at most; wider than M1, so the latch powers up with out_n high} 360 -140 0 0 0.2 0.2 {}
 T {KICK STACKS} 0 40 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 0 150 0 0 {name=C1 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 120 0 0 {name=l9 lab=out_p}
@@ -31,8 +30,7 @@ C {lab_pin.sym} 300 180 0 0 {name=l14 lab=mid_n}
 C {sg13g2_pr/cap_cmim.sym} 300 300 0 0 {name=C4 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 270 0 0 {name=l15 lab=mid_n}
 C {lab_pin.sym} 300 330 0 0 {name=l16 lab=kick_n}
-T {C1, C2 0.6 pF each, 0.3 pF in series against about 35 fF on out_p.
-C3, C4 0.1 pF each, 50 fF against about 15 fF on out_n, which only switches M1; a small stack is what lets M2 carry out_n across a plate edge.} 340 200 0 0 0.2 0.2 {}
+T {C1 and C2 0.6 pF each, 0.3 pF in series against about 35 fF on out_p. C3 and C4 0.1 pF each, 50 fF against about 15 fF on out_n, which switches only M1, so that M2 moves little charge at a plate edge.} 340 200 0 0 0.2 0.2 {}
 T {The rail sits up to four vdd above the kick, so every coupling capacitor is a stack of two.} 0 380 0 0 0.2 0.2 {}
 T {WIRE LOADS} 600 -260 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cpara.sym} 600 -100 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
