@@ -11,12 +11,12 @@ C {lab_pin.sym} 20 -130 0 0 {name=l2 lab=rail}
 C {lab_pin.sym} 20 -70 0 0 {name=l3 lab=out_p}
 C {lab_pin.sym} 20 -100 0 0 {name=l4 lab=rail}
 T {small, the kick does the work} 60 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -100 0 0 {name=M2 l=0.45u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -100 0 0 {name=M2 l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 -100 0 0 {name=l5 lab=out_p}
 C {lab_pin.sym} 320 -130 0 0 {name=l6 lab=rail}
 C {lab_pin.sym} 320 -70 0 0 {name=l7 lab=out_n}
 C {lab_pin.sym} 320 -100 0 0 {name=l8 lab=rail}
-T {holds out_n to the rail across each plate edge of the off state, 0.35 V past it at most; wider than M1, so the latch powers up with out_n high} 360 -140 0 0 0.2 0.2 {}
+T {wider, so the latch powers up with out_n high, the off state} 360 -140 0 0 0.2 0.2 {}
 T {KICK STACKS} 0 40 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 0 150 0 0 {name=C1 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 120 0 0 {name=l9 lab=out_p}
@@ -24,13 +24,13 @@ C {lab_pin.sym} 0 180 0 0 {name=l10 lab=mid_p}
 C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=C2 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 270 0 0 {name=l11 lab=mid_p}
 C {lab_pin.sym} 0 330 0 0 {name=l12 lab=kick_p}
-C {sg13g2_pr/cap_cmim.sym} 300 150 0 0 {name=C3 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 150 0 0 {name=C3 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 120 0 0 {name=l13 lab=out_n}
 C {lab_pin.sym} 300 180 0 0 {name=l14 lab=mid_n}
-C {sg13g2_pr/cap_cmim.sym} 300 300 0 0 {name=C4 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 300 0 0 {name=C4 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 270 0 0 {name=l15 lab=mid_n}
 C {lab_pin.sym} 300 330 0 0 {name=l16 lab=kick_n}
-T {C1 and C2 0.6 pF each, 0.3 pF in series against about 35 fF on out_p. C3 and C4 0.1 pF each, 50 fF against about 15 fF on out_n, which switches only M1, so that M2 moves little charge at a plate edge.} 340 200 0 0 0.2 0.2 {}
+T {0.6 pF each, 0.3 pF in series against about 35 fF on out_p} 340 200 0 0 0.2 0.2 {}
 T {The rail sits up to four vdd above the kick, so every coupling capacitor is a stack of two.} 0 380 0 0 0.2 0.2 {}
 T {WIRE LOADS} 600 -260 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cpara.sym} 600 -100 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
