@@ -121,8 +121,8 @@ Found while building
    * - B4
      - At every plate edge the hung latch's high node rises up to 0.77 V above its rail, and the standing latch's low node falls up to 0.83 V below its rail, so their drain junctions conduct for a moment. XM2 of ``shifter_hung`` is too small to follow the rail against 0.3 pF of kick stack.
      - minor
-     - Hung half fixed. Its out_n kick stack was sized for out_p and is now 50 fF, and its holder M2 is 8 um, so the hung node stays within 0.36 V of n2 at every corner. The standing half still falls 0.85 to 1.09 V below plate2, because both of its nodes drop with the step and its holder loses its gate drive. No sizing inside the cell fixed it, so it stays listed as ``latch_junction_standing``.
-     - ``hung_above_v`` and ``stand_below_v`` of ``benches/blocks/shifter.sp`` at all three corners
+     - None that holds. A 50 fF out_n kick stack with an 8 um holder kept the hung node within 0.36 V of n2 at every corner and lifted the efficiency at tt to 45.2 %, but the start at ss_cold then settled at 2.96 V (2.43 V from ``latch_on=1``), so it was taken out again. The standing half falls 0.85 to 1.09 V below plate2, because both of its nodes drop with the step and its holder loses its gate drive, and no sizing inside the cell fixed it. Both halves stay listed as ``latch_junctions``.
+     - ``hung_above_v`` and ``stand_below_v`` of ``benches/blocks/shifter.sp`` at all three corners, and ``settled_latch_on`` in ``signoff run`` for the stall
    * - B5
      - In the slow range the strong leg of each generator delay floated between its off enable and the strong NMOS. The strong gate's fall pushed the leg below ground while the hold node rose to vdd, so an LV NMOS saw 1.45 V at typical.
      - serious
@@ -166,8 +166,8 @@ The review of the first landing found three faults by reading the tree and runni
    * - R3
      - From the opposite latch state at ss_cold and 1.08 V the start stalled at 2.63 V, because M4's gate latch was hung a vdd below its rail and only a 1 um pull-up lifted it back.
      - serious
-     - Each node of ``shifter_hung_gate`` is clamped to its rail by two diode-connected HV PMOS. ``shifter_hung`` keeps no clamp, because its low node sits two vdd below its stepping rail in every cycle. The start-up bench takes the latch state, a start with the stage-2 and stage-3 latches flipped, and a charged stop and restart as parameters. Before the last cell changes of this issue, ``latch_on=1`` started in 4.06 us and the flipped latches in 6.42 us at ss_cold. On the final tree a restart from 2.9 V takes 0.85 us at ss_cold and 1.65 us at ff_hot with 1.32 V.
-     - the project rows ``startup_latch_on`` (ss_cold) and ``restart`` (ss_cold, ff_hot), and ``make start-cases`` (every start at every corner, below)
+     - Each node of ``shifter_hung_gate`` is clamped to its rail by two diode-connected HV PMOS. ``shifter_hung`` keeps no clamp, because its low node sits two vdd below its stepping rail in every cycle. The start-up bench takes the latch state, a start with the stage-2 and stage-3 latches flipped, and a charged stop and restart as parameters. On this tree at ss_cold the discharged start takes 3.91 us and ``latch_on=1`` 4.01 us, both settling at 3.46 V. Before the generator changes of F2 and F3 the flipped latches started in 6.42 us. A restart from 2.9 V takes 0.76 us at ss_cold and 1.65 us at ff_hot with 1.32 V.
+     - the project rows ``startup_latch_on`` and ``settled_latch_on`` (ss_cold) and ``restart`` (ss_cold, ff_hot). ``make start-cases`` runs every start at every corner, and has not been run on this tree.
    * - D1
      - The first extraction gave M2 5.32 % of reverse charge at tt, over the 5 % limit. The latch nodes of the M2 and M3 shifters carried 74 to 105 fF of wiring, which slowed the turn-off of M2.
      - serious
@@ -242,10 +242,13 @@ The block runs below are plain ngspice runs of the decks in ``benches/blocks``, 
      - 1.90 V, ``pump_typical`` missed as the ``weak_transfer`` fault expects
    * - ``shifter.sp``, fast range, 50 uA, after the corner closing
      - ss_cold, 1.08 V
-     - turns off in 3.06 ns, flips in 0.96 ns, hung node 0.35 V above n2, standing node 0.85 V below plate2, ``shifter_pass = 1``
-   * - ``shifter.sp``, after the corner closing
-     - tt and ff_hot
-     - hung node 0.34 and 0.36 V above n2, standing node 1.00 and 1.09 V below plate2, ``shifter_pass = 1`` at both
+     - turns off in 3.23 ns, flips in 0.94 ns, hung node 0.93 V above n2, standing node 0.85 V below plate2, ``shifter_pass = 1``
+   * - ``shifter.sp`` with the 50 fF out_n stack, taken out again
+     - tt, ss_cold, ff_hot
+     - hung node 0.34, 0.35 and 0.36 V above n2, standing node 1.00, 0.85 and 1.09 V below plate2, ``shifter_pass = 1`` at all three
+   * - ``startup.sp`` by ``signoff sim`` with the 50 fF out_n stack (``.ci/run`` of that tree)
+     - ss_cold, 1.08 V
+     - settles at 2.96 V from a discharged start and 2.43 V with ``latch_on=1``, against 3.46 V for both without it
    * - ``nonoverlap.sp`` with the delay legs saved, fast range, before F2
      - tt, 1.2 and 1.32 V
      - hold leg 2.47 V at 1.2 V, and 2.96 and 3.38 V at 1.2 and 1.32 V with a 3.1 um strong leg

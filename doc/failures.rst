@@ -49,9 +49,9 @@ Each entry is a failure met while building the pump, with its cause and the fix 
    * - The slow bench's ``stress_lv_v`` read 1.56 V at ff_hot and 1.32 V on the drawn core.
      - A plate passes its rail while its buffer is between its two devices and a neighbour plate moves. The generator's rising plate line leads the falling one, and the buffer turns on later for a rising input.
      - Not fixed. Both plate lines from one squared hold line removed the skew but left 1.48 to 1.52 V, and it made ngspice stop with too small a step in some slow runs, so it is not in the tree. ``stress_lv`` stays pending.
-   * - The hung latch's drain junction conducted at every falling plate edge, up to 1.08 V above n2.
-     - Its out_n node carried a 0.3 pF kick stack sized for out_p, which the 1.5 um holder could not carry with the rail in 0.3 ns.
-     - The out_n stack is 50 fF, matching its 15 fF load, and the holder is 8 um, so the node stays within 0.36 V of n2.
+   * - With a 50 fF out_n kick stack in ``shifter_hung`` the start at ss_cold settled at 2.96 V, and at 2.43 V from the opposite latch state, while ``startup_latch_on`` still passed on its time alone.
+     - The smaller stack kept the hung node near its rail in steady state, but from a start the kick no longer flips the latch at ss_cold. The start-up time is taken to 90 % of whatever level the output settles at, so a low level passes it.
+     - The 0.3 pF stack is back, so B4's hung half is open again, and ``settled_latch_on`` holds the opposite start's settled level to 2.9 V.
    * - The first stop and restart run showed 2.35 V across an LV NMOS of the generator at ff_hot.
      - In the fast range the strong leg of each hold delay floated above vdd less a threshold, and the long NMOS under it pumped it up as its channel formed at every phase end.
      - Each leg's enable is a full switch, and the strong legs are slightly longer to keep the gap.
