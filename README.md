@@ -2,7 +2,7 @@
 
 Kohva is a charge-pump IP for power-management chips on IHP SG13G2. It is a three-stage, four-times PMOS linear charge pump that lifts a 1.2 V core supply (1.08 to 1.32 V) to a rail of up to four times the supply. Four-phase clocking cures reversion loss: the switch phases never overlap, and the bottom plates move only inside their dead gap. A fast range (20 MHz, all eight buffer segments) serves 50 uA, and a slow range (1 MHz, one segment, a longer gap) serves standby.
 
-This tree holds the first cut of the whole pump on transistors, simulated from its schematics. No block is drawn yet.
+The whole pump runs on transistors at every corner. The pump core (transfer chain, flying capacitors, plate buffers, shifters and gate controls) is drawn in Magic and every figure below that runs through it comes from its extracted layout. The clock generator and the control logic are simulated from their schematics. The Python model, the logic's own Icarus benches and its OpenROAD flow come next and are not built yet.
 
 ## Block diagram
 
@@ -31,54 +31,119 @@ Phase A (`switch_a`, M2 and M4 on) has `plate1` and `plate3` high. Phase B (`swi
 | Gate controls | `gate_control`, `gate_control_iso` | `cells/` |
 | Bottom-plate buffer | `plate_buffer` | `cells/plate_buffer.sch` |
 | Transfer chain | `transfer_chain` | `cells/transfer_chain.sch` |
-| Pump core, top | `pump_core`, `kohva_analog`, `kohva` | `spice/` |
+| Pump core, top | `pump_core`, `kohva_analog`, `kohva` | `spice/`, and `layout/pump_core.tcl` for the drawn core |
 
-The schematics give each MOSFET its width, length and finger count only. The kit's MOS subcircuits compute the junction areas and perimeters from these when they are left at zero (the kit's pre-layout mode). Each schematic carries its estimated wire capacitances as `cparasitic` devices.
+`pump_core` is drawn by `layout/pump_core.tcl` and simulated from its extraction. The generator and the logic stay schematic. Their schematics give each MOSFET its width, length and finger count only, so the kit's MOS subcircuits compute the junction areas from these (the kit's pre-layout mode), and each carries its estimated wire capacitances as `cparasitic` devices.
+
+## Layout
+
+![pump_core layout](doc/pump_core.png)
+
+`make layout` runs `layout/pump_core.tcl` in Magic. The script reads every device and net from the schematic netlists, so a resized cell is drawn again by the next build. It places each buffer and each transfer switch with its shifters and gate control as a pair of transistor rows around one channel, HV PMOS in their own wells on the node that the schematic ties, and the flying capacitors and kick stacks as MIM units right of the Metal3 spines. `make layout-png` draws the picture above (`scripts/layout_png.py`). The GDS is built and never committed.
+
+| Figure | Value | Source |
+|---|---|---|
+| Area | 125,184 um2 | `signoff run signoff/pump_core.toml`, LVS item |
+| Devices, ports | 154 devices and 10 ports match the schematic | the same run |
+| Kit DRC | no violation | the same run (density and antenna rules not run) |
+| Extracted wiring | 2441 fF, no resistors (`parasitics = "c"`) | the same run |
+| Core row `core_output` | 3.41 V at ss_cold, 4.49 V at ff_hot (at least 2.9 V) | the same run, extracted |
+| Our rules (`scripts/layout_rules.py`) | 12 of 12 met. Farthest N+ 6.2 um from a substrate tie (LU.b, at most 20 um), closest wide-line neighbour 0.35 um on Metal2 | `make rules` |
+
+TopMetal2 is not drawn, so its wide-line rule is reported as not drawn. The isolation boxes of the HV NMOS are left out of the LVS netlist and the extraction, and wire resistance is not extracted (D2 and D3 of the design review).
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/kohva.toml` on 2026-12-24, on the schematic netlists (estimated wire loads, no layout). Each cell gives the figure of the run at that corner, at the supply the row names. A row with one corner has a blank at the others. The mismatch row takes the worst of its ten fixed-seed samples at tt. The four project rows at the end were added to the configuration after that run, so their figures are read from the logs of the same run folders. A row marked not built has no bench yet.
+Every figure in the table comes from the `signoff run signoff/kohva.toml` inside one `.ci/run` on a clean clone of commit 33b7b30 on 2026-12-24. `pump_core` is simulated from its extracted layout with wire capacitance, and the generator, the logic and the bench's kit inverters from their schematics (signoff marks such a run "on the schematic", because not every cell is drawn). Each cell is the figure at that corner at the supply the row names. A mismatch row shows its worst sample at tt. A row with fewer corners gives its reason in `signoff/kohva.toml`.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench, supply |
+| Row | Limit | tt | ss_cold | ff_hot | Bench, conditions |
 |---|---|---|---|---|---|
-| pump_typical | at least 2.9 V | 3.951 |  |  | fast, corner vdd |
-| pump_corners | at least 2.9 V | 3.951 | 3.41 | 4.458 | fast, corner vdd |
-| output_fast | at least 2.9 V | 3.487 | 3.41 | 3.544 | fast, vdd 1.08 V |
-| reverse_charge | at most 5 % | 3.6e-04 | 1.4e-08 | 0.01571 | fast, corner vdd |
-| reverse_charge_mismatch | at most 5 % | 3.9e-04 |  |  | fast, corner vdd, 10 samples |
-| efficiency | at least 38 % | 44.29 | 46.69 | 39.57 | fast, corner vdd |
-| startup | at most 8 us | 3.46 | 3.811 | 3.162 | startup, vdd 1.08 V |
-| ripple (stretch) | at most 40 mV | 17.25 | 16.56 | 17.77 | fast, corner vdd |
-| efficiency_typical (stretch) | at least 45 % | 44.29 |  |  | fast, corner vdd |
-| output_slow | at least 3.2 V | 3.614 | 3.564 | 3.65 | slow, vdd 1.08 V |
-| supply_slow | at most 30 uA | 15.25 |  |  | slow, corner vdd |
-| stress | at most 3.6 V | 3.329 | 3.312 | 3.366 | slow, vdd 1.32 V |
-| model_agreement | at most 3 % | not built | not built | not built | model, corner vdd |
-| logic_bench | at most 0 | not built |  |  | logic, corner vdd |
-| logic_reset | at most 0 | not built |  |  | logic, corner vdd |
-| flow_setup_slack | at least 0 ns | not built |  |  | flow, corner vdd |
-| flow_hold_slack | at least 0 ns | not built |  |  | flow, corner vdd |
-| flow_violations | at most 0 | not built |  |  | flow, corner vdd |
-| drift_fast (project) | -20 to 20 mV | 3.714 | 3.114 | 3.703 | fast, corner vdd |
-| drift_slow (project) | -20 to 20 mV | 1.34 | 0.768 | 1.719 | slow, corner vdd |
-| settled_startup (project) | at least 2.9 V | 3.497 | 3.42 | 3.553 | startup, vdd 1.08 V |
-| stress_lv (project) | at most 1.32 V | 1.469 | 1.47 | 1.461 | slow, vdd 1.32 V |
+| pump_typical | at least 2.9 V | 4.015 |  |  | fast |
+| pump_corners | at least 2.9 V | 4.015 | 3.449 | 4.538 | fast |
+| output_fast | at least 2.9 V | 3.543 | 3.449 | 3.607 | fast, vdd 1.08 |
+| reverse_charge | at most 5 % | 0.017 | 2.796 | 0.064 | fast |
+| reverse_charge_mismatch | at most 5 % | 0.018 | | | fast, 10 samples at tt, worst shown |
+| efficiency | at least 38 % | 43.98 | 44.45 | 40.35 | fast |
+| startup | at most 8 us | 3.414 | 3.911 | 3.160 | startup, vdd 1.08 |
+| ripple (stretch) | at most 40 mV | 17.09 | 16.04 | 17.83 | fast |
+| efficiency_typical (stretch) | at least 45 % | 43.98 |  |  | fast |
+| output_slow | at least 3.2 V | 3.667 | 3.422 | 3.706 | slow, vdd 1.08 |
+| supply_slow | at most 30 uA | 15.59 |  |  | slow |
+| stress | at most 3.6 V | 2.600 | 2.599 | 2.599 | slow, vdd 1.32 |
+| model_agreement | at most 3 % | not built | | | model |
+| logic_bench | at most 0  | not built | | | logic |
+| logic_reset | at most 0  | not built | | | logic |
+| flow_setup_slack | at least 0 ns | not built | | | flow |
+| flow_hold_slack | at least 0 ns | not built | | | flow |
+| flow_violations | at most 0  | not built | | | flow |
+| drift_fast (project) | at least -20 and at most 20 mV | 4.214 | -0.068 | 4.723 | fast |
+| drift_slow (project) | at least -20 and at most 20 mV | 0.632 | -4.265 | 1.014 | slow |
+| settled_startup (project) | at least 2.9 V | 3.555 | 3.463 | 3.620 | startup, vdd 1.08 |
+| range_change (project) | at least 2.9 V |  | 3.415 |  | range |
+| stress_lv (project) | at most 1.32 V | 1.471 | 1.464 | 1.556 | slow, vdd 1.32 |
+| stress_unloaded (project) | at most 3.6 V | 2.728 | 2.733 | 2.742 | slow, vdd 1.32, iload 0 |
+| stress_lv_unloaded (project) | at most 1.32 V | 1.471 | 1.464 | 1.556 | slow, vdd 1.32, iload 0 |
+| startup_latch_on (project) | at most 8 us |  | 4.015 |  | startup, vdd 1.08, latch_on 1 |
+| settled_latch_on (project) | at least 2.9 V |  | 3.464 |  | startup, vdd 1.08, latch_on 1 |
+| restart (project) | at most 8 us |  | 0.760 | 1.572 | startup, charged 1, restart_v 2.9 |
+| stopped_rest (project) | at most 10 mV |  | 0.119 | 0.178 | startup, charged 1, restart_v 2.9 |
+| stopped_stress (project) | at most 3.6 V |  | 1.829 | 2.302 | startup, charged 1, restart_v 2.9 |
+| stopped_stress_lv (project) | at most 1.32 V |  | 1.301 | 1.416 | startup, charged 1, restart_v 2.9 |
+| dead_gap_mismatch (project) | at least 4 ns | 4.886 | | | nonoverlap, 30 samples at tt, worst shown |
+| plate_lead_mismatch (project) | at least 1 ns | 2.457 | | | nonoverlap, 30 samples at tt, worst shown |
+| plate_lag_mismatch (project) | at least 1 ns | 2.353 | | | nonoverlap, 30 samples at tt, worst shown |
 
-With the planted fault `tests/faults/weak_transfer.patch` (M2 at a hundredth of its width) the same run gave 1.90 V for pump_typical at tt, so the fault is caught.
+- `pump_core.toml` ended SIGNOFF PASS in that run. `kohva.toml` ended SIGNOFF FAIL there only because of the planted fault below, which now stands in `signoff/pending`, so the same run ends SIGNOFF OPEN.
+- The project rows `stress_lv`, `stress_lv_unloaded` and `stopped_stress_lv` are missed and stand in `signoff/pending` with their figures and attempts. The model, the logic's Icarus benches and the flow are not built yet and stand there too.
+- With `tests/faults/top_plate_via.patch` (a stage wire left off its via) the LVS of `pump_core.toml` fails, so that fault is caught. With `tests/faults/weak_transfer.patch` (M2 a hundred times longer, drawn and extracted again) the fast run at tt stopped with too small a time step at 0.72 us, so `pump_typical` gave no figure and the fault is not shown caught on this tree. The same patch was caught in the `.ci/run` of commit de33362. It is listed in `signoff/pending`.
+- The stretch row `ripple` is met. The stretch row `efficiency_typical` is missed and stands in `signoff/pending` as a project item with its figure.
 
-Rows that are not met stand in `signoff/pending` with their figures. The model, the logic's own benches, the flow and the drawn `pump_core` are not built yet and stand there too.
+### Starts and restarts
+
+The rows above run the discharged start at every corner with 1.08 V, the opposite latch state at ss_cold, and a stop in the middle of a phase with a restart once the output has fallen to 2.9 V at ss_cold and ff_hot. The runs below are single `signoff sim` runs of the start-up bench on the same tree.
+
+| Case | Corner | Start-up | Settled output |
+|---|---|---|---|
+| discharged | ss_cold, 1.08 V | 3.91 us | 3.463 V |
+| every latch on (`latch_on=1`) | ss_cold, 1.08 V | 4.01 us | 3.464 V |
+| stop and restart from 2.9 V | ss_cold, 1.08 V | 0.76 us | 3.450 V |
+| stop and restart from 2.9 V (`.ci/run`) | ff_hot, 1.32 V | 1.57 us | |
+
+`make start-cases` runs every start, the flipped stage-2 and stage-3 latches and a restart from 50 mV at every corner. It takes about 70 minutes on 3 cores and has not been run on this tree, so the restart from 50 mV has no figure yet.
+
+### Loss table
+
+Supply charge per period at tt, 1.2 V, fast range, 50 uA, from the fast bench of the same run (extracted core). The bench feeds the generator from its own supply and senses each line from the generator to the core. A line draws from the supply only while it rises. Each pull-up's current is summed over its fingers.
+
+| Share | Mean current | Charge a period | Of the supply |
+|---|---|---|---|
+| Generator, its own logic and delays | 11.9 uA | 0.595 pC | 3.1 % |
+| Switch lines: shifter kicks, gate controls and M1's gate | 42.8 uA | 2.139 pC | 11.1 % |
+| Plate lines: plate buffer inputs | 7.6 uA | 0.381 pC | 2.0 % |
+| Plate buffer 1 pull-up (plate1) | 70.9 uA | 3.544 pC | 18.4 % |
+| Plate buffer 2 pull-up (plate2) | 74.6 uA | 3.732 pC | 19.3 % |
+| Plate buffer 3 pull-up (plate3) | 72.1 uA | 3.604 pC | 18.7 % |
+| Rest of the core on vdd: buffer predrivers, M2's standing shifter and gate control | 51.1 uA | 2.555 pC | 13.2 % |
+| Charge into the chain through M1 | 55.3 uA | 2.763 pC | 14.3 % |
+| Supply in all | 386.2 uA | 19.312 pC | 100 % |
+| Delivered to the load | 50.8 uA | 2.538 pC | |
+
+The three plate pull-ups take 56 % of the supply. Most of that charge moves the bottom plates and their parasitics, not the stage charge. The rest of the core (the predrivers and M2's standing shifter and gate control on vdd) comes next, then the switch lines that kick the shifters. The stretch row `efficiency_typical` is missed with 43.98 % at tt (at least 45 %). A smaller out_n kick stack in the hung shifters cut the switch-line share and gave 45.2 %, but it stalled the start at ss_cold and was taken out (see `doc/failures.rst`). The next effort goes to the pull-ups' bottom-plate charge and the predrivers.
 
 ### Bench run times
 
-Each run has one ngspice thread. The times are the wall times of the run folders of the same sign-off run, with all eight cores busy, so a run alone is faster. Each deck also prints ngspice's analysis time of each pass in its log.
+Each run has one ngspice thread, and the times are the wall times of the run folders of the same `.ci/run`, with all eight cores busy.
 
-| Bench | Runs | Wall time a run | Plan's budget |
+| Bench | Runs | Wall time a run | Netlist |
 |---|---|---|---|
-| fast | 16 (3 corners at two supplies, 10 mismatch samples) | 13.6 to 16.1 min | 7 min |
-| slow | 7 | 5.9 to 9.3 min | 5 min |
-| startup | 3 | 37.0 to 37.7 min | 25 min |
+| fast | 16 (3 corners, 2 at 1.08 V, 10 mismatch samples and the tt run of `pump_typical`) | 4.5 to 4.9 min | extracted core |
+| slow | 12 | 3.4 to 3.8 min | extracted core |
+| startup | 6 | 9.6 to 11.7 min | extracted core, logic |
+| range | 1 | 7.8 min | extracted core, logic |
+| nonoverlap | 30 | 0.1 to 0.2 min | schematic generator |
+| core (`pump_core.toml`) | 3 | 2.4 to 2.5 min | extracted core |
 
-Every bench is over the plan's budget. The fast and startup decks carry the whole generator, whose edges set the time step, and ngspice's analysis time in the logs is within 2% of the wall time. The whole `signoff run` took 83 min of wall time and 399 min of CPU time on eight cores, the planted fault's rerun of 15 min included. `.ci/run` runs this same sign-off after the tests and the build, and prints its own time in seconds at the end.
+In that run `make check` took 2287 s (38 min): the spec check of `kohva.toml` 1853 s, its planted fault 266 s, and all of `pump_core.toml` with its DRC, LVS and extraction about 160 s. Before this issue the fast bench took 13.6 to 16.1 min a run on the schematics and the start-up bench 37 min.
 
 ## Pins
 
@@ -93,24 +158,27 @@ Every bench is over the plan's budget. The fast and startup decks carry the whol
 
 ## Set-up and tests
 
-Both commands install the Python packages the project imports, build the netlists and the logic from source, and need ngspice, xschem, Yosys and `signoff` on the PATH with the kit under `$PDK_ROOT`.
+The commands install the Python packages that the project imports, build the netlists, the logic, the layout, its extraction and the switch finger list from source, and need ngspice, xschem, Yosys, Magic and `signoff` on the PATH with the kit under `$PDK_ROOT`.
 
 ```
-make fast-tt     # the fast bench at typical
-make check       # the tests: pytest and signoff run signoff/kohva.toml
+make check        # the README's test command: pytest, our layout rules, then signoff run of both configurations
+make fast-tt      # the fast bench at typical
+make start-cases  # every start and restart at every corner, outside CI (about 70 minutes on 3 cores)
+scripts/crossing.sh shifter ss_cold_hi   # one block bench at a named crossing
 ```
 
-`.ci/run` runs `make check` on a clean clone and prints `signoff/pending`.
+`.ci/run` installs what it uses, runs `make check` on a clean clone and prints `signoff/pending`. It fails unless every configuration ends SIGNOFF PASS or SIGNOFF OPEN.
 
 ## Sign-off
 
 ```
+signoff run signoff/pump_core.toml
 signoff run signoff/kohva.toml
 ```
 
-`signoff` is the project's sign-off command. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its figure and reason. `SIGNOFF FAIL` fails CI.
+`signoff` is the project's sign-off command, and the project needs it. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its figure and reason. `SIGNOFF FAIL` fails CI. `pump_core.toml` signs off the drawn core alone (DRC, LVS, extraction, its core row and the planted layout fault). `kohva.toml` holds the specification's rows and ours, with `pump_core` taken from its layout.
 
 ## Documents
 
-- `doc/design_review.rst` holds the review findings, each with its fix and the test or run that covers it.
+- `doc/design_review.rst` holds the review findings, each with its fix and the test or run that covers it, the recorded block runs and the crossing runs.
 - `doc/failures.rst` holds each design failure met on the way, with its cause and fix.
