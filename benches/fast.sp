@@ -80,9 +80,10 @@ reset
 * measured pass starts there by delaying its clock a quarter period.
 let settle_end = (settle_periods - 0.25) * period
 * The state error falls by about a tenth each period, so 40 periods leave
-* under 2 mV at any corner. A 1 ns step limit serves here, because only the
-* end state is used.
-tran 100p $&settle_end 0 1n
+* under 2 mV at any corner. Only the end state is used, but with a 1 ns step
+* limit ngspice stopped on a switch line edge of a tree with a weak M2, and
+* 0.5 ns costs no run time.
+tran 100p $&settle_end 0 0.5n
 rusage time
 let last = length(time) - 1
 let found = v(vout)[last]

@@ -46,6 +46,9 @@ Each entry is a failure met while building the pump, with its cause and the fix 
    * - The planted weak switch (M2 at a hundredth of its width) could not be drawn.
      - A hundredth of M2's width is below the kit's smallest device.
      - The fault patch makes M2 a hundred times longer, which the layout script draws.
+   * - With the planted weak M2 drawn and extracted, the fast run at tt stopped at 0.72 us with too small a time step, so the fault gave no figure.
+     - The first pass allowed 1 ns steps, and the step control lost a switch line's edge (``xdut.switch_a_out``) while the weak switch left its stage nodes far from their rest.
+     - The first pass allows 0.5 ns. At tt the fast figures moved by 0.17 mV and 0.003 points and the run time did not move. The patched tree now gives 2.05 V.
    * - The slow bench's ``stress_lv_v`` read 1.56 V at ff_hot and 1.32 V on the drawn core.
      - A plate passes its rail while its buffer is between its two devices and a neighbour plate moves. The generator's rising plate line leads the falling one, and the buffer turns on later for a rising input.
      - Not fixed. Both plate lines from one squared hold line removed the skew but left 1.48 to 1.52 V, and it made ngspice stop with too small a step in some slow runs, so it is not in the tree. ``stress_lv`` stays pending.

@@ -48,7 +48,7 @@ def fast(arguments):
         raise MeasureError(f"{arguments.switches} does not name the transfer switches of the simulated netlist")
 
     currents = [f"fwd_{switch}" for switch in TRANSFER_SWITCHES]
-    pull_ups = [f"up{plate}" for plate in (1, 2, 3)]
+    pull_ups = [name for name in switches.SWITCHES if name not in TRANSFER_SWITCHES]
     lines = [f"line_{line}" for line in (*SWITCH_LINES, *PLATE_LINES)]
     plot = raw.load(run_folder(arguments) / "fast.raw",
                     ["vout", "vdd", "i_out", "i_supply", "i_core", "i_generator", *currents, *pull_ups, *lines])
