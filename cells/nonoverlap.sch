@@ -196,10 +196,10 @@ C {lab_pin.sym} 20 1500 0 1 {name=lp_plate_n_down_hold_a_b lab=vss}
 T {0.6u: holds plate A high until hold_a has fallen} -60 1550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 1500 0 0 {name=Mplate_n_down_other_a l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 1500 0 0 {name=lp_plate_n_down_other_a_g lab=hold_b_n}
-C {lab_pin.sym} 520 1470 0 1 {name=lp_plate_n_down_other_a_d lab=plate_stack1_a}
-C {lab_pin.sym} 520 1530 0 1 {name=lp_plate_n_down_other_a_s lab=plate_stack2_a}
+C {lab_pin.sym} 520 1470 0 1 {name=lp_plate_n_down_other_a_d lab=plate_n_a}
+C {lab_pin.sym} 520 1530 0 1 {name=lp_plate_n_down_other_a_s lab=plate_stack1_a}
 C {lab_pin.sym} 520 1500 0 1 {name=lp_plate_n_down_other_a_b lab=vss}
-T {0.9u stack: hold_b_n in the middle, the last input of a running edge} 440 1550 0 0 0.2 0.2 {}
+T {0.9u stack: hold_b_n next to the output, the last input of a running edge} 440 1550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1500 0 0 {name=Mplate_n_down_clk_a l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 1500 0 0 {name=lp_plate_n_down_clk_a_g lab=clk}
 C {lab_pin.sym} 1020 1470 0 1 {name=lp_plate_n_down_clk_a_d lab=plate_stack2_a}
@@ -208,10 +208,10 @@ C {lab_pin.sym} 1020 1500 0 1 {name=lp_plate_n_down_clk_a_b lab=vss}
 T {0.9u stack} 940 1550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1500 0 0 {name=Mplate_n_down_run_a l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 1500 0 0 {name=lp_plate_n_down_run_a_g lab=run}
-C {lab_pin.sym} 1520 1470 0 1 {name=lp_plate_n_down_run_a_d lab=plate_n_a}
-C {lab_pin.sym} 1520 1530 0 1 {name=lp_plate_n_down_run_a_s lab=plate_stack1_a}
+C {lab_pin.sym} 1520 1470 0 1 {name=lp_plate_n_down_run_a_d lab=plate_stack1_a}
+C {lab_pin.sym} 1520 1530 0 1 {name=lp_plate_n_down_run_a_s lab=plate_stack2_a}
 C {lab_pin.sym} 1520 1500 0 1 {name=lp_plate_n_down_run_a_b lab=vss}
-T {0.9u stack: run next to the output, so a stop leaves no node above it to float while the clock runs} 1440 1550 0 0 0.2 0.2 {}
+T {0.9u stack: run between the others, so while stopped the node that the clock pulls below vss never meets a terminal at vdd} 1440 1550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1500 0 0 {name=Mplate_n_up_clk_a l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1980 1500 0 0 {name=lp_plate_n_up_clk_a_g lab=clk}
 C {lab_pin.sym} 2020 1470 0 1 {name=lp_plate_n_up_clk_a_s lab=vdd}
@@ -478,10 +478,10 @@ C {lab_pin.sym} 20 3500 0 1 {name=lp_plate_n_down_hold_b_b lab=vss}
 T {0.6u: holds plate B high until hold_b has fallen} -60 3550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 3500 0 0 {name=Mplate_n_down_other_b l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 480 3500 0 0 {name=lp_plate_n_down_other_b_g lab=hold_a_n}
-C {lab_pin.sym} 520 3470 0 1 {name=lp_plate_n_down_other_b_d lab=plate_stack1_b}
-C {lab_pin.sym} 520 3530 0 1 {name=lp_plate_n_down_other_b_s lab=plate_stack2_b}
+C {lab_pin.sym} 520 3470 0 1 {name=lp_plate_n_down_other_b_d lab=plate_n_b}
+C {lab_pin.sym} 520 3530 0 1 {name=lp_plate_n_down_other_b_s lab=plate_stack1_b}
 C {lab_pin.sym} 520 3500 0 1 {name=lp_plate_n_down_other_b_b lab=vss}
-T {0.9u stack: hold_a_n in the middle, the last input of a running edge} 440 3550 0 0 0.2 0.2 {}
+T {0.9u stack: hold_a_n next to the output, the last input of a running edge} 440 3550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 3500 0 0 {name=Mplate_n_down_clk_b l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 3500 0 0 {name=lp_plate_n_down_clk_b_g lab=clk_n}
 C {lab_pin.sym} 1020 3470 0 1 {name=lp_plate_n_down_clk_b_d lab=plate_stack2_b}
@@ -490,10 +490,10 @@ C {lab_pin.sym} 1020 3500 0 1 {name=lp_plate_n_down_clk_b_b lab=vss}
 T {0.9u stack} 940 3550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 3500 0 0 {name=Mplate_n_down_run_b l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 3500 0 0 {name=lp_plate_n_down_run_b_g lab=run}
-C {lab_pin.sym} 1520 3470 0 1 {name=lp_plate_n_down_run_b_d lab=plate_n_b}
-C {lab_pin.sym} 1520 3530 0 1 {name=lp_plate_n_down_run_b_s lab=plate_stack1_b}
+C {lab_pin.sym} 1520 3470 0 1 {name=lp_plate_n_down_run_b_d lab=plate_stack1_b}
+C {lab_pin.sym} 1520 3530 0 1 {name=lp_plate_n_down_run_b_s lab=plate_stack2_b}
 C {lab_pin.sym} 1520 3500 0 1 {name=lp_plate_n_down_run_b_b lab=vss}
-T {0.9u stack: run next to the output, so a stop leaves no node above it to float while the clock runs} 1440 3550 0 0 0.2 0.2 {}
+T {0.9u stack: run between the others, so while stopped the node that the clock pulls below vss never meets a terminal at vdd} 1440 3550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 3500 0 0 {name=Mplate_n_up_clk_b l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1980 3500 0 0 {name=lp_plate_n_up_clk_b_g lab=clk_n}
 C {lab_pin.sym} 2020 3470 0 1 {name=lp_plate_n_up_clk_b_s lab=vdd}
