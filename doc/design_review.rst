@@ -196,8 +196,13 @@ The review of the first landing found three faults by reading the tree and runni
    * - F3
      - While stopped, the plate AOI's NMOS stack floated between its run device at vss and its hold input, and the running clock pumped the stack node to 1.57 V at ff_hot and 1.32 V.
      - serious
-     - Run sits next to the output, and the clock device next to vss, so no stack node floats above vdd while stopped. The stack nodes stay below 1.12 V at 1.32 V and the timing did not move.
+     - Run sat next to the output, and the clock device next to vss, so no stack node floats above vdd while stopped. The stack nodes stay below 1.12 V at 1.32 V and the timing did not move. F4 later moved run down the stack.
      - ``stopped_stress_lv`` in ``signoff run``, and the stop case of ``benches/blocks/nonoverlap.sp``
+   * - F4
+     - While stopped, the clock device of each plate AOI left the stack nodes under run 0.07 to 0.09 V below vss at every falling clock edge. The hold device, on with its gate at vdd, joined them, so the hold and run devices saw 1.41 V at ff_hot (1.42 V in the block stop case at tt and 1.32 V).
+     - serious
+     - The hold input sits next to the output, run in the middle and the clock device next to vss. Run parts the node near vdd (1.07 to 1.12 V at ff_hot) from the one that the clock pulls down to -0.15 V, and it carries at most 1.27 V. The gaps moved by about 10 ps, earlier. The generator's worst pair while stopped is now 1.33 V, from the overshoot of ordinary clock edges (``clk`` itself reaches 1.327 V). ``stopped_stress_lv`` stays at 1.416 V at ff_hot, set inside the control logic's kit flop ``sg13g2_dfrbpq_1``, whose internal node is kicked to 1.52 V as its reset releases.
+     - ``stopped_stress_lv`` in ``signoff run``, listed pending with its figure, and the stop case of ``benches/blocks/nonoverlap.sp``
 
 Recorded runs
 -------------

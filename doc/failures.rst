@@ -49,6 +49,9 @@ Each entry is a failure met while building the pump, with its cause and the fix 
    * - With the planted weak M2 drawn and extracted, the fast run at tt stopped at 0.72 us with too small a time step, so the fault gave no figure.
      - The first pass allowed 1 ns steps, and the step control lost a switch line's edge (``xdut.switch_a_out``) while the weak switch left its stage nodes far from their rest.
      - The first pass allows 0.5 ns. At tt the fast figures moved by 0.17 mV and 0.003 points and the run time did not move. The patched tree now gives 2.05 V.
+   * - After run moved next to the output, a plate AOI stack node still fell about 0.09 V below vss while stopped, so the hold and run devices saw 1.41 V at ff_hot.
+     - The on hold device joined the nodes under run, and the clock device's falling gate left them below vss at every clock fall, facing a hold gate and an output at vdd.
+     - The hold input sits next to the output, run in the middle and the clock device next to vss (F4 of the design review).
    * - The slow bench's ``stress_lv_v`` read 1.56 V at ff_hot and 1.32 V on the drawn core.
      - A plate passes its rail while its buffer is between its two devices and a neighbour plate moves. The generator's rising plate line leads the falling one, and the buffer turns on later for a rising input.
      - Not fixed. Both plate lines from one squared hold line removed the skew but left 1.48 to 1.52 V, and it made ngspice stop with too small a step in some slow runs, so it is not in the tree. ``stress_lv`` stays pending.
