@@ -95,15 +95,16 @@ fast-tt: setup all
 STARTS := restart_2v9:charged=1,stop_at=1.0125e-6,restart_v=2.9,stop_time=10.5e-6 \
 	latch_on:latch_on=1,vdd=1.08 hung_flip:hung_flip=1,vdd=1.08 \
 	restart_0v:charged=1,stop_at=1.0125e-6,restart_v=0.05,stop_time=19e-6
+# A missed row or a crash in one case fails the target only after every case has run.
 start-cases: setup all
 	mkdir -p build/start-cases
-	set -e; for case in $(STARTS); do \
+	status=0; for case in $(STARTS); do \
 		name=$${case%%:*}; settings=$$(echo $${case#*:} | tr ',' ' '); \
 		signoff sim signoff/kohva.toml startup -j 3 --samples 0 --corner tt,ss_cold,ff_hot \
 			$$(for item in $$settings; do echo --at $$item; done) \
-			--out build/start-cases/$$name > build/start-cases/$$name.log 2>&1; \
-	done
-	grep -h '^startup ' build/start-cases/*.log
+			--out build/start-cases/$$name > build/start-cases/$$name.log 2>&1 || status=1; \
+	done; \
+	grep -h '^startup \|^row ' build/start-cases/*.log; exit $$status
 
 clean:
 	rm -rf build
