@@ -104,6 +104,8 @@ def startup_bench(arguments):
     devices = netlist.flatten(netlist.read(netlist_files(arguments), deck_file(arguments, folder)),
                               top_instances(arguments, ("xdut=kohva",)))
     report_stress(stress.terminal_stress(devices, plot, stopped), "stop_")
+    # The restart and the fast range that follows it, at the corner's supply
+    report_stress(stress.terminal_stress(devices, plot, (stopped[1], float(time[-1]))), "run_")
 
 
 def stop_window(time, difference):
