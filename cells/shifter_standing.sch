@@ -9,18 +9,18 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 0 -100 0 0 {name=M1 l=0.45u w=1.5u ng=1 m=1 model
 C {lab_pin.sym} -20 -100 0 0 {name=l1 lab=out_n}
 C {lab_pin.sym} 20 -130 0 0 {name=l2 lab=out_p}
 C {lab_pin.sym} 20 -70 0 0 {name=l3 lab=rail}
-C {lab_pin.sym} 20 -100 0 0 {name=l4 lab=rail}
+C {lab_pin.sym} 20 -100 0 0 {name=l4 lab=body}
 T {wider, so the latch powers up with out_p low, the off state} 60 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 -100 0 0 {name=M2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 -100 0 0 {name=l5 lab=out_p}
 C {lab_pin.sym} 320 -130 0 0 {name=l6 lab=out_n}
 C {lab_pin.sym} 320 -70 0 0 {name=l7 lab=rail}
-C {lab_pin.sym} 320 -100 0 0 {name=l8 lab=rail}
+C {lab_pin.sym} 320 -100 0 0 {name=l8 lab=body}
 T {small, the kick does the work} 360 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/isolbox.sym} 600 -100 0 0 {name=D1 model=isolbox l=6u w=6u spiceprefix=X}
-C {lab_pin.sym} 600 -160 0 0 {name=l9 lab=rail}
-C {lab_pin.sym} 600 -100 0 0 {name=l10 lab=nwell}
-C {lab_pin.sym} 600 -40 0 0 {name=l11 lab=vss}
+T {BODY} 600 -260 0 0 0.4 0.4 {}
+T {The p-well sits on body, at or below the rail's low level, so when the rail steps up by a vdd
+the node left behind stays above its body and no drain junction conducts. Stage 2 stands on vss,
+stage 3 on n1 inside the isolated well of its gate control.} 600 -240 0 0 0.2 0.2 {}
 T {KICK CAPACITORS} 0 40 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 0 150 0 0 {name=C1 model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 120 0 0 {name=l12 lab=out_p}
@@ -41,5 +41,5 @@ C {ipin.sym} -300 -60 0 0 {name=p2 lab=kick_n}
 C {opin.sym} -300 -20 0 0 {name=p3 lab=out_p}
 C {opin.sym} -300 20 0 0 {name=p4 lab=out_n}
 C {iopin.sym} -300 60 0 0 {name=p5 lab=rail}
-C {iopin.sym} -300 100 0 0 {name=p6 lab=nwell}
+C {iopin.sym} -300 100 0 0 {name=p6 lab=body}
 C {iopin.sym} -300 140 0 0 {name=p7 lab=vss}

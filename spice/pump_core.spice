@@ -13,7 +13,7 @@ xgate1 switch_b switch_b g1 n1 vss gate_control
 
 * M2 GATE, between plate2 and n2
 xhung2 switch_a switch_a_n pull_up2 pull_up2_n n2 vss shifter_hung
-xstand2 switch_a switch_a_n pull_down2 pull_down2_n plate2 vdd vss shifter_standing
+xstand2 switch_a switch_a_n pull_down2 pull_down2_n plate2 vss vss shifter_standing
 xgate2 pull_up2 pull_down2 g2 n2 plate2 vdd vss gate_control_iso
 
 * M3 GATE, between n1 and n3

@@ -94,7 +94,7 @@ rn1 n1_source n1 {r_rail}
 
 * DEVICE UNDER TEST
 xhung2 switch_a switch_a_n pull_up2 pull_up2_n n2 0 shifter_hung
-xstand2 switch_a switch_a_n pull_down2 pull_down2_n plate2 vdd 0 shifter_standing
+xstand2 switch_a switch_a_n pull_down2 pull_down2_n plate2 0 0 shifter_standing
 xgate2 pull_up2 pull_down2 g2 n2 plate2 vdd 0 gate_control_iso
 
 * M2 AS GATE LOAD
@@ -204,8 +204,8 @@ let latch_pass = (hung_off_vdd lt -0.1) and (stand_off_vdd lt -0.1) and (hung_on
 print hung_off_vdd stand_off_vdd hung_on_vdd stand_on_vdd pull_up_off_v pull_down_off_v latch_pass
 
 * LATCH NODE EXCURSIONS
-* Volts from each latch's own rail over the last period: above n2 or below
-* plate2 forward-biases a drain junction.
+* Volts from each latch's own rail over the last period: above n2 forward-biases
+* a PMOS drain junction.
 let cycle_start = rise_last - period
 meas tran hung_p_max max hung_p from=$&cycle_start to=$&stop_time
 meas tran hung_n_max max hung_n from=$&cycle_start to=$&stop_time
@@ -232,6 +232,16 @@ if stand_n_max > stand_p_max
   let stand_above_v = stand_n_max
 end
 print hung_above_v hung_below_v stand_below_v stand_above_v
+
+* Lowest standing node from the standing latch's body, vss here: below it an
+* NMOS drain junction conducts.
+meas tran stand_body_p min v(pull_down2) from=$&cycle_start to=$&stop_time
+meas tran stand_body_n min v(pull_down2_n) from=$&cycle_start to=$&stop_time
+let stand_body_v = stand_body_p
+if stand_body_n < stand_body_p
+  let stand_body_v = stand_body_n
+end
+print stand_body_v
 
 * PULL-DOWN STACK STRESS
 * Largest pair voltage of the two stacked NMOS over the last period, and the
