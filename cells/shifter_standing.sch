@@ -18,9 +18,9 @@ C {lab_pin.sym} 320 -70 0 0 {name=l7 lab=rail}
 C {lab_pin.sym} 320 -100 0 0 {name=l8 lab=body}
 T {small, the kick does the work} 360 -140 0 0 0.2 0.2 {}
 T {BODY} 600 -260 0 0 0.4 0.4 {}
-T {The p-well sits on body, a quiet node at about the rail's low level, so when the rail steps up
-by a vdd the node left behind stays near its body and no drain junction conducts. Stage 2 stands
-on vss (plate2 low), stage 3 on vdd (n1 low) in an isolated well drawn beside the cell.} 600 -240 0 0 0.2 0.2 {}
+T {The p-well sits on body, at or below the rail's low level, so when the rail steps up by a vdd
+the node left behind stays above its body and no drain junction conducts. Stage 2 stands on vss,
+stage 3 on n1 inside the isolated well of its gate control.} 600 -240 0 0 0.2 0.2 {}
 T {KICK CAPACITORS} 0 40 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 0 150 0 0 {name=C1 model=cap_cmim w=12u l=12u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 120 0 0 {name=l12 lab=out_p}

@@ -343,13 +343,13 @@ foreach device $devices {
 }
 
 # Each buffer is a pair of rows. Each transfer switch shares its rows with the shifters and
-# gate control that drive it: PMOS above the channel, NMOS below. The standing latches stand
-# on vss and vdd, not on their rails, so their NMOS have rows of their own.
+# gate control that drive it: PMOS above the channel, NMOS below. The stage-2 standing latch
+# stands on the substrate, so its NMOS have a row of their own.
 set bundle_of {
     xbuffer1 buffer1 xbuffer2 buffer2 xbuffer3 buffer3
     xchain/xm1 stage1 xgate1 stage1
     xchain/xm2 stage2 xhung2 stage2 xstand2 stand2 xgate2 stage2
-    xchain/xm3 stage3 xhung3 stage3 xstand3 stand3 xgate3 stage3
+    xchain/xm3 stage3 xhung3 stage3 xstand3 stage3 xgate3 stage3
     xchain/xm4 stage4 xhung4 stage4
 }
 set pairs {}

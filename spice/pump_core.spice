@@ -18,9 +18,7 @@ xgate2 pull_up2 pull_down2 g2 n2 plate2 vdd vss gate_control_iso
 
 * M3 GATE, between n1 and n3
 xhung3 switch_b switch_b_n pull_up3 pull_up3_n n3 vss shifter_hung
-xstand3 switch_b switch_b_n pull_down3 pull_down3_n n1 vdd vss shifter_standing
-* the p-well of xstand3 sits on vdd, the low level of n1, and so does its NWell
-xiso3 vdd vdd vss isolbox l=6u w=6u
+xstand3 switch_b switch_b_n pull_down3 pull_down3_n n1 n1 vss shifter_standing
 xgate3 pull_up3 pull_down3 g3 n3 n1 n1 vss gate_control_iso
 
 * M4 GATE, kicked down from vout
