@@ -121,8 +121,8 @@ Found while building
    * - B4
      - At every plate edge the hung latch's high node rises up to 0.77 V above its rail, and the standing latch's low node falls up to 0.83 V below its rail, so their drain junctions conduct for a moment. XM2 of ``shifter_hung`` is too small to follow the rail against 0.3 pF of kick stack.
      - minor
-     - None that holds. A 50 fF out_n kick stack with an 8 um holder kept the hung node within 0.36 V of n2 at every corner and lifted the efficiency at tt to 45.2 %, but the start at ss_cold then settled at 2.96 V (2.43 V from ``latch_on=1``), so it was taken out again. The standing half falls 0.85 to 1.09 V below plate2, because both of its nodes drop with the step and its holder loses its gate drive, and no sizing inside the cell fixed it. Both halves stay listed as ``latch_junctions``.
-     - ``hung_above_v`` and ``stand_below_v`` of ``benches/blocks/shifter.sp`` at all three corners, and ``settled_latch_on`` in ``signoff run`` for the stall
+     - The standing half of M2 holds. Its NMOS stand on the substrate, body on vss (the low level of plate2), so the node left behind at a plate edge stays at or above its body: its lowest node is 0.02 to 0.03 V below the body in ``shifter.sp`` at the three corners, and 0.05 V at tt on the extracted core. The plan is changed to match and was reviewed (V1 to V6 below). Moving the standing half of M3 onto vdd settled the start at ss_cold at 3.16 V and was undone, so it still falls 1.07 V below n1. The hung half stays open after four attempts, each of which missed a corner: the 50 fF out_n kick stack (the start at ss_cold settled at 2.96 V, 2.43 V from ``latch_on=1``), a 20 um holder (0.56 V, but the turn-off took 1.67 ns at ff_hot), a switched n-well following the higher of n2 and out_n (turn-off 3.37 to 3.79 ns at ss_cold, over 3.3 ns) and a compensation stack from out_n to plate2 (0.48 to 0.75 V, but the on-state margin fell to -0.02 to 0.07 V against at least 0.1). A capacitive network splits out_n's charge between the share that follows the n2 step and the share that takes the kick, and M1 needs enough kick to stay on at ss_cold, which leaves at best about 0.35 of the step followed. ``latch_junctions`` stays listed for the hung halves and the standing half of M3.
+     - ``hung_above_v``, ``stand_below_v`` and ``stand_body_v`` of ``benches/blocks/shifter.sp`` at all three corners, and ``settled_latch_on`` in ``signoff run`` for the stall
    * - B5
      - In the slow range the strong leg of each generator delay floated between its off enable and the strong NMOS. The strong gate's fall pushed the leg below ground while the hold node rose to vdd, so an LV NMOS saw 1.45 V at typical.
      - serious
@@ -203,6 +203,51 @@ The review of the first landing found three faults by reading the tree and runni
      - serious
      - The hold input sits next to the output, run in the middle and the clock device next to vss. Run parts the node near vdd (1.07 to 1.12 V at ff_hot) from the one that the clock pulls down to -0.15 V, and it carries at most 1.27 V. The gaps moved by about 10 ps, earlier. The generator's worst pair while stopped is now 1.33 V, from the overshoot of ordinary clock edges (``clk`` itself reaches 1.327 V). ``stopped_stress_lv`` stays at 1.416 V at ff_hot, set inside the control logic's kit flop ``sg13g2_dfrbpq_1``, whose internal node is kicked to 1.52 V as its reset releases.
      - ``stopped_stress_lv`` in ``signoff run``, listed pending with its figure, and the stop case of ``benches/blocks/nonoverlap.sp``
+
+Review of the standing latch body
+---------------------------------
+
+Standing M2's half-latch on the substrate changes the plan, whose table had put it in an isolated p-well on plate2. A reviewer who was given only the specification and the changed plan hunted faults in it with about 170 runs of small stand-in decks on the kit's devices (one latch, its kick MIM, a pull-down and an ideal 0.3 pF gate, no transfer chain and no layout). Its findings, with our runs on the extracted core where we made them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - With its body on vss, the latch's low node is lifted only by the latch NMOS, to a raised threshold below the high node, not clamped by its junction near plate2. In the stand-in the pull-down's gate-to-drain pair rose from 3.23 to 3.43 V in the slow range and from 3.34 to 3.52 V in the fast range at 1.32 V.
+     - minor
+     - None needed on the core. The slow bench at ff_hot and 1.32 V gives 2.604 V loaded and 2.749 V unloaded, both set by M1's pull-up, so the pull-down stays below them. The fast range had no stress row, so ``running_stress`` now judges the restart and the fast range after it.
+     - ``stress`` and ``stress_unloaded`` in ``signoff run``, and the new project rows ``running_stress`` and ``running_stress_lv`` (ss_cold, ff_hot)
+   * - V2
+     - The standing half of M3 keeps its body on n1, its rail, so its low node still falls a vdd below its body at each plate1 rise. Its junction charge in the stand-in is at most 4.5 fC a cycle (ff, 1.32 V, fast range), against 28 fC for M2 as it was.
+     - minor
+     - None. A body on vss would put 3 vdd across a pair, and on vdd the start at ss_cold settled at 3.16 V. It stays in ``latch_junctions``.
+     - ``stand_below_v`` of ``benches/blocks/shifter.sp`` for stage 2 only. Stage 3 has no block bench (``stage3_latch_bench`` in the pending list)
+   * - V3
+     - With the rail a vdd above the body, the body effect might keep the latch from holding or flipping at ss_cold and 1.08 V.
+     - none
+     - The latch flips only while plate2 is at 0 V, and regenerates each time plate2 falls, in every stand-in run.
+     - ``shifter_pass`` of ``benches/blocks/shifter.sp`` at ss_cold, and ``startup`` and ``startup_latch_on`` at ss_cold in ``signoff run``
+   * - V4
+     - After a long stop, an empty latch or one with both nodes high is kicked up to 0.99 V below vss at the first ``switch_a`` edge, so its n+ junction injects about 6 fC into the substrate once a start. In steady state the nodes go at most 0.13 V below vss.
+     - minor
+     - None. The charge is small, and the latch sits within the core's substrate ties (LU.b of the rule script).
+     - ``scripts/layout_rules.py`` in CI for the ties. No run prints the latch's lowest node at a start
+   * - V5
+     - From the wrong latch state (out_p high) at ss_cold the pull-down stays on in the gap until plate2 rises, and in the stand-in the latch needed 12 to 13 cycles to recover. This holds with either body tie.
+     - minor
+     - None in the cell. On the core the start from the flipped latches is a start-up case.
+     - ``startup_latch_on`` and ``settled_latch_on`` in ``signoff run``, and ``hung_flip`` in ``make start-cases``
+   * - V6
+     - The latch's nodes must stay within the HV limits and the LVS must map the new body pin to the substrate.
+     - none
+     - The stand-in's nodes stayed below 2.54 V, and ``pump_core.toml`` passes DRC and LVS with stage 2 on vss and stage 3 on n1.
+     - ``signoff run signoff/pump_core.toml``
 
 Recorded runs
 -------------

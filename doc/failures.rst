@@ -52,6 +52,9 @@ Each entry is a failure met while building the pump, with its cause and the fix 
    * - After run moved next to the output, a plate AOI stack node still fell about 0.09 V below vss while stopped, so the hold and run devices saw 1.41 V at ff_hot.
      - The on hold device joined the nodes under run, and the clock device's falling gate left them below vss at every clock fall, facing a hold gate and an output at vdd.
      - The hold input sits next to the output, run in the middle and the clock device next to vss (F4 of the design review).
+   * - At each rise of plate2 the stage-2 standing latch's low node fell 0.85 to 1.09 V below plate2, its p-well, so an NMOS drain junction conducted.
+     - Both latch nodes are held by kick capacitors on lines that do not move at that moment, and the holder cannot move 0.22 pF in 0.3 ns.
+     - The latch's body is a pin. Stage 2 stands on vss, plate2's low level, so the node left behind stays within 0.03 V of its body. Moving stage 3 onto vdd settled the start at 3.16 V and was undone.
    * - The slow bench's ``stress_lv_v`` read 1.56 V at ff_hot and 1.32 V on the drawn core.
      - A plate passes its rail while its buffer is between its two devices and a neighbour plate moves. The generator's rising plate line leads the falling one, and the buffer turns on later for a rising input.
      - Not fixed. Both plate lines from one squared hold line removed the skew but left 1.48 to 1.52 V, and it made ngspice stop with too small a step in some slow runs, so it is not in the tree. ``stress_lv`` stays pending.
