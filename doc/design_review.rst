@@ -192,7 +192,7 @@ The review of the first landing found three faults by reading the tree and runni
      - In the fast range each strong leg of the generator's hold delay floated above vdd less a threshold, and its long NMOS pumped it to 2.47 V at tt and 1.2 V at every phase end (3.38 V at 1.32 V with a 3.1 um strong leg). No row judged the fast range's LV pairs. The stop stress of the first restart run found it.
      - serious
      - Each leg's enable is a full switch (a 0.3 um PMOS beside the NMOS), and the strong legs are 3.0 and 1.6 um long to keep the gap (5.01 ns at tt, 5.08 before). The leg now stays below 1.29 V at 1.2 V.
-     - ``benches/blocks/nonoverlap.sp`` with the legs saved (by hand, below), and ``stopped_stress_lv`` in ``signoff run``. The remaining 0.09 V over vdd is listed as ``fast_range_lv_overshoot``.
+     - ``benches/blocks/nonoverlap.sp`` with the legs saved (by hand, below), and ``stopped_stress_lv`` in ``signoff run``. The remaining 0.09 V over vdd is judged by ``running_stress_lv`` at ff_hot, which stands pending.
    * - F3
      - While stopped, the plate AOI's NMOS stack floated between its run device at vss and its hold input, and the running clock pumped the stack node to 1.57 V at ff_hot and 1.32 V.
      - serious
