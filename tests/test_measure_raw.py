@@ -83,10 +83,11 @@ def test_missing_file(tmp_path):
         load(tmp_path / "absent.raw")
 
 
-def test_empty_file(tmp_path):
-    (tmp_path / "empty.raw").write_bytes(b"")
-    with pytest.raises(MeasureError, match="empty"):
-        load(tmp_path / "empty.raw")
+@pytest.mark.parametrize("content, message", [(b"", "empty"), (b"Title: x\nthis is no raw file\n\x00\x01\x02", "garbled")])
+def test_unreadable_file(tmp_path, content, message):
+    (tmp_path / "sample.raw").write_bytes(content)
+    with pytest.raises(MeasureError, match=message):
+        load(tmp_path / "sample.raw")
 
 
 def test_missing_vector(tmp_path):
@@ -101,12 +102,6 @@ def test_truncated_file(tmp_path, binary):
     data = (tmp_path / "sample.raw").read_bytes()
     (tmp_path / "sample.raw").write_bytes(data[: len(data) - 100])
     with pytest.raises(MeasureError, match="truncated"):
-        load(tmp_path / "sample.raw")
-
-
-def test_garbled_header(tmp_path):
-    (tmp_path / "sample.raw").write_bytes(b"Title: x\nthis is no raw file\n\x00\x01\x02")
-    with pytest.raises(MeasureError, match="garbled"):
         load(tmp_path / "sample.raw")
 
 
