@@ -186,7 +186,7 @@ The review of the first landing found three faults by reading the tree and runni
    * - F1
      - ``stress_lv`` reads 1.56 V at ff_hot and 1.47 V at tt. A plate passes its rail while its own buffer is between its two devices and a neighbouring plate moves by vdd. The generator's rising plate line led the falling one by up to 0.53 ns in the slow range, and each buffer turns on about 0.2 ns later for a rising input than for a falling one.
      - minor
-     - None that holds. Both plate lines from one squared copy of the hold line removed the skew (at most 67 ps) but left 1.48 to 1.52 V, and ngspice stopped with too small a step in some slow runs with it, so it is not in the tree. Moving either line ahead gave 1.565 V. The next attempt balances the buffer's on-delays, a change to the drawn core.
+     - None that holds. Both plate lines from one squared copy of the hold line removed the skew (at most 67 ps) but left 1.48 to 1.52 V, and ngspice stopped with too small a step in some slow runs with it, so it is not in the tree. Moving either line ahead gave 1.565 V. The fourth attempt found that segment 0's predriver nets carry 14 to 25 fF of drawn wire, five to eight times the schematic's estimates, so each plate floated for 0.24 to 0.49 ns at every edge, and 4.7 fF of wiring between gate_p0 and release_p0 lifted weakly held nodes past their rails. Balancing the buffer's on-delays alone would move the rising plate still earlier, because the buffer's later turn-on for a rising input partly offsets the generator's skew. Segment 0 sized for its wiring (float under 50 ps) gave 1.499, 1.398 and 1.386 V at tt, ss_cold and ff_hot, but it cost 0.5 points of fast-range efficiency at tt (43.47 %) and raised tt, so it is not in the tree (branch ``buf``). The rising plate line leads the falling one by 0.01 to 0.55 ns across the corners, so no fixed buffer timing lines up both plates at all three.
      - ``stress_lv`` and ``stress_lv_unloaded`` in ``signoff run``, both listed pending with their figures and attempts
    * - F2
      - In the fast range each strong leg of the generator's hold delay floated above vdd less a threshold, and its long NMOS pumped it to 2.47 V at tt and 1.2 V at every phase end (3.38 V at 1.32 V with a 3.1 um strong leg). No row judged the fast range's LV pairs. The stop stress of the first restart run found it.

@@ -57,7 +57,7 @@ Each entry is a failure met while building the pump, with its cause and the fix 
      - The latch's body is a pin. Stage 2 stands on vss, plate2's low level, so the node left behind stays within 0.03 V of its body. Moving stage 3 onto vdd settled the start at 3.16 V and was undone.
    * - The slow bench's ``stress_lv_v`` read 1.56 V at ff_hot and 1.32 V on the drawn core.
      - A plate passes its rail while its buffer is between its two devices and a neighbour plate moves. The generator's rising plate line leads the falling one, and the buffer turns on later for a rising input.
-     - Not fixed. Both plate lines from one squared hold line removed the skew but left 1.48 to 1.52 V, and it made ngspice stop with too small a step in some slow runs, so it is not in the tree. ``stress_lv`` stays pending.
+     - Not fixed. Both plate lines from one squared hold line removed the skew but left 1.48 to 1.52 V, and it made ngspice stop with too small a step in some slow runs, so it is not in the tree. Segment 0 of the plate buffer sized for its drawn wiring, whose nets carry five to eight times the schematic's estimates, gave 1.499 V at tt and 1.386 V at ff_hot but cost 0.5 points of efficiency, so it is not in the tree either. ``stress_lv`` stays pending.
    * - With a 50 fF out_n kick stack in ``shifter_hung`` the start at ss_cold settled at 2.96 V, and at 2.43 V from the opposite latch state, while ``startup_latch_on`` still passed on its time alone.
      - The smaller stack kept the hung node near its rail in steady state, but from a start the kick no longer flips the latch at ss_cold. The start-up time is taken to 90 % of whatever level the output settles at, so a low level passes it.
      - The 0.3 pF stack is back, so B4's hung half is open again, and ``settled_latch_on`` holds the opposite start's settled level to 2.9 V.
