@@ -167,7 +167,7 @@ The review of the first landing found three faults by reading the tree and runni
      - From the opposite latch state at ss_cold and 1.08 V the start stalled at 2.63 V, because M4's gate latch was hung a vdd below its rail and only a 1 um pull-up lifted it back.
      - serious
      - Each node of ``shifter_hung_gate`` is clamped to its rail by two diode-connected HV PMOS. ``shifter_hung`` keeps no clamp, because its low node sits two vdd below its stepping rail in every cycle. The start-up bench takes the latch state, a start with the stage-2 and stage-3 latches flipped, and a charged stop and restart as parameters. On this tree at ss_cold the discharged start takes 3.91 us and ``latch_on=1`` 4.01 us, both settling at 3.46 V. Before the generator changes of F2 and F3 the flipped latches started in 6.42 us. A restart from 2.9 V takes 0.76 us at ss_cold and 1.65 us at ff_hot with 1.32 V.
-     - the project rows ``startup_latch_on`` and ``settled_latch_on`` (ss_cold) and ``restart`` (ss_cold, ff_hot). ``make start-cases`` runs every start at every corner, and has not been run on this tree.
+     - the project rows ``startup_latch_on`` and ``settled_latch_on`` (ss_cold) and ``restart`` (ss_cold, ff_hot). ``make start-cases`` runs every start at every corner. It ran on commits 37a6a2f and 0a1e031, before the stage-2 change of B4, and every case reached 90 % within 6.7 us (the README, section Starts and restarts).
    * - D1
      - The first extraction gave M2 5.32 % of reverse charge at tt, over the 5 % limit. The latch nodes of the M2 and M3 shifters carried 74 to 105 fF of wiring, which slowed the turn-off of M2.
      - serious

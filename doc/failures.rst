@@ -66,4 +66,7 @@ Each entry is a failure met while building the pump, with its cause and the fix 
      - Each leg's enable is a full switch, and the strong legs are slightly longer to keep the gap.
    * - While stopped, a plate AOI stack node rose to 1.57 V at ff_hot and 1.32 V.
      - Run sat at the bottom of the stack, so a stop left the nodes above it floating while the clock device kept switching.
-     - Run sits next to the output and the clock device next to vss.
+     - Run moved next to the output and the clock device next to vss. The hold input later took the place next to the output (F4 of the design review).
+   * - ``make start-cases`` stopped after its first case.
+     - ``signoff sim`` exits non-zero on a missed row, and the loop ran under ``set -e``, so the missed ``stopped_stress_lv`` of the first case ended it.
+     - Every case runs, and the target fails after the last one if any case missed a row or crashed.

@@ -100,16 +100,19 @@ Every figure in the table comes from the `signoff run signoff/kohva.toml` inside
 
 ### Starts and restarts
 
-The rows above run the discharged start at every corner with 1.08 V, the opposite latch state at ss_cold, and a stop in the middle of a phase with a restart once the output has fallen to 2.9 V at ss_cold and ff_hot. The runs below are single `signoff sim` runs of the start-up bench on the same tree.
+The rows above run the discharged start at every corner with 1.08 V, the opposite latch state at ss_cold, and a stop in the middle of a phase with a restart once the output has fallen to 2.9 V at ss_cold and ff_hot. `make start-cases` runs the rest at every corner. Its last run took about 100 minutes on 3 cores, beside other work. The restart from 2.9 V ran on commit 37a6a2f and the other cases on commit 0a1e031, both before the stage-2 standing latch moved onto the substrate (B4), so these are not figures of the final tree. Each start-up time is to 90 % of the settled output, from `en` rising, with `pump_core` extracted.
 
-| Case | Corner | Start-up | Settled output |
-|---|---|---|---|
-| discharged | ss_cold, 1.08 V | 3.91 us | 3.463 V |
-| every latch on (`latch_on=1`) | ss_cold, 1.08 V | 4.01 us | 3.464 V |
-| stop and restart from 2.9 V | ss_cold, 1.08 V | 0.76 us | 3.450 V |
-| stop and restart from 2.9 V (`.ci/run`) | ff_hot, 1.32 V | 1.57 us | |
+| Case | Supply | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| every latch on (`latch_on=1`) | 1.08 V | 3.46 us, 3.555 V | 4.02 us, 3.463 V | 3.16 us, 3.620 V |
+| stage-2 and stage-3 hung latches flipped (`hung_flip=1`) | 1.08 V | 3.46 us, 3.555 V | 6.51 us, 3.466 V | 3.16 us, 3.620 V |
+| both of these together | 1.08 V | 3.46 us | 6.66 us | 3.16 us |
+| stop, restart from 2.9 V | 1.08 V | 0.89 us | 0.76 us | 0.87 us |
+| stop, restart from 2.9 V | corner's own | 1.44 us | 0.76 us | 1.57 us |
+| stop, restart from 50 mV | 1.08 V | 3.29 us | 3.73 us | 3.03 us |
+| stop, restart from 50 mV | corner's own | 3.26 us | 3.73 us | 2.99 us |
 
-`make start-cases` runs every start, the flipped stage-2 and stage-3 latches and a restart from 50 mV at every corner. It takes about 70 minutes on 3 cores and has not been run on this tree, so the restart from 50 mV has no figure yet.
+Every start and restart reaches 90 % within 8 us. The flipped hung latches at ss_cold are the slowest start, with 1.3 us of margin. In these runs `stopped_stress_lv` read up to 1.416 V at ff_hot (restart from 2.9 V) and 1.358 V (from 50 mV), the kit flop of the pending list.
 
 ### Loss table
 
@@ -163,7 +166,7 @@ The commands install the Python packages that the project imports, build the net
 ```
 make check        # the README's test command: pytest, our layout rules, then signoff run of both configurations
 make fast-tt      # the fast bench at typical
-make start-cases  # every start and restart at every corner, outside CI (about 70 minutes on 3 cores)
+make start-cases  # every start and restart at every corner, outside CI (about 100 minutes on 3 cores)
 scripts/crossing.sh shifter ss_cold_hi   # one block bench at a named crossing
 ```
 
