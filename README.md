@@ -95,7 +95,7 @@ Every figure in the table comes from the `signoff run signoff/kohva.toml` inside
 
 - `pump_core.toml` ended SIGNOFF PASS in that run. `kohva.toml` ended SIGNOFF FAIL there only because of the planted fault below, which now stands in `signoff/pending`, so the same run ends SIGNOFF OPEN.
 - The project rows `stress_lv`, `stress_lv_unloaded` and `stopped_stress_lv` are missed and stand in `signoff/pending` with their figures and attempts. The model, the logic's Icarus benches and the flow are not built yet and stand there too.
-- With `tests/faults/top_plate_via.patch` (a stage wire left off its via) the LVS of `pump_core.toml` fails, so that fault is caught. With `tests/faults/weak_transfer.patch` (M2 a hundred times longer, drawn and extracted again) `signoff sim` of the fast bench at tt gives 2.05 V, so `pump_typical` is missed and the fault is caught.
+- With `tests/faults/top_plate_via.patch` (a stage wire left off its via) the LVS of `pump_core.toml` fails, so that fault is caught. With `tests/faults/weak_transfer.patch` (M2 a hundred times longer, drawn and extracted again) `signoff sim` of the fast bench at tt gave 2.05 V on commit 37a6a2f, so `pump_typical` was missed. In the `.ci/run` of commit d7a9de4 the same run stopped with too small a time step at 66 ns, so the fault is not shown caught on this tree and stands in `signoff/pending`.
 - The stretch row `ripple` is met. The stretch row `efficiency_typical` is missed and stands in `signoff/pending` as a project item with its figure.
 
 ### Starts and restarts
