@@ -181,8 +181,8 @@ The review of the first landing found three faults by reading the tree and runni
    * - D3
      - The plate current runs through 0.3 um bars and single vias, whose resistance an extraction with ``parasitics = "c"`` leaves out.
      - minor
-     - None yet. An ``rc`` extraction of the core has not been run.
-     - not covered
+     - None needed for the typical figures. We ran the fast bench at tt once on an ``rc`` extraction of commit d7a9de4's core (``parasitics = "rc"`` in a copy of both configurations, 1599 resistors, by ``signoff sim``). It gave 4.010 V, 43.91 % and 16.4 mV of ripple, against 4.014 V, 43.96 % and 17.1 mV with ``parasitics = "c"`` in the ``.ci/run`` of the same design, and its first pass took 378 s against about 168 s. The other corners were not run with resistors.
+     - the single ``rc`` run above, outside CI
    * - F1
      - ``stress_lv`` reads 1.56 V at ff_hot and 1.47 V at tt. A plate passes its rail while its own buffer is between its two devices and a neighbouring plate moves by vdd. The generator's rising plate line led the falling one by up to 0.53 ns in the slow range, and each buffer turns on about 0.2 ns later for a rising input than for a falling one.
      - minor

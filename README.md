@@ -43,59 +43,61 @@ Phase A (`switch_a`, M2 and M4 on) has `plate1` and `plate3` high. Phase B (`swi
 
 | Figure | Value | Source |
 |---|---|---|
-| Area | 125,184 um2 | `signoff run signoff/pump_core.toml`, LVS item |
+| Area | 125,184 um2 | `signoff run signoff/pump_core.toml` in the `.ci/run` of commit 96074cf, LVS item |
 | Devices, ports | 154 devices and 10 ports match the schematic | the same run |
 | Kit DRC | no violation | the same run (density and antenna rules not run) |
-| Extracted wiring | 2441 fF, no resistors (`parasitics = "c"`) | the same run |
+| Extracted wiring | 2462 fF, no resistors (`parasitics = "c"`) | the same run |
 | Core row `core_output` | 3.41 V at ss_cold, 4.49 V at ff_hot (at least 2.9 V) | the same run, extracted |
 | Our rules (`scripts/layout_rules.py`) | 12 of 12 met. Farthest N+ 6.2 um from a substrate tie (LU.b, at most 20 um), closest wide-line neighbour 0.35 um on Metal2 | `make rules` |
 
-TopMetal2 is not drawn, so its wide-line rule is reported as not drawn. The isolation boxes of the HV NMOS are left out of the LVS netlist and the extraction, and wire resistance is not extracted (D2 and D3 of the design review).
+TopMetal2 is not drawn, so its wide-line rule is reported as not drawn. The isolation boxes of the HV NMOS are left out of the LVS netlist and the extraction, and wire resistance is not extracted in CI. One fast run at tt with resistors moved the output by 4 mV (D2 and D3 of the design review).
 
 ## Results
 
-Every figure in the table comes from the `signoff run signoff/kohva.toml` inside one `.ci/run` on a clean clone of commit 33b7b30 on 2026-12-24. `pump_core` is simulated from its extracted layout with wire capacitance, and the generator, the logic and the bench's kit inverters from their schematics (signoff marks such a run "on the schematic", because not every cell is drawn). Each cell is the figure at that corner at the supply the row names. A mismatch row shows its worst sample at tt. A row with fewer corners gives its reason in `signoff/kohva.toml`.
+Every figure in the table comes from the `signoff run signoff/kohva.toml` inside one `.ci/run` on a clean clone of commit 96074cf on 2026-12-25. `pump_core` is simulated from its extracted layout with wire capacitance, and the generator, the logic and the bench's kit inverters from their schematics (signoff marks such a run "on the schematic", because not every cell is drawn). Each cell is the figure at that corner at the supply the row names. A mismatch row shows its worst sample at tt. A row with fewer corners gives its reason in `signoff/kohva.toml`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench, conditions |
 |---|---|---|---|---|---|
-| pump_typical | at least 2.9 V | 4.015 |  |  | fast |
-| pump_corners | at least 2.9 V | 4.015 | 3.449 | 4.538 | fast |
-| output_fast | at least 2.9 V | 3.543 | 3.449 | 3.607 | fast, vdd 1.08 |
-| reverse_charge | at most 5 % | 0.017 | 2.796 | 0.064 | fast |
-| reverse_charge_mismatch | at most 5 % | 0.018 | | | fast, 10 samples at tt, worst shown |
-| efficiency | at least 38 % | 43.98 | 44.45 | 40.35 | fast |
-| startup | at most 8 us | 3.414 | 3.911 | 3.160 | startup, vdd 1.08 |
-| ripple (stretch) | at most 40 mV | 17.09 | 16.04 | 17.83 | fast |
-| efficiency_typical (stretch) | at least 45 % | 43.98 |  |  | fast |
-| output_slow | at least 3.2 V | 3.667 | 3.422 | 3.706 | slow, vdd 1.08 |
-| supply_slow | at most 30 uA | 15.59 |  |  | slow |
-| stress | at most 3.6 V | 2.600 | 2.599 | 2.599 | slow, vdd 1.32 |
+| pump_typical | at least 2.9 V | 4.014 |  |  | fast |
+| pump_corners | at least 2.9 V | 4.014 | 3.449 | 4.538 | fast |
+| output_fast | at least 2.9 V | 3.542 | 3.449 | 3.606 | fast, vdd 1.08 |
+| reverse_charge | at most 5 % | 0.010 | 2.104 | 0.055 | fast |
+| reverse_charge_mismatch | at most 5 % | 0.012 | | | fast, 10 samples at tt, worst shown |
+| efficiency | at least 38 % | 43.96 | 44.76 | 40.39 | fast |
+| startup | at most 8 us | 3.415 | 3.915 | 3.160 | startup, vdd 1.08 |
+| ripple (stretch) | at most 40 mV | 17.08 | 16.28 | 17.83 | fast |
+| efficiency_typical (stretch) | at least 45 % | 43.96 |  |  | fast |
+| output_slow | at least 3.2 V | 3.666 | 3.421 | 3.707 | slow, vdd 1.08 |
+| supply_slow | at most 30 uA | 15.56 |  |  | slow |
+| stress | at most 3.6 V | 2.600 | 2.600 | 2.604 | slow, vdd 1.32 |
 | model_agreement | at most 3 % | not built | | | model |
 | logic_bench | at most 0  | not built | | | logic |
 | logic_reset | at most 0  | not built | | | logic |
 | flow_setup_slack | at least 0 ns | not built | | | flow |
 | flow_hold_slack | at least 0 ns | not built | | | flow |
 | flow_violations | at most 0  | not built | | | flow |
-| drift_fast (project) | at least -20 and at most 20 mV | 4.214 | -0.068 | 4.723 | fast |
-| drift_slow (project) | at least -20 and at most 20 mV | 0.632 | -4.265 | 1.014 | slow |
-| settled_startup (project) | at least 2.9 V | 3.555 | 3.463 | 3.620 | startup, vdd 1.08 |
-| range_change (project) | at least 2.9 V |  | 3.415 |  | range |
+| drift_fast (project) | at least -20 and at most 20 mV | 4.272 | 2.308 | 4.770 | fast |
+| drift_slow (project) | at least -20 and at most 20 mV | 0.630 | -4.613 | 1.028 | slow |
+| settled_startup (project) | at least 2.9 V | 3.555 | 3.467 | 3.619 | startup, vdd 1.08 |
+| range_change (project) | at least 2.9 V |  | 3.417 |  | range |
 | stress_lv (project) | at most 1.32 V | 1.471 | 1.464 | 1.556 | slow, vdd 1.32 |
-| stress_unloaded (project) | at most 3.6 V | 2.728 | 2.733 | 2.742 | slow, vdd 1.32, iload 0 |
-| stress_lv_unloaded (project) | at most 1.32 V | 1.471 | 1.464 | 1.556 | slow, vdd 1.32, iload 0 |
-| startup_latch_on (project) | at most 8 us |  | 4.015 |  | startup, vdd 1.08, latch_on 1 |
-| settled_latch_on (project) | at least 2.9 V |  | 3.464 |  | startup, vdd 1.08, latch_on 1 |
-| restart (project) | at most 8 us |  | 0.760 | 1.572 | startup, charged 1, restart_v 2.9 |
-| stopped_rest (project) | at most 10 mV |  | 0.119 | 0.178 | startup, charged 1, restart_v 2.9 |
-| stopped_stress (project) | at most 3.6 V |  | 1.829 | 2.302 | startup, charged 1, restart_v 2.9 |
+| stress_unloaded (project) | at most 3.6 V | 2.749 | 2.756 | 2.749 | slow, vdd 1.32, iload 0 |
+| stress_lv_unloaded (project) | at most 1.32 V | 1.471 | 1.464 | 1.555 | slow, vdd 1.32, iload 0 |
+| startup_latch_on (project) | at most 8 us |  | 4.061 |  | startup, vdd 1.08, latch_on 1 |
+| settled_latch_on (project) | at least 2.9 V |  | 3.467 |  | startup, vdd 1.08, latch_on 1 |
+| restart (project) | at most 8 us |  | 0.778 | 1.573 | startup, charged 1, restart_v 2.9 |
+| stopped_rest (project) | at most 10 mV |  | 0.118 | 0.175 | startup, charged 1, restart_v 2.9 |
+| stopped_stress (project) | at most 3.6 V |  | 1.786 | 2.301 | startup, charged 1, restart_v 2.9 |
+| running_stress (project) | at most 3.6 V |  | 2.132 | 2.615 | startup, charged 1, restart_v 2.9 |
+| running_stress_lv (project) | at most 1.32 V |  | 1.385 | 1.579 | startup, charged 1, restart_v 2.9 |
 | stopped_stress_lv (project) | at most 1.32 V |  | 1.301 | 1.416 | startup, charged 1, restart_v 2.9 |
-| dead_gap_mismatch (project) | at least 4 ns | 4.886 | | | nonoverlap, 30 samples at tt, worst shown |
-| plate_lead_mismatch (project) | at least 1 ns | 2.457 | | | nonoverlap, 30 samples at tt, worst shown |
-| plate_lag_mismatch (project) | at least 1 ns | 2.353 | | | nonoverlap, 30 samples at tt, worst shown |
+| dead_gap_mismatch (project) | at least 4 ns | 4.877 | | | nonoverlap, 30 samples at tt, worst shown |
+| plate_lead_mismatch (project) | at least 1 ns | 2.449 | | | nonoverlap, 30 samples at tt, worst shown |
+| plate_lag_mismatch (project) | at least 1 ns | 2.342 | | | nonoverlap, 30 samples at tt, worst shown |
 
-- `pump_core.toml` ended SIGNOFF PASS in that run. `kohva.toml` ended SIGNOFF FAIL there only because of the planted fault below, which now stands in `signoff/pending`, so the same run ends SIGNOFF OPEN.
-- The project rows `stress_lv`, `stress_lv_unloaded` and `stopped_stress_lv` are missed and stand in `signoff/pending` with their figures and attempts. The model, the logic's Icarus benches and the flow are not built yet and stand there too.
-- With `tests/faults/top_plate_via.patch` (a stage wire left off its via) the LVS of `pump_core.toml` fails, so that fault is caught. With `tests/faults/weak_transfer.patch` (M2 a hundred times longer, drawn and extracted again) `signoff sim` of the fast bench at tt gave 2.05 V on commit 37a6a2f, so `pump_typical` was missed. In the `.ci/run` of commit d7a9de4 the same run stopped with too small a time step at 66 ns, so the fault is not shown caught on this tree and stands in `signoff/pending`.
+- `pump_core.toml` ended SIGNOFF PASS in that run, and `kohva.toml` SIGNOFF OPEN.
+- The project rows `stress_lv`, `stress_lv_unloaded`, `running_stress_lv` and `stopped_stress_lv` are missed and stand in `signoff/pending` with their figures and attempts. The last two are set, at least at one corner, inside the control logic's kit flop. The model, the logic's Icarus benches and the flow are not built yet and stand there too.
+- With `tests/faults/top_plate_via.patch` (a stage wire left off its via) the LVS of `pump_core.toml` fails, so that fault is caught. With `tests/faults/weak_transfer.patch` (M2 a hundred times longer, drawn and extracted again) `signoff sim` of the fast bench at tt gave 2.05 V on commit 37a6a2f, so `pump_typical` was missed. In the `.ci/run` of commit d7a9de4, the same design as this table's, the same run stopped with too small a time step at 66 ns, so the fault is not shown caught on this tree and stands in `signoff/pending`.
 - The stretch row `ripple` is met. The stretch row `efficiency_typical` is missed and stands in `signoff/pending` as a project item with its figure.
 
 ### Starts and restarts
@@ -120,18 +122,18 @@ Supply charge per period at tt, 1.2 V, fast range, 50 uA, from the fast bench of
 
 | Share | Mean current | Charge a period | Of the supply |
 |---|---|---|---|
-| Generator, its own logic and delays | 11.9 uA | 0.595 pC | 3.1 % |
-| Switch lines: shifter kicks, gate controls and M1's gate | 42.8 uA | 2.139 pC | 11.1 % |
+| Generator, its own logic and delays | 12.8 uA | 0.640 pC | 3.3 % |
+| Switch lines: shifter kicks, gate controls and M1's gate | 41.9 uA | 2.093 pC | 10.8 % |
 | Plate lines: plate buffer inputs | 7.6 uA | 0.381 pC | 2.0 % |
-| Plate buffer 1 pull-up (plate1) | 70.9 uA | 3.544 pC | 18.4 % |
-| Plate buffer 2 pull-up (plate2) | 74.6 uA | 3.732 pC | 19.3 % |
-| Plate buffer 3 pull-up (plate3) | 72.1 uA | 3.604 pC | 18.7 % |
-| Rest of the core on vdd: buffer predrivers, M2's standing shifter and gate control | 51.1 uA | 2.555 pC | 13.2 % |
-| Charge into the chain through M1 | 55.3 uA | 2.763 pC | 14.3 % |
-| Supply in all | 386.2 uA | 19.312 pC | 100 % |
-| Delivered to the load | 50.8 uA | 2.538 pC | |
+| Plate buffer 1 pull-up (plate1) | 71.0 uA | 3.552 pC | 18.4 % |
+| Plate buffer 2 pull-up (plate2) | 74.4 uA | 3.722 pC | 19.3 % |
+| Plate buffer 3 pull-up (plate3) | 72.2 uA | 3.608 pC | 18.7 % |
+| Rest of the core on vdd: buffer predrivers, M2's standing shifter and gate control | 51.1 uA | 2.554 pC | 13.2 % |
+| Charge into the chain through M1 | 55.4 uA | 2.768 pC | 14.3 % |
+| Supply in all | 386.3 uA | 19.317 pC | 100 % |
+| Delivered to the load | 50.8 uA | 2.539 pC | |
 
-The three plate pull-ups take 56 % of the supply. Most of that charge moves the bottom plates and their parasitics, not the stage charge. The rest of the core (the predrivers and M2's standing shifter and gate control on vdd) comes next, then the switch lines that kick the shifters. The stretch row `efficiency_typical` is missed with 43.98 % at tt (at least 45 %). A smaller out_n kick stack in the hung shifters cut the switch-line share and gave 45.2 %, but it stalled the start at ss_cold and was taken out (see `doc/failures.rst`). The next effort goes to the pull-ups' bottom-plate charge and the predrivers.
+The three plate pull-ups take 56 % of the supply. Most of that charge moves the bottom plates and their parasitics, not the stage charge. The rest of the core (the predrivers and M2's standing shifter and gate control on vdd) comes next, then the switch lines that kick the shifters. The stretch row `efficiency_typical` is missed with 43.96 % at tt (at least 45 %). A smaller out_n kick stack in the hung shifters cut the switch-line share and gave 45.2 %, but it stalled the start at ss_cold and was taken out (see `doc/failures.rst`). The next effort goes to the pull-ups' bottom-plate charge and the predrivers.
 
 ### Bench run times
 
