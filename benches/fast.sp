@@ -127,7 +127,8 @@ foreach finger $up1_fingers $up2_fingers $up3_fingers
 end
 let run_end = run_periods * period + quarter
 let window_start = (run_periods - window_periods) * period + quarter
-tran 100p $&run_end $&window_start
+* The same step limit as the first pass keeps a weak switch's tree running.
+tran 100p $&run_end $&window_start 0.5n
 
 * WAVEFORMS FOR THE POST SCRIPT
 * The vectors made before tran stay with the first plot, so they are made again.

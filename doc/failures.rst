@@ -48,7 +48,7 @@ Each entry is a failure met while building the pump, with its cause and the fix 
      - The fault patch makes M2 a hundred times longer, which the layout script draws.
    * - With the planted weak M2 drawn and extracted, the fast run at tt stopped at 0.72 us with too small a time step, so the fault gave no figure.
      - The first pass allowed 1 ns steps, and the step control lost a switch line's edge (``xdut.switch_a_out``) while the weak switch left its stage nodes far from their rest.
-     - The first pass allows 0.5 ns. At tt the fast figures moved by 0.17 mV and 0.003 points and the run time did not move. The patched tree then gave 2.05 V by ``signoff sim`` on commit 37a6a2f, but in the ``.ci/run`` of commit d7a9de4 it stopped at 66 ns, so the fault stands in the pending list again.
+     - The first pass allows 0.5 ns. At tt the fast figures moved by 0.17 mV and 0.003 points and the run time did not move. The patched tree then gave 2.05 V by ``signoff sim`` on commit 37a6a2f, but in the ``.ci/run`` of commit d7a9de4 it stopped 66 ns into the measured pass, which had no step limit. That pass now has the same 0.5 ns limit. Run by plain ngspice from the CI run's decks at tt, the patched tree then gives 2.095 V, and the unpatched one moves by 0.03 mV with 77 s of measured pass against 95 s.
    * - After run moved next to the output, a plate AOI stack node still fell about 0.09 V below vss while stopped, so the hold and run devices saw 1.41 V at ff_hot.
      - The on hold device joined the nodes under run, and the clock device's falling gate left them below vss at every clock fall, facing a hold gate and an output at vdd.
      - The hold input sits next to the output, run in the middle and the clock device next to vss (F4 of the design review).

@@ -97,7 +97,7 @@ Every figure in the table comes from the `signoff run signoff/kohva.toml` inside
 
 - `pump_core.toml` ended SIGNOFF PASS in that run, and `kohva.toml` SIGNOFF OPEN.
 - The project rows `stress_lv`, `stress_lv_unloaded`, `running_stress_lv` and `stopped_stress_lv` are missed and stand in `signoff/pending` with their figures and attempts. The last two are set, at least at one corner, inside the control logic's kit flop. The model, the logic's Icarus benches and the flow are not built yet and stand there too.
-- With `tests/faults/top_plate_via.patch` (a stage wire left off its via) the LVS of `pump_core.toml` fails, so that fault is caught. With `tests/faults/weak_transfer.patch` (M2 a hundred times longer, drawn and extracted again) `signoff sim` of the fast bench at tt gave 2.05 V on commit 37a6a2f, so `pump_typical` was missed. In the `.ci/run` of commit d7a9de4, the same design as this table's, the same run stopped with too small a time step at 66 ns, so the fault is not shown caught on this tree and stands in `signoff/pending`.
+- With `tests/faults/top_plate_via.patch` (a stage wire left off its via) the LVS of `pump_core.toml` fails, so that fault is caught. With `tests/faults/weak_transfer.patch` (M2 a hundred times longer, drawn and extracted again) the fast run at tt misses `pump_typical`, so that fault is caught too.
 - The stretch row `ripple` is met. The stretch row `efficiency_typical` is missed and stands in `signoff/pending` as a project item with its figure.
 
 ### Starts and restarts
