@@ -43,7 +43,7 @@ Phase A (`switch_a`, M2 and M4 on) has `plate1` and `plate3` high. Phase B (`swi
 
 | Figure | Value | Source |
 |---|---|---|
-| Area | 125,184 um2 | `signoff run signoff/pump_core.toml` in the `.ci/run` of commit 96074cf, LVS item |
+| Area | 125,184 um2 | `signoff run signoff/pump_core.toml` in the `.ci/run` of commit 4abb49d, LVS item |
 | Devices, ports | 154 devices and 10 ports match the schematic | the same run |
 | Kit DRC | no violation | the same run (density and antenna rules not run) |
 | Extracted wiring | 2462 fF, no resistors (`parasitics = "c"`) | the same run |
@@ -54,19 +54,19 @@ TopMetal2 is not drawn, so its wide-line rule is reported as not drawn. The isol
 
 ## Results
 
-Every figure in the table comes from the `signoff run signoff/kohva.toml` inside one `.ci/run` on a clean clone of commit 96074cf on 2026-12-25. `pump_core` is simulated from its extracted layout with wire capacitance, and the generator, the logic and the bench's kit inverters from their schematics (signoff marks such a run "on the schematic", because not every cell is drawn). Each cell is the figure at that corner at the supply the row names. A mismatch row shows its worst sample at tt. A row with fewer corners gives its reason in `signoff/kohva.toml`.
+Every figure in the table comes from the `signoff run signoff/kohva.toml` inside one `.ci/run` on a clean clone of commit 4abb49d on 2026-12-25. `pump_core` is simulated from its extracted layout with wire capacitance, and the generator, the logic and the bench's kit inverters from their schematics (signoff marks such a run "on the schematic", because not every cell is drawn). Each cell is the figure at that corner at the supply the row names. A mismatch row shows its worst sample at tt. A row with fewer corners gives its reason in `signoff/kohva.toml`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench, conditions |
 |---|---|---|---|---|---|
 | pump_typical | at least 2.9 V | 4.014 |  |  | fast |
 | pump_corners | at least 2.9 V | 4.014 | 3.449 | 4.538 | fast |
 | output_fast | at least 2.9 V | 3.542 | 3.449 | 3.606 | fast, vdd 1.08 |
-| reverse_charge | at most 5 % | 0.010 | 2.104 | 0.055 | fast |
-| reverse_charge_mismatch | at most 5 % | 0.012 | | | fast, 10 samples at tt, worst shown |
-| efficiency | at least 38 % | 43.96 | 44.76 | 40.39 | fast |
+| reverse_charge | at most 5 % | 0.013 | 2.098 | 0.064 | fast |
+| reverse_charge_mismatch | at most 5 % | 0.015 | | | fast, 10 samples at tt, worst shown |
+| efficiency | at least 38 % | 43.97 | 44.69 | 40.38 | fast |
 | startup | at most 8 us | 3.415 | 3.915 | 3.160 | startup, vdd 1.08 |
-| ripple (stretch) | at most 40 mV | 17.08 | 16.28 | 17.83 | fast |
-| efficiency_typical (stretch) | at least 45 % | 43.96 |  |  | fast |
+| ripple (stretch) | at most 40 mV | 17.10 | 16.29 | 17.85 | fast |
+| efficiency_typical (stretch) | at least 45 % | 43.97 |  |  | fast |
 | output_slow | at least 3.2 V | 3.666 | 3.421 | 3.707 | slow, vdd 1.08 |
 | supply_slow | at most 30 uA | 15.56 |  |  | slow |
 | stress | at most 3.6 V | 2.600 | 2.600 | 2.604 | slow, vdd 1.32 |
@@ -76,7 +76,7 @@ Every figure in the table comes from the `signoff run signoff/kohva.toml` inside
 | flow_setup_slack | at least 0 ns | not built | | | flow |
 | flow_hold_slack | at least 0 ns | not built | | | flow |
 | flow_violations | at most 0  | not built | | | flow |
-| drift_fast (project) | at least -20 and at most 20 mV | 4.272 | 2.308 | 4.770 | fast |
+| drift_fast (project) | at least -20 and at most 20 mV | 4.294 | 2.427 | 4.810 | fast |
 | drift_slow (project) | at least -20 and at most 20 mV | 0.630 | -4.613 | 1.028 | slow |
 | settled_startup (project) | at least 2.9 V | 3.555 | 3.467 | 3.619 | startup, vdd 1.08 |
 | range_change (project) | at least 2.9 V |  | 3.417 |  | range |
@@ -123,17 +123,17 @@ Supply charge per period at tt, 1.2 V, fast range, 50 uA, from the fast bench of
 | Share | Mean current | Charge a period | Of the supply |
 |---|---|---|---|
 | Generator, its own logic and delays | 12.8 uA | 0.640 pC | 3.3 % |
-| Switch lines: shifter kicks, gate controls and M1's gate | 41.9 uA | 2.093 pC | 10.8 % |
+| Switch lines: shifter kicks, gate controls and M1's gate | 41.9 uA | 2.095 pC | 10.9 % |
 | Plate lines: plate buffer inputs | 7.6 uA | 0.381 pC | 2.0 % |
-| Plate buffer 1 pull-up (plate1) | 71.0 uA | 3.552 pC | 18.4 % |
-| Plate buffer 2 pull-up (plate2) | 74.4 uA | 3.722 pC | 19.3 % |
-| Plate buffer 3 pull-up (plate3) | 72.2 uA | 3.608 pC | 18.7 % |
+| Plate buffer 1 pull-up (plate1) | 70.9 uA | 3.543 pC | 18.4 % |
+| Plate buffer 2 pull-up (plate2) | 74.1 uA | 3.704 pC | 19.2 % |
+| Plate buffer 3 pull-up (plate3) | 72.0 uA | 3.602 pC | 18.7 % |
 | Rest of the core on vdd: buffer predrivers, M2's standing shifter and gate control | 51.1 uA | 2.554 pC | 13.2 % |
-| Charge into the chain through M1 | 55.4 uA | 2.768 pC | 14.3 % |
-| Supply in all | 386.3 uA | 19.317 pC | 100 % |
-| Delivered to the load | 50.8 uA | 2.539 pC | |
+| Charge into the chain through M1 | 55.2 uA | 2.761 pC | 14.3 % |
+| Supply in all | 385.6 uA | 19.280 pC | 100 % |
+| Delivered to the load | 50.7 uA | 2.534 pC | |
 
-The three plate pull-ups take 56 % of the supply. Most of that charge moves the bottom plates and their parasitics, not the stage charge. The rest of the core (the predrivers and M2's standing shifter and gate control on vdd) comes next, then the switch lines that kick the shifters. The stretch row `efficiency_typical` is missed with 43.96 % at tt (at least 45 %). A smaller out_n kick stack in the hung shifters cut the switch-line share and gave 45.2 %, but it stalled the start at ss_cold and was taken out (see `doc/failures.rst`). The next effort goes to the pull-ups' bottom-plate charge and the predrivers.
+The three plate pull-ups take 56 % of the supply. Most of that charge moves the bottom plates and their parasitics, not the stage charge. The rest of the core (the predrivers and M2's standing shifter and gate control on vdd) comes next, then the switch lines that kick the shifters. The stretch row `efficiency_typical` is missed with 43.97 % at tt (at least 45 %). A smaller out_n kick stack in the hung shifters cut the switch-line share and gave 45.2 %, but it stalled the start at ss_cold and was taken out (see `doc/failures.rst`). The next effort goes to the pull-ups' bottom-plate charge and the predrivers.
 
 ### Bench run times
 
@@ -141,14 +141,14 @@ Each run has one ngspice thread, and the times are the wall times of the run fol
 
 | Bench | Runs | Wall time a run | Netlist |
 |---|---|---|---|
-| fast | 16 (3 corners, 2 at 1.08 V, 10 mismatch samples and the tt run of `pump_typical`) | 4.5 to 4.9 min | extracted core |
-| slow | 12 | 3.4 to 3.8 min | extracted core |
-| startup | 6 | 9.6 to 11.7 min | extracted core, logic |
-| range | 1 | 7.8 min | extracted core, logic |
+| fast | 16 (3 corners, 2 at 1.08 V, 10 mismatch samples and the tt run of `pump_typical`) | 4.4 to 5.0 min | extracted core |
+| slow | 12 | 3.1 to 3.6 min | extracted core |
+| startup | 6 | 9.2 to 10.6 min | extracted core, logic |
+| range | 1 | 7.7 min | extracted core, logic |
 | nonoverlap | 30 | 0.1 to 0.2 min | schematic generator |
-| core (`pump_core.toml`) | 3 | 2.4 to 2.5 min | extracted core |
+| core (`pump_core.toml`) | 3 | 2.6 to 2.8 min | extracted core |
 
-In that run `make check` took 2287 s (38 min): the spec check of `kohva.toml` 1853 s, its planted fault 266 s, and all of `pump_core.toml` with its DRC, LVS and extraction about 160 s. Before this issue the fast bench took 13.6 to 16.1 min a run on the schematics and the start-up bench 37 min.
+In that run `make check` took 2171 s (36 min): the spec check of `kohva.toml` 1746 s, its planted fault 241 s, and all of `pump_core.toml` with its DRC, LVS and extraction about 180 s. Before this issue the fast bench took 13.6 to 16.1 min a run on the schematics and the start-up bench 37 min.
 
 ## Pins
 
