@@ -55,6 +55,9 @@ Each entry is a failure met while building the pump, with its cause and the fix 
    * - At each rise of plate2 the stage-2 standing latch's low node fell 0.85 to 1.09 V below plate2, its p-well, so an NMOS drain junction conducted.
      - Both latch nodes are held by kick capacitors on lines that do not move at that moment, and the holder cannot move 0.22 pF in 0.3 ns.
      - The latch's body is a pin. Stage 2 stands on vss, plate2's low level, so the node left behind stays within 0.03 V of its body. Moving stage 3 onto vdd settled the start at 3.16 V and was undone.
+   * - Three more attempts on the hung latch's high node (B4) each missed a corner in ``benches/blocks/shifter.sp``. A 20 um holder left 0.56 V above n2 but turned off in 1.67 ns at ff_hot. A switched n-well following the higher of n2 and out_n turned off in 3.37 to 3.79 ns at ss_cold, over 3.3 ns. A compensation stack from out_n to plate2 left 0.48 to 0.75 V but cut the on-state margin to -0.02 to 0.07 V, under 0.1 V.
+     - out_n's charge is split between the share that follows the n2 step and the share that takes the kick, and M1 needs enough kick to stay on at ss_cold, so at best about 0.35 of the step is followed.
+     - None is in the tree. The hung halves stay listed as ``latch_junctions``.
    * - The slow bench's ``stress_lv_v`` read 1.56 V at ff_hot and 1.32 V on the drawn core.
      - A plate passes its rail while its buffer is between its two devices and a neighbour plate moves. The generator's rising plate line leads the falling one, and the buffer turns on later for a rising input.
      - Not fixed. Both plate lines from one squared hold line removed the skew but left 1.48 to 1.52 V, and it made ngspice stop with too small a step in some slow runs, so it is not in the tree. Segment 0 of the plate buffer sized for its drawn wiring, whose nets carry five to eight times the schematic's estimates, gave 1.499 V at tt and 1.386 V at ff_hot but cost 0.5 points of efficiency, so it is not in the tree either. ``stress_lv`` stays pending.
