@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 PYTHON ?= python3
 
-.PHONY: all setup netlists logic layout switches rules layout-png test signoff check fast-tt start-cases clean
+.PHONY: all setup netlists logic logic-bench layout switches rules layout-png test signoff check fast-tt start-cases clean
 
 all: netlists logic layout switches
 
@@ -33,6 +33,10 @@ build/logic/kohva_ctrl.json: rtl/kohva_ctrl.sv rtl/synth.ys
 
 build/logic/kohva_ctrl.spice: build/logic/kohva_ctrl.json scripts/logic_spice.py
 	$(PYTHON) scripts/logic_spice.py $< $(STDCELL_SPICE) $@
+
+# The Icarus benches on the RTL and on the gate-level netlist with the kit's cell models
+logic-bench: logic
+	$(PYTHON) scripts/logic_bench.py build/logic-bench
 
 # LAYOUT
 # pump_core is drawn by a Magic script from the schematic netlists. The GDS is built, never committed.
