@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 PYTHON ?= python3
 
-.PHONY: all setup netlists logic layout switches rules layout-png test signoff check fast-tt start-cases clean
+.PHONY: all setup netlists logic flow layout switches rules layout-png test signoff check fast-tt start-cases clean
 
 all: netlists logic layout switches
 
@@ -33,6 +33,11 @@ build/logic/kohva_ctrl.json: rtl/kohva_ctrl.sv rtl/synth.ys
 
 build/logic/kohva_ctrl.spice: build/logic/kohva_ctrl.json scripts/logic_spice.py
 	$(PYTHON) scripts/logic_spice.py $< $(STDCELL_SPICE) $@
+
+# FLOW
+# The logic through the kit's stock OpenROAD flow, from the RTL. Its ODB and GDS stay in build/flow.
+flow:
+	scripts/flow.sh build/flow
 
 # LAYOUT
 # pump_core is drawn by a Magic script from the schematic netlists. The GDS is built, never committed.
