@@ -11,11 +11,13 @@ run=ihp-sg13g2/kohva_ctrl/base
 
 # FLOW
 # ORFS runs from its own tree but writes only under WORK_HOME, afresh each time.
-# Tools get a HOME of their own, so no user settings reach the run.
+# Tools get a HOME of their own, so no user settings reach the run, and the final report's
+# pictures keep their Qt runtime folder here too.
 rm -rf "$work"
-mkdir -p "$out/home"
-if ! HOME=$out/home make -C "$flow_home" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
-    NUM_CORES=2 finish > "$out/flow.log" 2>&1; then
+mkdir -p "$out/home/runtime"
+chmod 700 "$out/home/runtime"
+if ! HOME=$out/home XDG_RUNTIME_DIR=$out/home/runtime make -C "$flow_home" \
+    DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=2 finish > "$out/flow.log" 2>&1; then
     tail -n 30 "$out/flow.log" >&2
     echo "flow: ORFS stopped, see $out/flow.log" >&2
     exit 1
