@@ -1,3 +1,5 @@
+# PORT BUDGETS
+# Port delays count from the registers' mean clock arrival once the tree is built.
 source /opt/signoff/sdc.tcl
 
 # CLOCK
@@ -18,7 +20,7 @@ set outside [at_mean_arrival clk]
 set async_inputs [get_ports {en range_slow}]
 set_input_delay {*}$outside -max 0 $async_inputs
 set_input_delay {*}$outside -min 0 $async_inputs
-# en and range_slow have no phase to clk and each meets a two-flop synchroniser (en also as the clear), so only their wire delay to the flops is bounded and hold and removal are dropped.
+# en and range_slow have no phase to clk and each meets a two-flop synchroniser (en also as the clear), so only their wire delay to the flops is bounded, to a tenth of the period, and hold and removal are dropped.
 set_max_delay -ignore_clock_latency 5 -from $async_inputs
 set_false_path -hold -from $async_inputs
 
