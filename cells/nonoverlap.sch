@@ -266,7 +266,7 @@ C {lab_pin.sym} 1980 1800 0 0 {name=lp_wait_strong_a_g lab=plate_a}
 C {lab_pin.sym} 2020 1770 0 1 {name=lp_wait_strong_a_d lab=wait_leg_a}
 C {lab_pin.sym} 2020 1830 0 1 {name=lp_wait_strong_a_s lab=vss}
 C {lab_pin.sym} 2020 1800 0 1 {name=lp_wait_strong_a_b lab=vss}
-T {0.4u/1.45u: added in the fast range, next phase 2.5 ns after the plate at tt} 1940 1850 0 0 0.2 0.2 {}
+T {0.4u/1.6u: added in the fast range, next phase 2.5 ns after the plate at tt} 1940 1850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2500 1800 0 0 {name=Mwait_enable_a l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2480 1800 0 0 {name=lp_wait_enable_a_g lab=long_dead_n}
 C {lab_pin.sym} 2520 1770 0 1 {name=lp_wait_enable_a_d lab=wait_a}
@@ -548,7 +548,7 @@ C {lab_pin.sym} 1980 3800 0 0 {name=lp_wait_strong_b_g lab=plate_b}
 C {lab_pin.sym} 2020 3770 0 1 {name=lp_wait_strong_b_d lab=wait_leg_b}
 C {lab_pin.sym} 2020 3830 0 1 {name=lp_wait_strong_b_s lab=vss}
 C {lab_pin.sym} 2020 3800 0 1 {name=lp_wait_strong_b_b lab=vss}
-T {0.4u/1.45u: added in the fast range, next phase 2.5 ns after the plate at tt} 1940 3850 0 0 0.2 0.2 {}
+T {0.4u/1.6u: added in the fast range, next phase 2.5 ns after the plate at tt} 1940 3850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2500 3800 0 0 {name=Mwait_enable_b l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2480 3800 0 0 {name=lp_wait_enable_b_g lab=long_dead_n}
 C {lab_pin.sym} 2520 3770 0 1 {name=lp_wait_enable_b_d lab=wait_b}
