@@ -91,6 +91,7 @@ def model_figures(ranges):
         "model_restart_us": 1e6 * pump.restart_time(fast, FULL),
         "model_hold_up_us": 1e6 * pump.hold_up_time(fast, STANDBY, pump.vout(fast, STANDBY)),
         "model_hold_up_full_us": 1e6 * pump.hold_up_time(fast, FULL, settled),
+        "model_max_load_ua": 1e6 * pump.max_load(fast),
         "model_slow_vout_v": pump.vout(slow, STANDBY),
         "model_slow_supply_ua": 1e6 * pump.supply_current(slow, STANDBY),
         "dead_gap_ns": 1e9 * ranges["fast"]["dead_gap"],

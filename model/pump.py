@@ -1,6 +1,7 @@
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.optimize import brentq
 
 STAGES = 3
 SWITCHES = STAGES + 1
@@ -170,6 +171,15 @@ def stage_levels(pump, iload):
         level = level + coupling(pump)[k] * pump.swing - drops[k] - residual[k + 1]
     high = low + coupling(pump) * pump.swing - drops
     return low, high
+
+
+def max_load(pump, floor=2.9, ceiling=1e-3):
+    """Largest load for which the mean output stays at the floor or above."""
+    if vout(pump, 0.0) < floor:
+        return 0.0
+    if vout(pump, ceiling) >= floor:
+        raise ModelError(f"the output stays above {floor} V up to {ceiling * 1e6:.0f} uA")
+    return brentq(lambda load: vout(pump, load) - floor, 0.0, ceiling, xtol=1e-9)
 
 
 # EFFICIENCY

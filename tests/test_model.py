@@ -75,6 +75,15 @@ def test_output_period_ends_where_it_starts():
     assert values[-1] == pytest.approx(values[0], abs=1e-9)
 
 
+def test_max_load_meets_the_floor():
+    model = ideal()
+    # 4.8 V less 3 I / (f C) and the ripple's share reaches 2.9 V near 150 uA
+    load = pump.max_load(model)
+    assert pump.vout(model, load) == pytest.approx(2.9, abs=1e-6)
+    assert 140e-6 < load < 160e-6
+    assert pump.max_load(ideal(vdd=0.6, swing=0.6)) == 0.0
+
+
 # EFFICIENCY
 
 def test_ideal_pump_draws_four_times_its_load():

@@ -2,7 +2,7 @@
 
 Kohva is a charge-pump IP for power-management chips on IHP SG13G2. It is a three-stage, four-times PMOS linear charge pump that lifts a 1.2 V core supply (1.08 to 1.32 V) to a rail of up to four times the supply. Four-phase clocking cures reversion loss: the switch phases never overlap, and the bottom plates move only inside their dead gap. A fast range (20 MHz, all eight buffer segments) serves 50 uA, and a slow range (1 MHz, one segment, a longer gap) serves standby.
 
-The whole pump runs on transistors at every corner. The pump core (transfer chain, flying capacitors, plate buffers, shifters and gate controls) is drawn in Magic and every figure below that runs through it comes from its extracted layout. The clock generator and the control logic are simulated from their schematics. The Python model, the logic's own Icarus benches and its OpenROAD flow come next and are not built yet.
+The whole pump runs on transistors at every corner. The pump core (transfer chain, flying capacitors, plate buffers, shifters and gate controls) is drawn in Magic and every figure below that runs through it comes from its extracted layout. The clock generator and the control logic are simulated from their schematics. A Python model of the pump takes its parameters from block simulations at each corner and is held to the transistors. The control logic has its own Icarus benches and goes through the kit's OpenROAD flow. The datasheet is `doc/datasheet.rst`.
 
 ## Block diagram
 
@@ -149,6 +149,77 @@ Each run has one ngspice thread, and the times are the wall times of the run fol
 | core (`pump_core.toml`) | 3 | 2.6 to 2.8 min | extracted core |
 
 In that run `make check` took 2171 s (36 min): the spec check of `kohva.toml` 1746 s, its planted fault 241 s, and all of `pump_core.toml` with its DRC, LVS and extraction about 180 s. Before this issue the fast bench took 13.6 to 16.1 min a run on the schematics and the start-up bench 37 min.
+
+## Model
+
+`model/` is a Python model of the pump (numpy and scipy) that the command bench `model` (`python3 -m model.bench`) builds afresh at each corner from block simulations of the same netlists that the sign-off simulates. `model/pump.py` holds the equations.
+
+- **Output.** The ideal Dickson level vdd + Σ a·Vs, where a = C/(C+Cp) is each stage's share of its plate step, less each stage's drop q/(C+Cp) and each switch's settling residual q/(Cs(exp(t_on/(Ron·Cs))−1)). With Ron = 0 and no parasitics this is (N+1)·vdd − N·I/(f·C) exactly. Each switch passes the load's charge per period plus what the shifters and gate controls take from the nodes after it.
+- **Ripple and mean.** The output over one period, piece by piece: Cout alone drains while M4 is off, then M4 closes on C3 and the step between them decays with Ron·Cs while both drain.
+- **Efficiency.** Charge from vdd per period is M1's fill, each buffer's share a of what its stage passes on plus its lift of the stage parasitic, and the overhead of the generator, shifters, gate controls and buffers.
+- **Start-up and restart.** The chain period by period from its nodes (discharged, or at their settled levels with the output at 2.9 V), after the logic's two-cycle delay, to 90 % of the settled mean.
+- **Hold-up.** The time for which 100 pF alone holds the rail above 2.9 V with the load and the stopped core's leakage.
+- **Largest load.** The load at which the mean output falls to 2.9 V, found with scipy's `brentq`.
+
+The bench runs these block simulations at each corner, then one whole-pump run (`model/decks/pump.sp`).
+
+| Block simulation | Deck | Gives |
+|---|---|---|
+| Each flying capacitor's MIM units, ramped by 1 V | `model/blocks.py` | C1, C2 and the series C3 |
+| Generator driving the extracted core, stage nodes forced onto their loaded levels (flat between plate steps), fast and slow range | `model/decks/forced.sp` | on-time, dead gap, plate swing, stage parasitics, the drivers' charge from each node, overhead charge, each switch's gate drive |
+| Each transfer switch's fingers at that gate drive and its stage levels | `model/blocks.py` | Ron of M1 to M4 |
+| Stopped pump with the output held | `model/blocks.py` | output leakage |
+| Whole pump: 50 uA on 100 pF, then 75, 25 and 10 uA on 10 pF | `model/decks/pump.sp` | the transistors' output at four loads |
+
+The other loads run on 10 pF so that each settles inside its pass, and the model is evaluated with that Cout there. The bench prints `vout_error_pct` for `model_agreement`, the model's own figures and every parameter, and writes them with its curves to `model.json` in its run folder. A missing or garbled parameter file stops it. `tests/test_model.py` checks the equations against known answers.
+
+Model against transistors, fast range, from `signoff sim signoff/kohva.toml model` at the three corners on commit 75bb1f1 (the model code of the tree). Transistors are the whole pump with `pump_core` extracted and the generator schematic.
+
+| Load, Cout | tt model | tt transistors | ss_cold model | ss_cold transistors | ff_hot model | ff_hot transistors |
+|---|---|---|---|---|---|---|
+| 50 uA, 100 pF | 4.026 V | 4.001 V | 3.485 V | 3.449 V | 4.585 V | 4.518 V |
+| 75 uA, 10 pF | 3.661 V | 3.683 V | 3.079 V | 3.085 V | 4.251 V | 4.232 V |
+| 25 uA, 10 pF | 4.317 V | 4.285 V | 3.816 V | 3.760 V | 4.848 V | 4.785 V |
+| 10 uA, 10 pF | 4.513 V | 4.476 V | 4.037 V | 3.974 V | 5.027 V | 4.960 V |
+| Error at 50 uA (`model_agreement`, at most 3 %) | 0.62 % | | 1.05 % | | 1.50 % | |
+
+The model reads high by up to 1.6 %. It leaves out reverse charge through a switch that turns off late, the buffers' own resistance and the stage nodes' movement while the drivers draw.
+
+These figures come from the model alone, from the same runs. The transistor column is the sign-off's own row at that corner's supply where one exists (the CI run of 4abb49d).
+
+| Model figure | tt | ss_cold | ff_hot | Transistors (row) |
+|---|---|---|---|---|
+| Ripple, 50 uA, 100 pF | 17.5 mV | 16.5 mV | 18.0 mV | 17.1, 16.3, 17.9 mV (`ripple`) |
+| Efficiency, 50 uA | 43.2 % | 45.1 % | 41.0 % | 43.97, 44.69, 40.38 % (`efficiency`) |
+| Start-up to 90 %, 50 uA | 3.05 us | 3.50 us | 3.00 us | none at the corner's supply (`startup` is at 1.08 V) |
+| Restart from 2.9 V | 1.20 us | 0.65 us | 1.55 us | 0.78 us at ss_cold, 1.57 us at ff_hot (`restart`) |
+| Hold-up above 2.9 V, stopped, 2 uA | 86 us | 63 us | 111 us | none |
+| Hold-up above 2.9 V, stopped, 50 uA | 2.3 us | 1.2 us | 3.4 us | none |
+| Largest load with the output at 2.9 V or above | 141 uA | 92 uA | 200 uA | none |
+| Stopped output leakage | 8.6 nA | 6.5 nA | 12.1 nA | none |
+| Slow range output, 2 uA | 4.133 V | 3.607 V | 4.614 V | none at the corner's supply except ss_cold (3.421 V, `output_slow`) |
+| Slow range supply, 2 uA | 15.7 uA | 14.3 uA | 21.1 uA | 15.56 uA at tt (`supply_slow`) |
+
+The model's start-up treats every switch as a resistor from the first cycle. The transistors' start is slower, because M2 to M4 pump as diodes until their rails have grown. In the slow range the model reads 0.19 V above the transistors at ss_cold.
+
+## Logic and flow
+
+`benches/logic/ctrl_tb.sv` is a self-checking SystemVerilog bench of `rtl/kohva_ctrl.sv` in Icarus. It holds a reference model of the two-flop synchronisers and the asynchronous clear, drives directed cases (enable and range pulses of one, two and many cycles, `en` falling between and on clock edges, range moving with `en`) and 3000 random cycles from a fixed seed, and checks all three outputs twice a cycle (6258 checks). `benches/logic/reset_tb.sv` starts every flop and input unknown, clears with `en` low and counts unknown outputs over 8 samples. `scripts/logic_bench.py` runs both on the RTL and on the synthesised gates with the kit's cell models (zero delay), and prints `failures` and `unknown_outputs`, the sums of both views.
+
+`scripts/flow.sh` takes the RTL through the kit's stock OpenROAD flow (`flow/config.mk`, `flow/constraint.sdc`) with the slow and fast libraries, a 50 ns clock and a 5 % derate, and `scripts/flow_report.py` prints the worst setup and hold slack over both corners and the violations.
+
+| Figure | Value |
+|---|---|
+| logic_bench, failed checks | 0 (RTL 0, gates 0) |
+| logic_reset, unknown outputs after the clear | 0 |
+| Die, core | 61.49 x 61.49 um, core 25.92 x 22.68 um in 6 rows, 51 % used |
+| Cells | 16 (4 sg13g2_dfrbpq_1, an inverter, a tie, 3 clock buffers, 5 port buffers, 2 hold delays) and 82 fill |
+| Setup slack, slow (1.08 V, 125 C) and fast (1.32 V, -40 C) | 4.280 and 4.713 ns |
+| Hold slack, slow and fast | 0.368 and 0.123 ns |
+| Routing, DRC and antenna violations, unrouted nets | 0 |
+| Run time | logic about 1 s, flow 40 s |
+
+The figures come from `signoff sim signoff/kohva.toml logic` and `flow` on commit d49cc5d and 0c473d0. The setup figure is the 5 ns bound on `en` and `range_slow` into the flops' reset and synchroniser inputs. The flow's `make lvs` fails as installed and is not used. The kit's whole-die density and fill rules are not part of `violations`.
 
 ## Pins
 
