@@ -249,6 +249,66 @@ Standing M2's half-latch on the substrate changes the plan, whose table had put 
      - The stand-in's nodes stayed below 2.54 V, and ``pump_core.toml`` passes DRC and LVS with stage 2 on vss and stage 3 on n1.
      - ``signoff run signoff/pump_core.toml``
 
+The model, the logic and the planted faults
+-------------------------------------------
+
+The model, the logic's benches and flow follow the plan, so they had no review of their own. This table holds each planted fault and each fault we met while building them. The model figures are from ``signoff sim signoff/kohva.toml model`` at the three corners, with ``pump_core`` extracted and the generator schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Planted: M2 a hundred times longer (``tests/faults/weak_transfer.patch``), drawn and extracted again. The output at tt falls to 1.90 V.
+     - serious
+     - M2 is 24 um by 0.45 um, as in ``cells/transfer_chain.sch``.
+     - the fault ``weak_transfer`` on ``pump_typical`` in ``signoff run``
+   * - P2
+     - Planted: a stage wire left off its via in the layout (``tests/faults/top_plate_via.patch``).
+     - serious
+     - The via is drawn by ``layout/pump_core.tcl``.
+     - the LVS of ``signoff/pump_core.toml`` with that fault
+   * - P3
+     - Planted: the strong leg of each wait delay in the generator drawn 0.16 um long in place of 1.6 um (``tests/faults/short_dead_time.patch``), a slipped decimal point. The next switch phase rises soon after the plate edge, and the nonoverlap bench's gap falls from 4.78 to 4.00 ns at tt and from 4.44 to 3.39 ns at ff_hot.
+     - serious
+     - 1.6 um, as in ``cells/nonoverlap.sch``. Its size comment said 1.45 um and now says 1.6 um.
+     - the fault ``short_dead_time`` on the new project row ``model_dead_gap`` (the dead gap that the model's forced-core simulation prints, at least 4 ns, the bar of ``dead_gap_mismatch``). Unpatched it reads 4.78, 6.46 and 4.30 ns
+   * - P4
+     - Planted: ``run`` taken from the first flop of the enable synchroniser (``tests/faults/logic_slip.patch``), a synchroniser of one stage.
+     - serious
+     - Two stages, ``run = en_sync[1]``.
+     - the fault ``logic_slip`` on ``logic_bench``: 798 failed checks patched, 0 without
+   * - M1
+     - The first forced-core simulation held each stage node on its unloaded waveform (k vdd plus its plate). At ss_cold M2 then carried 0.4 pC a period back from n2 to n1 at the plate edges, the stage parasitic of n2 read 0.70 pF, and the model read 3.7 % below the transistors (3.320 against 3.449 V).
+     - serious
+     - Each node is forced onto its loaded level with the ideal model's stage step, so the switch that is on joins two equal levels, and the gate controls swing as far as they do at the load. The flying capacitor's charge at each plate step is taken out of the supply and node charges. The error at ss_cold fell to 1.05 %.
+     - ``model_agreement`` in ``signoff run``
+   * - M2
+     - The mean output was the level at the end of M4's on-time less half a triangular ripple. At 75 uA on 10 pF the model read 2.7 % low at tt and 6.5 % low at ss_cold.
+     - minor
+     - The output is followed through one period (Cout alone while M4 is off, then C3 and Cout together with the step decaying through Ron), and its mean and peak-to-peak come from that waveform. Every load is now within 1.6 %.
+     - the model table in the README, and ``tests/test_model.py``
+   * - M3
+     - The forced core's first operating point failed ("timestep too small" on the forcing source of n3).
+     - minor
+     - The run starts in the middle of phase B with an ``.ic`` on every latch node, gate and stack midpoint, each set from the node its shifter rides on.
+     - every model run
+   * - L1
+     - The platform's power grid puts TopMetal stripes at a 75.6 um pitch, which the 26 um core of the logic cannot hold (PDN-0185).
+     - minor
+     - ``flow/pdn.tcl`` keeps the platform's ring and Metal1 rails without the TopMetal stripes.
+     - ``flow_violations`` in ``signoff run``
+   * - L2
+     - ORFS reports only the overall worst slack, not each corner's.
+     - minor
+     - ``flow/final_checks.tcl`` runs in the final report step and writes the worst setup and hold slack of each corner from the routed design with its extracted parasitics.
+     - ``flow_setup_slack`` and ``flow_hold_slack`` in ``signoff run``, and ``tests/test_flow_report.py``
+
 Recorded runs
 -------------
 

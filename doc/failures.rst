@@ -73,3 +73,22 @@ Each entry is a failure met while building the pump, with its cause and the fix 
    * - ``make start-cases`` stopped after its first case.
      - ``signoff sim`` exits non-zero on a missed row, and the loop ran under ``set -e``, so the missed ``stopped_stress_lv`` of the first case ended it.
      - Every case runs, and the target fails after the last one if any case missed a row or crashed.
+   * - The model read 3.7 % below the transistors at ss_cold.
+     - Its block simulation held the stage nodes on their unloaded waveforms, where M2, still turning off as the plates moved, carried charge back from n2 to n1 between two stiff sources.
+     - The stage nodes are forced onto their loaded levels, flat between plate steps (M1 in the design review).
+   * - The model read up to 6.5 % low at 75 uA on 10 pF.
+     - The mean output took the ripple as a triangle below the level at the end of M4's on-time.
+     - The output is followed through a period in pieces, and its mean and ripple come from that waveform (M2 in the design review).
+   * - The first gate-level Icarus run found no compiled image ("Unable to open input file").
+     - The kit's cell models give 68 "sorry: ifnone with an edge-sensitive path" messages for cells the netlist does not use. The compiler's output was piped into ``head``, which closed the pipe after ten lines and stopped the compiler before it wrote the image.
+     - ``scripts/logic_bench.py`` writes each compile's output to a log in the run folder and judges iverilog and vvp by their exit codes.
+   * - The flow stopped at the floorplan with PDN-0185.
+     - The platform's grid puts TopMetal stripes at 75.6 um, wider than the logic's 26 um core.
+     - ``flow/pdn.tcl`` keeps the ring and the Metal1 rails only.
+   * - The flow script's corner commands were not found.
+     - This OpenROAD has scenes in place of corners: ``sta::find_corner`` and ``worst_slack_corner`` are gone.
+     - ``flow/final_checks.tcl`` uses ``sta::find_scene`` and ``sta::worst_slack_scene``.
+   * - The flow wrote outside its run folder (``~/.klayout`` and a Qt runtime folder under /tmp).
+     - KLayout and the final report's pictures take HOME and XDG_RUNTIME_DIR.
+     - ``scripts/flow.sh`` gives the run a HOME and runtime folder of its own inside its output folder.
+
