@@ -269,9 +269,9 @@ The model, the logic's benches and flow follow the plan, so they had no review o
      - M2 is 24 um by 0.45 um, as in ``cells/transfer_chain.sch``.
      - the fault ``weak_transfer`` on ``pump_typical`` in ``signoff run``
    * - P2
-     - Planted: a stage wire left off its via in the layout (``tests/faults/top_plate_via.patch``).
+     - Planted: the TopVia1 that drops each capacitor's top plate to its Metal5 island is left out of the layout script (``tests/faults/top_plate_via.patch``), so the top plates of n1 to n3 and of the kick stacks are cut off.
      - serious
-     - The via is drawn by ``layout/pump_core.tcl``.
+     - ``layout/pump_core.tcl`` draws the via.
      - the LVS of ``signoff/pump_core.toml`` with that fault
    * - P3
      - Planted: the strong leg of each wait delay in the generator drawn 0.16 um long in place of 1.6 um (``tests/faults/short_dead_time.patch``), a slipped decimal point. The next switch phase rises soon after the plate edge, and the nonoverlap bench's gap falls from 4.78 to 4.00 ns at tt and from 4.44 to 3.39 ns at ff_hot.
