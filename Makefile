@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LIBERTY := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 PYTHON ?= python3
 
-.PHONY: all setup netlists logic logic-bench flow layout switches rules layout-png test signoff check fast-tt start-cases clean
+.PHONY: all setup netlists logic logic-bench flow layout switches rules layout-png test signoff check fast-tt start-cases datasheet clean
 
 all: netlists logic layout switches
 
@@ -114,6 +114,11 @@ start-cases: setup all
 			--out build/start-cases/$$name > build/start-cases/$$name.log 2>&1 || status=1; \
 	done; \
 	grep -h '^startup \|^row ' build/start-cases/*.log; exit $$status
+
+# DATASHEET
+# Tables and plots for doc/datasheet.rst from the last sign-off run of kohva.toml
+datasheet: setup
+	$(PYTHON) scripts/datasheet.py build/signoff/kohva doc
 
 clean:
 	rm -rf build
