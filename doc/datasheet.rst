@@ -1,0 +1,273 @@
+Kohva charge pump datasheet
+===========================
+
+Kohva is a three-stage, four-times PMOS linear charge pump on IHP SG13G2. It lifts the core supply ``vdd`` (1.08 to 1.32 V) to a rail ``vout`` of up to four times the supply, for high-side gate drivers and bias circuits that sit on the supply. A fast range serves full load (50 uA from a 20 MHz clock) and a slow range serves standby (2 uA from a 1 MHz clock).
+
+Design
+------
+
+We build the pump as a Dickson chain of four HV transfer PMOS (M1 to M4) between ``vdd``, the stage nodes ``n1``, ``n2`` and ``n3``, and ``vout``. Three MIM flying capacitors of 12 pF sit on the stage nodes. The bottom plates of C1 and C3 swing together on one plate phase and that of C2 on the other, so each stage node steps up by one ``vdd`` from its predecessor. C3 holds three times the supply and is made of two MIMs in series.
+
+In the usual gate-controlled linear pump a transfer switch is still on while its bottom plate moves, and charge flows back into the previous stage. We cure this reversion loss with four-phase clocking. The two switch phases (``switch_a`` for M2 and M4, ``switch_b`` for M1 and M3) never overlap and are both low for a dead gap at every clock edge. The two plate phases (``plate_a`` and ``plate_b``) toggle in the middle of that gap, so every transfer switch is off whenever a bottom plate moves. This is the technique of the linear charge pump report (sections 2.2 and 2.3).
+
+Each transfer PMOS is sized so that 2 Ron (Cfly + Cpar) fits within the on-time of its phase, which is half the period less the dead gap, with slow devices at 1.08 V and -20 C and the MIM at 1.1x. The gate of each switch swings between its off level (its later node) and its on level through a gate-control pair. Capacitively coupled half-latch level shifters, each spanning about one ``vdd`` and referenced to the adjacent stage nodes, drive those pairs from the ground-domain switch phases. M1 takes ``switch_b`` directly. Every device whose terminals can see more than 1.32 V is an ``sg13_hv`` device.
+
+The blocks are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Block
+     - Cell
+     - Netlist in the results
+   * - Control logic
+     - ``kohva_ctrl``
+     - kit standard cells after synthesis
+   * - Non-overlap generator (cross-coupled NANDs)
+     - ``nonoverlap``
+     - schematic with estimated wire loads
+   * - Level shifters
+     - ``shifter_hung``, ``shifter_hung_gate``, ``shifter_standing``
+     - extracted layout, in ``pump_core``
+   * - Gate controls
+     - ``gate_control``, ``gate_control_iso``
+     - extracted layout, in ``pump_core``
+   * - Segmented bottom-plate buffers (8 segments)
+     - ``plate_buffer``
+     - extracted layout, in ``pump_core``
+   * - Transfer chain and flying capacitors
+     - ``transfer_chain``
+     - extracted layout, in ``pump_core``
+
+The logic synchronises ``en`` and ``range_slow`` to ``clk`` and starts the generator two clock cycles after ``en`` rises. While the pump is stopped every bottom plate is held at ``vss`` and every transfer switch is off. In the fast range all eight buffer segments run with a 5 ns dead gap. In the slow range one segment runs with a 20 ns gap.
+
+The generator is designed to the following timing. These are design values, and the results below give the measured figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Fast range
+     - Slow range
+   * - Clock period
+     - 50 ns
+     - 1000 ns
+   * - Dead gap at each clock edge
+     - 5 ns
+     - 20 ns
+   * - Plate edge after the switch phase falls
+     - 2.5 ns
+     - 10 ns
+   * - Switch on-time
+     - 20 ns
+     - 480 ns
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 14 64
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - ``vdd``
+     - supply
+     - 1.08 to 1.32 V
+     - Core supply and pump input.
+   * - ``vss``
+     - ground
+     - 0 V
+     - Substrate and ground.
+   * - ``clk``
+     - input
+     - ``vdd``
+     - Pump clock, 20 MHz in the fast range and 1 MHz in the slow range.
+   * - ``en``
+     - input
+     - ``vdd``
+     - Enable, asynchronous. Low stops the pump at once and clears the logic. The pump starts two clock cycles after it rises.
+   * - ``range_slow``
+     - input
+     - ``vdd``
+     - Low selects the fast range and high the slow range. Slow the clock to 1 MHz before raising it. To return, lower it and wait three clock cycles before raising the clock to 20 MHz, because the 20 ns gap leaves no switch phase in a 25 ns half period.
+   * - ``vout``
+     - output
+     - up to 4 ``vdd``
+     - Pumped rail.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 12 12 10 20
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Note
+   * - Supply ``vdd``
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+     -
+   * - Temperature
+     - -20
+     - 27
+     - 85
+     - C
+     -
+   * - Clock, fast range
+     -
+     - 20
+     -
+     - MHz
+     - ``range_slow`` low
+   * - Clock, slow range
+     -
+     - 1
+     -
+     - MHz
+     - ``range_slow`` high
+   * - Load current, fast range
+     -
+     -
+     - 50
+     - uA
+     - current sink, 100 pF
+   * - Load current, slow range
+     -
+     -
+     - 2
+     - uA
+     - current sink, 100 pF
+
+Every figure is given with a current-sink load and 100 pF on ``vout``. The clock and the controls enter through a kit inverter with real edges. The results are given at three corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - Supply
+     - Temperature
+     - MIM capacitance
+   * - tt
+     - typical
+     - 1.2 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - slow
+     - 1.08 V
+     - -20 C
+     - 0.9x
+   * - ff_hot
+     - fast
+     - 1.32 V
+     - 85 C
+     - 1.1x
+
+The fast bench also runs a fixed-seed mismatch run of 10 samples at tt, and the generator's block bench 30 samples at tt.
+
+Results
+-------
+
+Every figure below and in the plots comes from one run of ``signoff run signoff/kohva.toml``, whose folder ``build/signoff/kohva`` the tables name. ``scripts/datasheet.py`` writes the tables and the plots from that folder (``make datasheet``), and the tables are included here unedited.
+
+.. note::
+
+   Placeholder. The commit, date and verdict of the final sign-off run go here once that run has been made.
+
+A row marked (project) is a row of our own that holds a figure the specification's rows lean on. A stretch row is printed and gates nothing. The limits are the specification's. The model's agreement row holds the model to the transistors at 50 uA in the fast range (at most 3 %).
+
+.. include:: datasheet_results.rst
+
+Plots
+-----
+
+.. figure:: datasheet_output.png
+   :alt: Output voltage against load current in both ranges
+
+   Output against load current at each corner and its own supply. The lines are the model. The points are transistor runs with ``pump_core`` extracted and the generator from its schematic, from the model bench's whole-pump run in the fast range (50 uA on 100 pF, 75, 25 and 10 uA on 10 pF) and from the slow bench at 2 uA in the slow range. Run ``build/signoff/kohva``.
+
+.. figure:: datasheet_efficiency.png
+   :alt: Efficiency against load current in both ranges
+
+   Efficiency against load current at each corner and its own supply. The lines are the model. The points are the fast bench's efficiency at 50 uA, with ``pump_core`` extracted and the generator from its schematic. The slow range has no transistor point. Run ``build/signoff/kohva``.
+
+.. figure:: datasheet_startup.png
+   :alt: Start-up of vout at ss_cold from a discharged output
+
+   Start-up at ss_cold and 1.08 V from a discharged output, fast range, 50 uA, from ``en`` rising. The transistor waveform comes from the startup bench (run folder ``spec/startup/ss_cold_vdd_1.08``) with ``pump_core`` extracted and the generator and logic from their schematics. The model's start-up at the same corner is drawn beside it. Each dashed line is 90 % of the settled output of its own curve. Run ``build/signoff/kohva``.
+
+Layout
+------
+
+.. figure:: pump_core.png
+   :alt: Layout of pump_core
+
+   ``pump_core`` as drawn by ``layout/pump_core.tcl``, picture made by ``make layout-png`` from the built GDS.
+
+The pump core holds the transfer chain, the flying capacitors and kick stacks, the plate buffers, the level shifters and the gate controls. Each buffer and each transfer switch with its shifters and gate control is placed as a pair of transistor rows around one channel, and the MIM units sit right of the Metal3 spines. The generator and the logic are not drawn. The core's own configuration (``signoff/pump_core.toml``) holds its DRC, LVS and extraction.
+
+.. note::
+
+   Placeholder. The core's area, device count and DRC and LVS results from the final run of ``signoff/pump_core.toml`` go here.
+
+Estimates and open items
+------------------------
+
+We do not simulate noise. The devices of ngspice are silent in a transient run and ngspice has no periodic noise analysis, so any noise figure of this clocked circuit would be an estimate from a ``.noise`` analysis. We give none.
+
+Wire loads are estimated on the schematic generator and the logic. Their schematics give each MOSFET its width, length and fingers only, so the kit computes the junction areas, and each net carries an estimated wire capacitance. The drawn core is extracted with capacitance only and no wire resistance. One fast run at tt with wire resistance extracted moved the output by 4 mV (Design review, findings D2 and D3). The isolation boxes of the HV NMOS are not extracted.
+
+The model's own figures (start-up, restart, hold-up, the efficiency and supply curves, and the slow range's output and supply) come from the model alone. Its parameters are taken from block simulations at each corner, and only its output voltage in the fast range is compared with the transistors. The hold-up figures assume that the stopped pump draws only its measured leakage.
+
+The following items stand open in ``signoff/pending``. Each is printed in the results with its figure, and no release is cut while one stands.
+
+.. note::
+
+   Placeholder. The figures in this table are those recorded in ``signoff/pending`` before the final run. They are replaced by the final run's figures, and items that the final run closes are removed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 46 30
+
+   * - Item
+     - State and figure
+     - Limit
+   * - ``stress_lv`` (project)
+     - 1.47 V at tt and 1.56 V at ff_hot, extracted core. A plate passes its rail while its buffer is between its two devices and a neighbouring plate moves.
+     - at most 1.32 V
+   * - ``stress_lv_unloaded`` (project)
+     - 1.56 V at ff_hot with the load removed, the same plate overshoot.
+     - at most 1.32 V
+   * - ``running_stress_lv`` (project)
+     - 1.579 V at ff_hot and 1.385 V at ss_cold after a restart. At ss_cold the control logic's kit flop sets it as ``en`` rises.
+     - at most 1.32 V
+   * - ``stopped_stress_lv`` (project)
+     - 1.416 V at ff_hot while stopped, set inside the control logic's kit flop as its reset releases.
+     - at most 1.32 V
+   * - ``efficiency_typical`` (stretch)
+     - 43.97 % at tt.
+     - at least 45 %
+   * - ``model_agreement``
+     - The model and its bench are listed as not built.
+     - at most 3 %
+   * - Latch junctions
+     - At each plate edge the hung latch nodes rise up to 1.11 V above ``n2`` and ``n3`` and the stage-3 standing node falls 1.07 V below ``n1`` (extracted core, tt), so their drain junctions conduct for a moment.
+     -
+   * - Stage-3 latch bench
+     - No block bench measures the node excursions of the stage-3 shifters.
+     -
+   * - Planted fault of a shortened dead gap
+     - Not built.
+     -
