@@ -79,7 +79,7 @@ rules: setup build/layout/pump_core.gds
 
 # The committed picture doc/pump_core.png is made by this rule from the built GDS.
 layout-png: build/layout/pump_core.gds
-	$(PYTHON) scripts/layout_png.py build/layout/pump_core.gds doc/pump_core.png
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/pump_core.gds doc/pump_core.png
 
 # SET-UP
 setup:
