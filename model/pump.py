@@ -225,8 +225,8 @@ PHASES = (
 def run_periods(pump, iload, nodes, output, periods):
     """Period-by-period charge balance of the chain, starting with every plate low.
 
-    Each half period the plates step, each on switch shares charge with its neighbour for its
-    on-time, the drivers take their charge and the load drains Cout. Phase B comes first.
+    Each half period the plates step, the drivers take their charge, each on switch shares
+    charge with its neighbour for its on-time and the load drains Cout. Phase B comes first.
     Returns the output at the end of each of M4's on-times.
     """
     nodes = np.array(nodes, dtype=float)
@@ -239,6 +239,7 @@ def run_periods(pump, iload, nodes, output, periods):
         for high, switches in PHASES:
             nodes += a * pump.swing * (high - plates)
             plates = high
+            nodes -= np.where(high == 1, pump.drawn_high, drawn_low) / capacitance
             for switch, before, after in switches:
                 if before is None:
                     moved = _shared(pump.vdd, nodes[after], np.inf, capacitance[after], pump.ron[switch], pump.on_time[switch])
@@ -253,7 +254,6 @@ def run_periods(pump, iload, nodes, output, periods):
                                     pump.ron[switch], pump.on_time[switch])
                     nodes[before] -= moved / capacitance[before]
                     nodes[after] += moved / capacitance[after]
-            nodes -= np.where(high == 1, pump.drawn_high, drawn_low) / capacitance
             output -= (iload * pump.period / 2 + pump.drawn_out / 2) / pump.cout
     return peaks
 

@@ -105,6 +105,10 @@ def test_period_by_period_chain_settles_to_the_closed_form():
                   drawn=np.array([-3e-14, 1.5e-13, 1.3e-13]), drawn_high=np.array([0, 7e-14, 6e-14]))
     peaks = pump.run_periods(model, 50e-6, np.zeros(3), 0.0, 3000)
     assert peaks[-1] == pytest.approx(pump.vout_peak(model, 50e-6), abs=2e-3)
+    # Drivers that give charge back while the plate is low
+    model = model.replace(drawn_high=np.array([3e-14, 2.8e-13, 3.3e-13]))
+    peaks = pump.run_periods(model, 50e-6, np.zeros(3), 0.0, 3000)
+    assert peaks[-1] == pytest.approx(pump.vout_peak(model, 50e-6), abs=2e-3)
 
 
 def test_startup_counts_the_logic_delay_and_scales_with_capacitance():
