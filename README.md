@@ -185,14 +185,14 @@ Model against transistors, fast range, from `signoff sim signoff/kohva.toml mode
 
 The model reads high by up to 1.6 %. It leaves out reverse charge through a switch that turns off late, the buffers' own resistance and the stage nodes' movement while the drivers draw.
 
-These figures come from the model alone, from the same runs. The transistor column is the sign-off's own row at that corner's supply where one exists (the CI run of 4abb49d).
+These figures come from the model alone, from the parameters of the same runs with the model code of the tree. The transistor column is the sign-off's own row at that corner's supply where one exists (the CI run of 4abb49d).
 
 | Model figure | tt | ss_cold | ff_hot | Transistors (row) |
 |---|---|---|---|---|
 | Ripple, 50 uA, 100 pF | 17.5 mV | 16.5 mV | 18.0 mV | 17.1, 16.3, 17.9 mV (`ripple`) |
 | Efficiency, 50 uA | 43.2 % | 45.1 % | 41.0 % | 43.97, 44.69, 40.38 % (`efficiency`) |
-| Start-up to 90 %, 50 uA | 3.05 us | 3.50 us | 3.00 us | none at the corner's supply (`startup` is at 1.08 V) |
-| Restart from 2.9 V | 1.20 us | 0.65 us | 1.55 us | 0.78 us at ss_cold, 1.57 us at ff_hot (`restart`) |
+| Start-up to 90 %, 50 uA | 3.30 us | 3.70 us | 3.05 us | none at the corner's supply (`startup` is at 1.08 V) |
+| Restart from 2.9 V | 1.35 us | 0.70 us | 1.60 us | 0.78 us at ss_cold, 1.57 us at ff_hot (`restart`) |
 | Hold-up above 2.9 V, stopped, 2 uA | 86 us | 63 us | 111 us | none |
 | Hold-up above 2.9 V, stopped, 50 uA | 2.3 us | 1.2 us | 3.4 us | none |
 | Largest load with the output at 2.9 V or above | 141 uA | 92 uA | 200 uA | none |
