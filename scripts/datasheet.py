@@ -519,18 +519,22 @@ def output_plot(plt, data, run_name, path):
         slow.plot(curve["load_ua"], curve["vout_v"], color=COLOURS[corner], label=f"{label} model")
         slow.plot([STANDBY_LOAD_UA], [data["slow"][corner]["vout"]], "o", color=COLOURS[corner], markersize=4,
                   label=f"{label} transistors")
-    fast.set_title("Fast range, 20 MHz", fontsize=9)
-    slow.set_title("Slow range, 1 MHz", fontsize=9)
-    for axes in (fast, slow):
-        axes.set_xlabel("Load current (uA)", fontsize=8)
-        axes.grid(alpha=0.3)
-        axes.tick_params(labelsize=7)
-    fast.set_ylabel("Output (V)", fontsize=8)
+    load_axes(fast, slow, "Slow range, 1 MHz", "Output (V)")
     fast.legend(fontsize=5.5, loc="lower left")
     netlists = sorted({data["models"][c]["netlist"] for c in CORNERS} | {data["slow"][c]["netlist"] for c in CORNERS})
     footer(figure, run_name, f"Lines model, points transistors ({', '.join(netlists)}), 100 pF "
                              "(10 pF at 75, 25 and 10 uA)")
     finish(plt, figure, path)
+
+
+def load_axes(fast, slow, slow_title, label):
+    fast.set_title("Fast range, 20 MHz", fontsize=9)
+    slow.set_title(slow_title, fontsize=9)
+    for axes in (fast, slow):
+        axes.set_xlabel("Load current (uA)", fontsize=8)
+        axes.grid(alpha=0.3)
+        axes.tick_params(labelsize=7)
+    fast.set_ylabel(label, fontsize=8)
 
 
 def efficiency_plot(plt, data, run_name, path):
@@ -544,13 +548,7 @@ def efficiency_plot(plt, data, run_name, path):
                   markersize=4, label=f"{label} transistors")
         curve = model["curves"]["slow"]
         slow.plot(curve["load_ua"], curve["efficiency_pct"], color=COLOURS[corner], label=f"{label} model")
-    fast.set_title("Fast range, 20 MHz", fontsize=9)
-    slow.set_title("Slow range, 1 MHz, model only", fontsize=9)
-    for axes in (fast, slow):
-        axes.set_xlabel("Load current (uA)", fontsize=8)
-        axes.grid(alpha=0.3)
-        axes.tick_params(labelsize=7)
-    fast.set_ylabel("Efficiency (%)", fontsize=8)
+    load_axes(fast, slow, "Slow range, 1 MHz, model only", "Efficiency (%)")
     fast.legend(fontsize=5.5, loc="lower right")
     netlists = sorted({data["fast"][c]["netlist"] for c in CORNERS})
     footer(figure, run_name, f"Lines model, points transistors of the fast bench ({', '.join(netlists)}), 100 pF")
