@@ -1,6 +1,6 @@
 #!/bin/bash
 set -e
-[ $# -ge 2 ] || { echo "usage: scripts/crossing.sh shifter|nonoverlap|plate_buffer|logic|core ss_cold_hi|ff_hot_lo|ss_mim_hi [OUT]"; exit 2; }
+[ $# -ge 2 ] || { echo "usage: scripts/crossing.sh shifter|shifter3|nonoverlap|plate_buffer|logic|core ss_cold_hi|ff_hot_lo|ss_mim_hi [OUT]"; exit 2; }
 deck=$1
 crossing=$2
 out=${3:-/tmp/crossing}
@@ -21,7 +21,7 @@ copy=$root/benches/blocks/.crossing_${deck}_$crossing.sp
 mkdir -p "$out"
 log=$out/${deck}_$crossing.log
 
-# The shifter keeps its case's timing and droop at the crossing's supply and temperature.
+# The shifters keep their case's timing and droop at the crossing's supply and temperature.
 sed -e "s/^\.lib cornerMOSlv\.lib .*/.lib cornerMOSlv.lib $mos/" \
     -e "s/^\.lib cornerMOShv\.lib .*/.lib cornerMOShv.lib $mos/" \
     -e "s/^\.lib cornerCAP\.lib .*/.lib cornerCAP.lib $cap/" \
@@ -34,7 +34,7 @@ sed -e "s/^\.lib cornerMOSlv\.lib .*/.lib cornerMOSlv.lib $mos/" \
 if [ "$deck" = core ]; then
     sed -i "1a .lib cornerMOSlv.lib $mos\n.lib cornerMOShv.lib $mos\n.lib cornerCAP.lib $cap\n.lib cornerDIO.lib $dio\n.include sg13g2_stdcell.spice\n.include ../../build/extracted/pump_core.spice\n.options method=gear reltol=1e-4" "$copy"
 fi
-[ "$deck" = shifter ] || sed -i "1a .temp $temp" "$copy"
+case $deck in shifter|shifter3) ;; *) sed -i "1a .temp $temp" "$copy" ;; esac
 
 init=$(mktemp -d)
 cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$init/.spiceinit"
