@@ -371,6 +371,15 @@ The block runs below are plain ngspice runs of the decks in ``benches/blocks``, 
    * - ``nonoverlap.sp`` by ``signoff sim``, both ranges, after F2 and F3
      - tt, ss_cold, ff_hot
      - fast range gap 5.01, 6.83 and 4.44 ns, slow range 20.3, 24.7 and 20.3 ns. Shortest plate lead 2.47, 3.20 and 2.32 ns, lag 2.46, 3.47 and 2.04 ns in the fast range
+   * - ``shifter3.sp``, slow range, 2 uA
+     - ff_hot, 1.32 V
+     - flips in 1.00 ns, turns off in 1.04 ns, g3 dips 0.136 V below n3 at the plate edge from phase A to phase B (``hold_ab_vdd = -0.103``), hung nodes 1.06 V above n3, standing node 1.00 V below n1, ``shifter_pass = 0``, a listed miss
+   * - ``shifter3.sp``, fast range, 50 uA
+     - ss_cold, 1.08 V
+     - flips in 0.74 ns, turns off in 2.53 ns, hung nodes 0.90 V above n3, standing node 0.87 V below n1, ``shifter_pass = 1``
+   * - ``shifter3.sp``, fast range, 50 uA
+     - tt, 1.2 V
+     - flips in 0.84 ns, turns off in 1.14 ns, hung nodes 0.98 V above n3, standing node 0.94 V below n1, ``shifter_pass = 1``
 
 Crossing runs
 -------------

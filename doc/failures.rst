@@ -91,4 +91,7 @@ Each entry is a failure met while building the pump, with its cause and the fix 
    * - The flow wrote outside its run folder (``~/.klayout`` and a Qt runtime folder under /tmp).
      - KLayout and the final report's pictures take HOME and XDG_RUNTIME_DIR.
      - ``scripts/flow.sh`` gives the run a HOME and runtime folder of its own inside its output folder.
+   * - The stage-3 driver's block bench misses its hold check at ff_hot in the slow range.
+     - At the plate edge from phase A to phase B plate1 pulls n1, the standing half's rail and body, down by 1.27 V. The half comes in with a weak off state, its low node is left 1.01 V above n1, and both pull-down NMOS conduct, so g3 dips 0.136 V below n3 for about 1 ns. With the stack's lower gate tied to n1, or the body on vss, the dip is gone in two copies of the deck that are not in the tree.
+     - None yet. A body on vss puts 3 vdd across a pair (V2) and a body on vdd stalled the start (B4). The miss stands in ``stage3_latch_bench`` in the pending list.
 
