@@ -308,6 +308,11 @@ The model, the logic's benches and flow follow the plan, so they had no review o
      - minor
      - ``flow/final_checks.tcl`` runs in the final report step and writes the worst setup and hold slack of each corner from the routed design with its extracted parasitics.
      - ``flow_setup_slack`` and ``flow_hold_slack`` in ``signoff run``, and ``tests/test_flow_report.py``
+   * - K1
+     - At ff_hot and 1.32 V a P stack node of the master latch of the control logic's kit flop (net7 between its P5 and P6) goes 0.1 V below vss as the reset releases, so ``stopped_stress_lv`` reads 1.416 V, and at ss_cold the same node sets ``running_stress_lv`` (1.385 V) as ``en`` rises.
+     - minor
+     - None. Mapped to sg13g2_dfrbp_1 the rows read 1.416 and 1.406 V, mapped to sg13g2_dfrbpq_2 1.416 and 1.359 V (the latter then set by plate buffer 1's gate_n0), so sg13g2_dfrbpq_1 stays. Both rows stand out of reach in the pending list with their attempts.
+     - ``stopped_stress_lv`` and ``running_stress_lv`` in ``signoff run``, by ``signoff sim`` of the restart case at ss_cold and ff_hot on this tree with each mapping
 
 Recorded runs
 -------------
