@@ -182,9 +182,7 @@ Results
 
 Every figure below and in the plots comes from one run of ``signoff run signoff/kohva.toml``, whose folder ``build/signoff/kohva`` the tables name. ``scripts/datasheet.py`` writes the tables and the plots from that folder (``make datasheet``), and the tables are included here unedited.
 
-.. note::
-
-   Placeholder. The commit, date and verdict of the final sign-off run go here once that run has been made.
+The run is the ``signoff run signoff/kohva.toml`` inside the ``.ci/run`` on a clean clone of commit 0daa365 on 2026-12-25, which ended SIGNOFF OPEN (``signoff/pump_core.toml`` SIGNOFF PASS). Later commits add the attempt records and documents, not the design.
 
 A row marked (project) is a row of our own that holds a figure the specification's rows lean on. A stretch row is printed and gates nothing. The limits are the specification's. The model's agreement row holds the model to the transistors at 50 uA in the fast range (at most 3 %).
 
@@ -218,9 +216,23 @@ Layout
 
 The pump core holds the transfer chain, the flying capacitors and kick stacks, the plate buffers, the level shifters and the gate controls. Each buffer and each transfer switch with its shifters and gate control is placed as a pair of transistor rows around one channel, and the MIM units sit right of the Metal3 spines. The generator and the logic are not drawn. The core's own configuration (``signoff/pump_core.toml``) holds its DRC, LVS and extraction.
 
-.. note::
+.. list-table::
+   :header-rows: 1
 
-   Placeholder. The core's area, device count and DRC and LVS results from the final run of ``signoff/pump_core.toml`` go here.
+   * - Figure
+     - Value
+   * - Area
+     - 125,184 um2
+   * - Devices and ports
+     - 154 devices and 10 ports match the schematic (LVS)
+   * - Kit DRC
+     - no violation (density and antenna rules not run)
+   * - Extracted wiring
+     - 2462 fF, capacitance only
+   * - Core row ``core_output``
+     - 3.98 V at tt, 3.41 V at ss_cold and 4.49 V at ff_hot (at least 2.9 V)
+
+These come from ``signoff run signoff/pump_core.toml`` in the same ``.ci/run``.
 
 Estimates and open items
 ------------------------
@@ -231,11 +243,7 @@ Wire loads are estimated on the schematic generator and the logic. Their schemat
 
 The model's own figures (start-up, restart, hold-up, the efficiency and supply curves, and the slow range's output and supply) come from the model alone. Its parameters are taken from block simulations at each corner, and only its output voltage in the fast range is compared with the transistors. The hold-up figures assume that the stopped pump draws only its measured leakage.
 
-The following items stand open in ``signoff/pending``. Each is printed in the results with its figure, and no release is cut while one stands.
-
-.. note::
-
-   Placeholder. The figures in this table are those recorded in ``signoff/pending`` before the final run. They are replaced by the final run's figures, and items that the final run closes are removed.
+The following items stand open in ``signoff/pending``. Each is printed in the results with its figure. The four stress rows name the records of three or more attempts that show them out of reach, and only such rows may stand at a release.
 
 .. list-table::
    :header-rows: 1
@@ -245,29 +253,23 @@ The following items stand open in ``signoff/pending``. Each is printed in the re
      - State and figure
      - Limit
    * - ``stress_lv`` (project)
-     - 1.47 V at tt and 1.56 V at ff_hot, extracted core. A plate passes its rail while its buffer is between its two devices and a neighbouring plate moves.
+     - 1.471, 1.464 and 1.556 V at tt, ss_cold and ff_hot (1.32 V supply), extracted core. A plate passes its rail while its buffer is between its two devices and a neighbouring plate moves. Out of reach after four recorded attempts (``doc/attempts/``).
      - at most 1.32 V
    * - ``stress_lv_unloaded`` (project)
-     - 1.56 V at ff_hot with the load removed, the same plate overshoot.
+     - 1.471, 1.464 and 1.555 V with the load removed, the same plate overshoot. Out of reach with the same attempts.
      - at most 1.32 V
    * - ``running_stress_lv`` (project)
-     - 1.579 V at ff_hot and 1.385 V at ss_cold after a restart. At ss_cold the control logic's kit flop sets it as ``en`` rises.
+     - 1.385 V at ss_cold and 1.579 V at ff_hot after a restart. At ff_hot plate buffer 1's predriver gate is kicked past vdd, at ss_cold a stack node inside the control logic's kit flop goes below vss as ``en`` rises. Out of reach after three recorded attempts.
      - at most 1.32 V
    * - ``stopped_stress_lv`` (project)
-     - 1.416 V at ff_hot while stopped, set inside the control logic's kit flop as its reset releases.
+     - 1.301 V at ss_cold and 1.416 V at ff_hot while stopped, set inside the control logic's kit flop as its reset releases. Out of reach after three recorded attempts, two of them the kit's other reset flops.
      - at most 1.32 V
    * - ``efficiency_typical`` (stretch)
      - 43.97 % at tt.
      - at least 45 %
-   * - ``model_agreement``
-     - The model and its bench are listed as not built.
-     - at most 3 %
    * - Latch junctions
      - At each plate edge the hung latch nodes rise up to 1.11 V above ``n2`` and ``n3`` and the stage-3 standing node falls 1.07 V below ``n1`` (extracted core, tt), so their drain junctions conduct for a moment.
      -
    * - Stage-3 latch bench
-     - No block bench measures the node excursions of the stage-3 shifters.
-     -
-   * - Planted fault of a shortened dead gap
-     - Not built.
+     - ``benches/blocks/shifter3.sp`` misses its own hold check at ff_hot in the slow range: ``g3`` dips 0.136 V below ``n3`` for about 1 ns at a plate edge, far below M3's threshold. It passes at tt and ss_cold.
      -

@@ -43,7 +43,7 @@ Phase A (`switch_a`, M2 and M4 on) has `plate1` and `plate3` high. Phase B (`swi
 
 | Figure | Value | Source |
 |---|---|---|
-| Area | 125,184 um2 | `signoff run signoff/pump_core.toml` in the `.ci/run` of commit 4abb49d, LVS item |
+| Area | 125,184 um2 | `signoff run signoff/pump_core.toml` in the `.ci/run` of commit 0daa365, LVS item |
 | Devices, ports | 154 devices and 10 ports match the schematic | the same run |
 | Kit DRC | no violation | the same run (density and antenna rules not run) |
 | Extracted wiring | 2462 fF, no resistors (`parasitics = "c"`) | the same run |
@@ -54,7 +54,7 @@ TopMetal2 is not drawn, so its wide-line rule is reported as not drawn. The isol
 
 ## Results
 
-Every figure in the table comes from the `signoff run signoff/kohva.toml` inside one `.ci/run` on a clean clone of commit 4abb49d on 2026-12-25. `pump_core` is simulated from its extracted layout with wire capacitance, and the generator, the logic and the bench's kit inverters from their schematics (signoff marks such a run "on the schematic", because not every cell is drawn). Each cell is the figure at that corner at the supply the row names. A mismatch row shows its worst sample at tt. A row with fewer corners gives its reason in `signoff/kohva.toml`.
+Every figure in the table comes from the `signoff run signoff/kohva.toml` inside one `.ci/run` on a clean clone of commit 0daa365 on 2026-12-25 (its design is that of the tree; later commits add the attempt records and docs). `pump_core` is simulated from its extracted layout with wire capacitance, and the generator, the logic and the bench's kit inverters from their schematics (signoff marks such a run "on the schematic", because not every cell is drawn). Each cell is the figure at that corner at the supply the row names. A mismatch row shows its worst sample at tt. A row with fewer corners gives its reason in `signoff/kohva.toml`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench, conditions |
 |---|---|---|---|---|---|
@@ -70,12 +70,12 @@ Every figure in the table comes from the `signoff run signoff/kohva.toml` inside
 | output_slow | at least 3.2 V | 3.666 | 3.421 | 3.707 | slow, vdd 1.08 |
 | supply_slow | at most 30 uA | 15.56 |  |  | slow |
 | stress | at most 3.6 V | 2.600 | 2.600 | 2.604 | slow, vdd 1.32 |
-| model_agreement | at most 3 % | not built | | | model |
-| logic_bench | at most 0  | not built | | | logic |
-| logic_reset | at most 0  | not built | | | logic |
-| flow_setup_slack | at least 0 ns | not built | | | flow |
-| flow_hold_slack | at least 0 ns | not built | | | flow |
-| flow_violations | at most 0  | not built | | | flow |
+| model_agreement | at most 3 % | 0.618 | 1.053 | 1.500 | model |
+| logic_bench | at most 0 | 0 |  |  | logic |
+| logic_reset | at most 0 | 0 |  |  | logic |
+| flow_setup_slack | at least 0 ns | 4.280 |  |  | flow |
+| flow_hold_slack | at least 0 ns | 0.123 |  |  | flow |
+| flow_violations | at most 0 | 0 |  |  | flow |
 | drift_fast (project) | at least -20 and at most 20 mV | 4.294 | 2.427 | 4.810 | fast |
 | drift_slow (project) | at least -20 and at most 20 mV | 0.630 | -4.613 | 1.028 | slow |
 | settled_startup (project) | at least 2.9 V | 3.555 | 3.467 | 3.619 | startup, vdd 1.08 |
@@ -91,13 +91,14 @@ Every figure in the table comes from the `signoff run signoff/kohva.toml` inside
 | running_stress (project) | at most 3.6 V |  | 2.132 | 2.615 | startup, charged 1, restart_v 2.9 |
 | running_stress_lv (project) | at most 1.32 V |  | 1.385 | 1.579 | startup, charged 1, restart_v 2.9 |
 | stopped_stress_lv (project) | at most 1.32 V |  | 1.301 | 1.416 | startup, charged 1, restart_v 2.9 |
+| model_dead_gap (project) | at least 4 ns | 4.783 | 6.456 | 4.296 | model |
 | dead_gap_mismatch (project) | at least 4 ns | 4.877 | | | nonoverlap, 30 samples at tt, worst shown |
 | plate_lead_mismatch (project) | at least 1 ns | 2.449 | | | nonoverlap, 30 samples at tt, worst shown |
 | plate_lag_mismatch (project) | at least 1 ns | 2.342 | | | nonoverlap, 30 samples at tt, worst shown |
 
 - `pump_core.toml` ended SIGNOFF PASS in that run, and `kohva.toml` SIGNOFF OPEN.
-- The project rows `stress_lv`, `stress_lv_unloaded`, `running_stress_lv` and `stopped_stress_lv` are missed and stand in `signoff/pending` with their figures and attempts. The last two are set, at least at one corner, inside the control logic's kit flop. The model, the logic's Icarus benches and the flow are not built yet and stand there too.
-- With `tests/faults/top_plate_via.patch` (a stage wire left off its via) the LVS of `pump_core.toml` fails, so that fault is caught. With `tests/faults/weak_transfer.patch` (M2 a hundred times longer, drawn and extracted again) the fast run at tt misses `pump_typical`, so that fault is caught too.
+- The project rows `stress_lv`, `stress_lv_unloaded`, `running_stress_lv` and `stopped_stress_lv` are missed and stand in `signoff/pending` with their figures. Each names the records of its attempts in `doc/attempts/` as out of reach. At 1.32 V any LV node kicked past its rail fails them: a plate or a predriver gate of the plate buffers, or a stack node inside the control logic's kit flop, which the kit's other reset flops share.
+- Every planted fault was caught in that run. With `tests/faults/top_plate_via.patch` (the TopVia1 to each capacitor's top plate left out) the LVS of `pump_core.toml` fails. With `tests/faults/weak_transfer.patch` (M2 a hundred times longer, drawn and extracted again) the fast run at tt misses `pump_typical`. With `tests/faults/short_dead_time.patch` (the generator's wait-delay legs 0.16 um long instead of 1.6 um) the model's dead gap falls below 4 ns and `model_dead_gap` fails. With `tests/faults/logic_slip.patch` (a one-stage enable synchroniser) `logic_bench` counts failed checks.
 - The stretch row `ripple` is met. The stretch row `efficiency_typical` is missed and stands in `signoff/pending` as a project item with its figure.
 
 ### Starts and restarts
@@ -141,14 +142,17 @@ Each run has one ngspice thread, and the times are the wall times of the run fol
 
 | Bench | Runs | Wall time a run | Netlist |
 |---|---|---|---|
-| fast | 16 (3 corners, 2 at 1.08 V, 10 mismatch samples and the tt run of `pump_typical`) | 4.4 to 5.0 min | extracted core |
-| slow | 12 | 3.1 to 3.6 min | extracted core |
-| startup | 6 | 9.2 to 10.6 min | extracted core, logic |
-| range | 1 | 7.7 min | extracted core, logic |
+| startup | 6 | 9.3 to 11.2 min | extracted core, logic |
+| model | 3 | 6.2 min (about 370 CPU-s each: the forced core 55 s in both ranges, the whole pump 308 s) | extracted core |
+| fast | 16 (3 corners, 2 at 1.08 V, 10 mismatch samples and the tt run of `pump_typical`) | 4.9 to 6.2 min | extracted core |
+| slow | 12 | 3.2 to 3.6 min | extracted core |
+| range | 1 | 7.4 min | extracted core, logic |
 | nonoverlap | 30 | 0.1 to 0.2 min | schematic generator |
+| logic | 1 (no corner) | under 1 s | RTL and gates in Icarus |
+| flow | 1 (no corner) | 37 s on two cores | OpenROAD flow |
 | core (`pump_core.toml`) | 3 | 2.6 to 2.8 min | extracted core |
 
-In that run `make check` took 2171 s (36 min): the spec check of `kohva.toml` 1746 s, its planted fault 241 s, and all of `pump_core.toml` with its DRC, LVS and extraction about 180 s. Before this issue the fast bench took 13.6 to 16.1 min a run on the schematics and the start-up bench 37 min.
+In that run `make check` took 2779 s (46 min): the spec check of `kohva.toml` 1938 s, its three planted faults 644 s (the model bench again at three corners for `short_dead_time`, the fast bench for `weak_transfer`, the logic bench for `logic_slip`), and all of `pump_core.toml` with its DRC, LVS, extraction and planted fault about 180 s. The previous run, before the model, logic and flow, took 2171 s.
 
 ## Model
 
@@ -173,7 +177,7 @@ The bench runs these block simulations at each corner, then one whole-pump run (
 
 The other loads run on 10 pF so that each settles inside its pass, and the model is evaluated with that Cout there. The bench prints `vout_error_pct` for `model_agreement`, the model's own figures and every parameter, and writes them with its curves to `model.json` in its run folder. A missing or garbled parameter file stops it. `tests/test_model.py` checks the equations against known answers.
 
-Model against transistors, fast range, from `signoff sim signoff/kohva.toml model` at the three corners on commit 75bb1f1 (the model code of the tree). Transistors are the whole pump with `pump_core` extracted and the generator schematic.
+Model against transistors, fast range, from the model bench of the same `.ci/run` of commit 0daa365. Transistors are the whole pump with `pump_core` extracted and the generator schematic.
 
 | Load, Cout | tt model | tt transistors | ss_cold model | ss_cold transistors | ff_hot model | ff_hot transistors |
 |---|---|---|---|---|---|---|
@@ -185,7 +189,7 @@ Model against transistors, fast range, from `signoff sim signoff/kohva.toml mode
 
 The model reads high by up to 1.6 %. It leaves out reverse charge through a switch that turns off late, the buffers' own resistance and the stage nodes' movement while the drivers draw.
 
-These figures come from the model alone, from the parameters of the same runs with the model code of the tree. The transistor column is the sign-off's own row at that corner's supply where one exists (the CI run of 4abb49d).
+These figures come from the model alone, in the same runs. The transistor column is the sign-off's own row at that corner's supply where one exists (the same run).
 
 | Model figure | tt | ss_cold | ff_hot | Transistors (row) |
 |---|---|---|---|---|
@@ -219,7 +223,7 @@ The model's start-up treats every switch as a resistor from the first cycle. The
 | Routing, DRC and antenna violations, unrouted nets | 0 |
 | Run time | logic about 1 s, flow 40 s |
 
-The figures come from `signoff sim signoff/kohva.toml logic` and `flow` on commit d49cc5d and 0c473d0. The setup figure is the 5 ns bound on `en` and `range_slow` into the flops' reset and synchroniser inputs. The flow's `make lvs` fails as installed and is not used. The kit's whole-die density and fill rules are not part of `violations`.
+The figures come from the same `.ci/run` of commit 0daa365 (the die, cells and each corner's slack from the flow's own reports in its run folder). The setup figure is the 5 ns bound on `en` and `range_slow` into the flops' reset and synchroniser inputs. The flow's `make lvs` fails as installed and is not used. The kit's whole-die density and fill rules are not part of `violations`.
 
 ## Pins
 
