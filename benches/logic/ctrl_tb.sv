@@ -90,6 +90,7 @@ module ctrl_tb;
   // STIMULUS
   // en rises only between edges, where a real flop would meet its recovery time and the model holds.
   int seed = 20240617;
+  int high_cycles[3] = '{0, 1, 6};
   int en_at, range_at;
   logic en_next, range_next;
 
@@ -158,17 +159,12 @@ module ctrl_tb;
     idle(1);
 
     // en high for one, two and many cycles
-    set_en(10, 1'b1);
-    set_en(10, 1'b0);
-    idle(2);
-    set_en(10, 1'b1);
-    idle(1);
-    set_en(10, 1'b0);
-    idle(2);
-    set_en(10, 1'b1);
-    idle(6);
-    set_en(10, 1'b0);
-    idle(2);
+    foreach (high_cycles[i]) begin
+      set_en(10, 1'b1);
+      idle(high_cycles[i]);
+      set_en(10, 1'b0);
+      idle(2);
+    end
 
     // range moving with en
     cycle(10, 1'b1, 10, 1'b0);
