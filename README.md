@@ -243,6 +243,9 @@ The commands install the Python packages that the project imports, build the net
 ```
 make check        # the README's test command: pytest, our layout rules, then signoff run of both configurations
 make fast-tt      # the fast bench at typical
+make logic-bench  # the logic's Icarus benches on the RTL and the gates
+make flow         # the logic through the OpenROAD flow, into build/flow
+make datasheet    # the datasheet's tables and plots from build/signoff/kohva
 make start-cases  # every start and restart at every corner, outside CI (about 100 minutes on 3 cores)
 scripts/crossing.sh shifter ss_cold_hi   # one block bench at a named crossing
 ```
