@@ -187,7 +187,7 @@ Model against transistors, fast range, from the model bench of the same `.ci/run
 | 10 uA, 10 pF | 4.513 V | 4.476 V | 4.037 V | 3.974 V | 5.027 V | 4.960 V |
 | Error at 50 uA (`model_agreement`, at most 3 %) | 0.62 % | | 1.05 % | | 1.50 % | |
 
-The model reads high by up to 1.6 %. It leaves out reverse charge through a switch that turns off late, the buffers' own resistance and the stage nodes' movement while the drivers draw.
+The model is within 1.6 % at every load and corner, and reads high at all but 75 uA. It leaves out reverse charge through a switch that turns off late, the buffers' own resistance and the stage nodes' movement while the drivers draw.
 
 These figures come from the model alone, in the same runs. The transistor column is the sign-off's own row at that corner's supply where one exists (the same run).
 
