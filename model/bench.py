@@ -34,7 +34,7 @@ def block_parameters(env, folder):
     text = Path(netlist).read_text()
     vdd = float(env["SIGNOFF_VDD"])
 
-    capacitance = blocks.capacitances(spice.run(folder, "flying", blocks.capacitor_deck(header, netlist, text)))
+    capacitance = blocks.capacitances(spice.run(folder, "flying", blocks.capacitor_deck(header, netlist)))
     ranges = {}
     for name, slow, load in (("fast", False, FULL), ("slow", True, STANDBY)):
         period = 1 / FREQUENCY[name]
@@ -66,7 +66,7 @@ def block_parameters(env, folder):
         sources = [vdd, *(high + drop / 2)]
         references = [0.0, 0.0, low[0], output]
         gates = [reference + offset for reference, offset in zip(references, found["gate_offset"])]
-        deck = blocks.switch_deck(header, netlist, text, sources, gates)
+        deck = blocks.switch_deck(header, netlist, sources, gates)
         found["ron"] = blocks.on_resistances(spice.run(folder, f"switches_{name}", deck))
 
     # The stopped pump holds its highest level, the slow range's at no load.

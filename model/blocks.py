@@ -1,10 +1,11 @@
 import numpy as np
 
-from measure import raw
+from measure import raw, switches
 from measure.waveform import integral, mean
 from model import spice
 from model.pump import STAGES, SWITCHES, ModelError
 
+# The chain from vdd to vout, so that each switch's high side comes first
 NODES = ["vdd", "n1", "n2", "n3", "vout"]
 FLYING = [("n1", "plate1"), ("n2", "plate2"), ("n3", "xchain_mid3"), ("xchain_mid3", "plate3")]
 # Each switch's gate sits on this net, less a fixed step, while it conducts.
@@ -124,7 +125,7 @@ def forced_figures(path, vdd, period, periods, flying, low, high):
         quarter = (off - on) / 4
         offsets[j] = level(time, gate - reference, on + quarter, off - quarter)
     return {
-        "on_time": on_time, "dead_gap": min(gaps), "gaps": gaps,
+        "on_time": on_time, "dead_gap": min(gaps),
         "overhead": overhead, "drawn": drawn, "drawn_high": drawn_high, "drawn_out": drawn_out,
         "parasitic": parasitic, "swing": float(np.mean(swing)), "gate_offset": offsets,
     }
@@ -139,9 +140,9 @@ def _next(times, after, path, what):
 
 # FLYING CAPACITORS
 
-def capacitor_deck(header, netlist_path, netlist_text):
+def capacitor_deck(header, netlist_path):
     """Each flying capacitor's MIM units, alone, ramped by 1 V."""
-    found = spice.devices(netlist_text, "pump_core", "cap_cmim")
+    found = spice.devices(netlist_path, "pump_core", "cap_cmim")
     lines = []
     for index, nets in enumerate(FLYING):
         units = [tokens for tokens, pins in found if sorted(pins) == sorted(nets)]
@@ -173,25 +174,28 @@ def capacitances(output):
 
 # TRANSFER SWITCHES
 
-def switch_deck(header, netlist_path, netlist_text, sources, gates, vds=0.02):
+def switch_deck(header, netlist_path, sources, gates, vds=0.02):
     """Each switch's fingers at their on-state gate and source levels, with a small drain step.
 
     sources and gates hold the four switches' high-side and gate levels; the body sits on the
-    low side, as it does in the chain.
+    low side, as it does in the chain. The fingers are those that measure.switches names.
     """
-    found = spice.devices(netlist_text, "pump_core", "sg13_hv_pmos")
+    found = spice.devices(netlist_path, "pump_core", "sg13_hv_pmos")
     lines = []
     for j in range(SWITCHES):
-        high, low, gate = NODES[j], NODES[j + 1], f"g{j + 1}"
+        model, gate, channel = switches.SWITCHES[f"m{j + 1}"]
+        high, low = NODES[j], NODES[j + 1]
+        if channel != {high, low}:
+            raise ModelError(f"M{j + 1} joins {', '.join(sorted(channel))}, not {high} and {low}")
         names = {high: f"high{j}", low: f"low{j}", gate: f"gate{j}"}
-        fingers = [(tokens, pins) for tokens, pins in found if pins[1] == gate and set(pins[::2]) <= {high, low}]
+        fingers = [(tokens, pins) for tokens, pins in found if pins[1] == gate and {pins[0], pins[2]} == channel]
         if not fingers:
             raise ModelError(f"no finger of M{j + 1} in the netlist")
         lines += [f"vhigh{j} high{j} 0 {sources[j]}", f"vlow{j} low{j} 0 {sources[j] - vds}",
                   f"vgate{j} gate{j} 0 {gates[j]}"]
         for number, (tokens, pins) in enumerate(fingers):
-            model = [token.lower() for token in tokens].index("sg13_hv_pmos")
-            lines.append(" ".join([f"xm{j}_{number}", *(names[pin] for pin in pins), *tokens[model:]]))
+            at = [token.lower() for token in tokens].index(model)
+            lines.append(" ".join([f"xm{j}_{number}", *(names[pin] for pin in pins), *tokens[at:]]))
     body = "\n".join(lines) + "\n.control\nop\n" + "\n".join(
         f"let ron{j} = {vds} / abs(i(vlow{j}))" for j in range(SWITCHES)) + "\nprint " + \
         " ".join(f"ron{j}" for j in range(SWITCHES)) + "\n.endc\n"

@@ -2,6 +2,7 @@ import re
 import subprocess
 from pathlib import Path
 
+from measure import netlist
 from model.pump import ModelError
 
 DECKS = Path(__file__).resolve().parent / "decks"
@@ -12,8 +13,7 @@ STEP_LIMIT = 3600
 def deck(title, header, netlist, body, extra=()):
     """A run deck: the corner's header, the configured cells, our own lines and a deck body."""
     lines = [title, f".include {header}", f".include {netlist}", *extra]
-    text = (DECKS / body).read_text() if isinstance(body, str) and body.endswith(".sp") else body
-    return "\n".join(lines) + "\n" + text + ("" if text.endswith("\n") else "\n") + (".end\n" if ".end\n" not in text else "")
+    return "\n".join(lines) + "\n" + body + ("" if body.endswith("\n") else "\n") + (".end\n" if ".end\n" not in body else "")
 
 
 def run(folder, name, text, timeout=STEP_LIMIT):
@@ -26,11 +26,11 @@ def run(folder, name, text, timeout=STEP_LIMIT):
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired as error:
         raise ModelError(f"{path}: ngspice ran past {timeout} s") from error
-    log.write_text(done.stdout + done.stderr)
     output = done.stdout + done.stderr
+    log.write_text(output)
     if done.returncode != 0:
         raise ModelError(f"{path}: ngspice exited with {done.returncode}, see {log}")
-    for marker in ("Error", "aborted", "Timestep too small", "simulation(s) aborted"):
+    for marker in ("Error", "aborted", "Timestep too small"):
         if marker.lower() in output.lower():
             raise ModelError(f"{path}: ngspice reports '{marker}', see {log}")
     return output
@@ -79,15 +79,15 @@ def with_ports(text, name, new_name, ports):
     return " ".join([header[0], new_name, *header[2:], *ports]) + "\n" + rest + "\n"
 
 
-def devices(text, name, model):
-    """Device lines of one model in a flat subcircuit: (line tokens, nets)."""
+def devices(path, name, model):
+    """Device lines of one model in a subcircuit of a netlist file: (line tokens, nets)."""
+    library = netlist.read([path])
+    if name not in library.subcircuits:
+        raise ModelError(f"{path}: no subcircuit {name}")
     found = []
-    for line in subckt(text, name).splitlines()[1:]:
-        tokens = line.split()
-        if not tokens or tokens[0][0].lower() != "x":
-            continue
-        for position, token in enumerate(tokens[1:], 1):
-            if token.lower() == model:
-                found.append((tokens, [net.lower() for net in tokens[1:position]]))
-                break
+    for line in library.subcircuits[name].lines:
+        if line.name.startswith("x"):
+            nets, kind = netlist.nodes_and_model(line)
+            if kind == model:
+                found.append((line.tokens, nets))
     return found
