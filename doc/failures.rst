@@ -94,4 +94,7 @@ Each entry is a failure met while building the pump, with its cause and the fix 
    * - The stage-3 driver's block bench misses its hold check at ff_hot in the slow range.
      - At the plate edge from phase A to phase B plate1 pulls n1, the standing half's rail and body, down by 1.27 V. The half comes in with a weak off state, its low node is left 1.01 V above n1, and both pull-down NMOS conduct, so g3 dips 0.136 V below n3 for about 1 ns. With the stack's lower gate tied to n1, or the body on vss, the dip is gone in two copies of the deck that are not in the tree.
      - None yet. A body on vss puts 3 vdd across a pair (V2) and a body on vdd stalled the start (B4). The miss stands in ``stage3_latch_bench`` in the pending list.
+   * - Mapping the control logic's flops to the kit's other reset flops left ``stopped_stress_lv`` at 1.416 V at ff_hot.
+     - sg13g2_dfrbp_1 and sg13g2_dfrbpq_2 share the master latch of sg13g2_dfrbpq_1, whose P stack node goes below vss as the reset releases. With sg13g2_dfrbpq_2 ``running_stress_lv`` at ss_cold fell from 1.385 to 1.359 V and was then set by plate buffer 1's gate_n0.
+     - None. sg13g2_dfrbpq_1 stays, and both rows stand out of reach with their records in ``doc/attempts/`` (K1 in the design review).
 
