@@ -54,7 +54,7 @@ TopMetal2 is not drawn, so its wide-line rule is reported as not drawn. The isol
 
 ## Results
 
-Every figure in the table comes from the `signoff run signoff/kohva.toml` inside one `.ci/run` on a clean clone of commit 0daa365 on 2026-12-25 (its design is that of the tree; later commits add the attempt records and docs). The `.ci/run` on a clean clone of 8fa1132, with the attempt records, wrote an identical `values.csv`, ended green with the same verdicts and took 2863 s. `pump_core` is simulated from its extracted layout with wire capacitance, and the generator, the logic and the bench's kit inverters from their schematics (signoff marks such a run "on the schematic", because not every cell is drawn). Each cell is the figure at that corner at the supply the row names. A mismatch row shows its worst sample at tt. A row with fewer corners gives its reason in `signoff/kohva.toml`.
+Every figure in the table comes from the `signoff run signoff/kohva.toml` inside one `.ci/run` on a clean clone of commit 0daa365 on 2026-12-25 (its design is that of the tree; later commits add the attempt records and docs). The `.ci/run` on a clean clone of 8fa1132, with the attempt records, wrote an identical `values.csv`, ended green with the same verdicts and took 2863 s. So did the one on ec0292c, after the model's netlist reading moved onto `measure.netlist`, in 2797 s, with the same table and datasheet tables. `pump_core` is simulated from its extracted layout with wire capacitance, and the generator, the logic and the bench's kit inverters from their schematics (signoff marks such a run "on the schematic", because not every cell is drawn). Each cell is the figure at that corner at the supply the row names. A mismatch row shows its worst sample at tt. A row with fewer corners gives its reason in `signoff/kohva.toml`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench, conditions |
 |---|---|---|---|---|---|
