@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import MeasureError, netlist, raw, reverse, stress, switches
+from measure import MeasureError, junctions, netlist, raw, reverse, stress, switches, turnoff
 from measure.efficiency import efficiency_pct
 from measure.startup import startup
 from measure.waveform import mean
@@ -16,6 +16,12 @@ PLATE_LINES = ("plate_a", "plate_b")
 SETTLE_AFTER_STOP = 200e-9
 DEFAULT_NETLISTS = ("spice/pump_core.spice", "spice/kohva.spice")
 DEFAULT_TOPS = ("xdut=kohva_analog",)
+# The schematic netlists name the cells of the core, so the latch junctions and the transfer switches are read from
+# them, while the extracted core keeps the nets of the core's top level under the same names.
+DEFAULT_CELLS = ("spice/pump_core.spice", "build/netlist/*.spice")
+TRANSFER_CELLS = ("transfer_chain",)
+PLATE_CELLS = ("plate_buffer",)
+PLATE_PORT = "plate"
 
 
 def figure(name, value):
@@ -57,6 +63,8 @@ def fast(arguments):
     efficiency = efficiency_pct(time, plot.vector("vout"), plot.vector("i_out"), plot.vector("vdd"), plot.vector("i_supply"))
     shares = {switch: reverse.reverse_pct(time, plot.vector(f"fwd_{switch}"), switch.upper()) for switch in TRANSFER_SWITCHES}
     _, worst_share = reverse.worst(shares)
+    library = schematic_library(arguments, run_folder(arguments))
+    margins, biases, gate_biases = turn_off_and_junctions(plot, library)
 
     figure("efficiency_pct", efficiency)
     # LOSS TABLE
@@ -85,6 +93,80 @@ def fast(arguments):
     for switch, share in shares.items():
         figure(f"reverse_{switch}_pct", share)
     figure("reverse_pct", worst_share)
+    report_turn_off(margins)
+    report_junctions(biases, gate_biases)
+
+
+# TURN-OFF AND JUNCTIONS
+
+def schematic_library(arguments, folder):
+    """The schematic cells with the deck's top level."""
+    files = []
+    for pattern in arguments.cells or DEFAULT_CELLS:
+        found = sorted(Path().glob(pattern)) if any(mark in pattern for mark in "*?[") else [Path(pattern)]
+        if not found:
+            raise MeasureError(f"no schematic netlist matches {pattern}")
+        files.extend(found)
+    return netlist.read(files, deck_file(arguments, folder))
+
+
+def voltages(plot):
+    zeros = np.zeros(plot.points)
+    return lambda net: zeros if net == "0" else plot.vector(net)
+
+
+def transfer_switches(library, voltage):
+    """Vsg of each transfer switch, from the PMOS of the transfer chain's instances and the PMOS on the deck's top
+    level (a block bench's switch), and the voltage of each plate, from the plate buffers' outputs."""
+    devices = []
+    for instance, cell, nets in junctions.cell_instances(library, TRANSFER_CELLS):
+        devices.extend(netlist.flatten(library, [(instance, cell)], {instance: list(nets.values())}))
+    for line in library.top:
+        if line.name.startswith("x"):
+            nodes, model = netlist.nodes_and_model(line)
+            if model in netlist.MOS_MODELS:
+                devices.append(netlist.Device(line.name, model, dict(zip("dgsb", ["0" if node in netlist.GROUND else node
+                                                                                  for node in nodes])), line.source))
+    vsg = {}
+    for device in devices:
+        if device.model.endswith("pmos"):
+            name = device.name.rsplit(".", 1)[-1].removeprefix("x").upper()
+            terminals = device.terminals
+            vsg[name] = turnoff.source_gate(voltage(terminals["d"]), voltage(terminals["s"]), voltage(terminals["g"]))
+    if not vsg:
+        raise MeasureError(f"the deck holds no transfer switch: no {', '.join(TRANSFER_CELLS)} and no PMOS on its top level")
+    plates = {nets[PLATE_PORT]: voltage(nets[PLATE_PORT]) for _, _, nets in junctions.cell_instances(library, PLATE_CELLS)}
+    if not plates:
+        raise MeasureError(f"the deck holds no {', '.join(PLATE_CELLS)} to take the plates from")
+    return vsg, plates
+
+
+def turn_off_and_junctions(plot, library):
+    time, voltage = plot.time(), voltages(plot)
+    vsg, plates = transfer_switches(library, voltage)
+    margins = turnoff.off_margins(time, vsg, plates)
+    latch = junctions.junctions(library, junctions.LATCH_CELLS, junctions.LATCH_PORTS)
+    gates = junctions.junctions(library, junctions.GATE_CELLS, junctions.GATE_PORTS)
+    return margins, junctions.forward_bias(latch, voltage, time), junctions.forward_bias(gates, voltage, time)
+
+
+def report_turn_off(margins):
+    worst = turnoff.worst(margins)
+    figure("switch_off_margin_ns", worst.seconds * 1e9)
+    for switch in dict.fromkeys(margin.switch for margin in margins):
+        own = turnoff.worst([margin for margin in margins if margin.switch == switch])
+        figure(f"switch_off_margin_{switch.lower()}_ns", own.seconds * 1e9)
+    print(f"# switch_off_margin_ns: {worst.describe()}")
+
+
+def report_junctions(biases, gate_biases=()):
+    worst = junctions.worst(biases)
+    figure("junction_forward_v", worst.volts)
+    print(f"# junction_forward_v: {worst.describe()}")
+    if gate_biases:
+        worst_gate = junctions.worst(gate_biases)
+        figure("gate_junction_forward_v", worst_gate.volts)
+        print(f"# gate_junction_forward_v: {worst_gate.describe()}")
 
 
 def startup_bench(arguments):
@@ -159,7 +241,16 @@ def slow(arguments):
     report_stress(stress.terminal_stress(devices, plot))
 
 
-BENCHES = {"fast": fast, "startup": startup_bench, "slow": slow}
+def turnoff_bench(arguments):
+    """M3's turn-off against the plate edges in benches/blocks/turnoff.sp."""
+    folder = run_folder(arguments)
+    plot = raw.load(folder / "turnoff.raw")
+    library = schematic_library(arguments, folder)
+    vsg, plates = transfer_switches(library, voltages(plot))
+    report_turn_off(turnoff.off_margins(plot.time(), vsg, plates))
+
+
+BENCHES = {"fast": fast, "startup": startup_bench, "slow": slow, "turnoff": turnoff_bench}
 
 
 def main(argv=None):
@@ -171,7 +262,10 @@ def main(argv=None):
                         help=f"SPICE file with subcircuits, repeated (fast and slow, default $SIGNOFF_NETLIST {netlists})")
     parser.add_argument("--top", action="append",
                         help=f"INSTANCE=SUBCIRCUIT on the deck's top level, repeated (slow, default {tops}; startup, default xdut=kohva)")
-    parser.add_argument("--deck", help="deck with the top instances (slow and a startup with a stop, default $SIGNOFF_DIR/run.sp)")
+    parser.add_argument("--deck", help="deck with the top instances (fast, slow and a startup with a stop, default $SIGNOFF_DIR/run.sp)")
+    cells = " ".join(DEFAULT_CELLS)
+    parser.add_argument("--cells", action="append",
+                        help=f"schematic netlist of the cells, a pattern, repeated (fast and turnoff, default {cells})")
     parser.add_argument("--switches", default="build/switches.inc",
                         help="finger lists of the transfer switches that the deck included (fast)")
     arguments = parser.parse_args(argv)

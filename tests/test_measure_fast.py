@@ -50,15 +50,56 @@ def forward_current(share_pct):
     return [(0, 0), (2, 0), (3, 1e-3), (21, 1e-3), (22.5, -overshoot), (24, 0)]
 
 
+# TURN-OFF AND JUNCTIONS
+# Constant stage levels and gate waveforms, in ns and V, for the case core of tests/cases/turnoff_core.spice. Plates 1
+# and 3 fall at 23 ns and rise at 48 ns, plate 2 the other way, each edge 1 ns long, so each passes 10 % of its swing
+# 0.1 ns in. Each switch's Vsg falls below 0.3 V 0.85 ns into its gate's 1 ns rise: M2 and M4 at 20.85 ns, M1 at
+# 45.85 ns and M3, late, at 47.35 ns, 0.75 ns before the plate edge at 48.1 ns.
+CORE_NODE = "xdut.xcore."
+STAGES = {"vdd": 1.2, CORE_NODE + "n1": 2.0, CORE_NODE + "n2": 3.0, CORE_NODE + "n3": 3.5, "vout": 4.0}
+PLATE_HIGH_IN_A = [(0, 1.2), (23, 1.2), (24, 0), (48, 0), (49, 1.2), (50, 1.2)]
+PLATE_LOW_IN_A = [(0, 0), (23, 0), (24, 1.2), (48, 1.2), (49, 0), (50, 0)]
+GATES = {
+    "g1": [(0, 2), (27, 2), (28, 0), (45, 0), (46, 2), (50, 2)],
+    "g2": [(0, 3), (2, 3), (3, 1), (20, 1), (21, 3), (50, 3)],
+    "g3": [(0, 3.5), (27, 3.5), (28, 1.5), (46.5, 1.5), (47.5, 3.5), (50, 3.5)],
+    "g4": [(0, 4), (2, 4), (3, 2), (20, 2), (21, 4), (50, 4)],
+}
+# Every latch node 0.5 V reverse biased, but pull_up3, kicked 0.7 V above n3 at 48.5 ns. Of the gate drains, g3 on
+# is 0.5 V below n1, its NMOS body.
+LATCH_NODES = {
+    "pull_up2": 2.5, "pull_up2_n": 2.5, "pull_down2": 0.5, "pull_down2_n": 0.5,
+    "pull_up3": [(0, 3.0), (48, 3.0), (48.5, 4.2), (49, 3.0), (50, 3.0)], "pull_up3_n": 3.0,
+    "pull_down3": 2.5, "pull_down3_n": 2.5, "g4_n": 3.5,
+}
+TURN_OFF_SHAPES = [PLATE_HIGH_IN_A, *GATES.values(), LATCH_NODES["pull_up3"]]
+TURN_OFF_FIGURES = {
+    "switch_off_margin_ns": 0.75, "switch_off_margin_m1_ns": 2.25, "switch_off_margin_m2_ns": 2.25,
+    "switch_off_margin_m3_ns": 0.75, "switch_off_margin_m4_ns": 2.25,
+    "junction_forward_v": 0.7, "gate_junction_forward_v": 0.5,
+}
+
+
+def turn_off_columns(time):
+    columns = {name if name in ("vdd", "vout") else f"v({name})": np.full(time.size, level)
+               for name, level in STAGES.items()}
+    for plate, shape in (("plate1", PLATE_HIGH_IN_A), ("plate2", PLATE_LOW_IN_A), ("plate3", PLATE_HIGH_IN_A)):
+        columns[f"v({CORE_NODE}{plate})"] = wave(time, shape)
+    for gate, shape in GATES.items():
+        columns[f"v({CORE_NODE}{gate})"] = wave(time, shape)
+    for node, level in LATCH_NODES.items():
+        columns[f"v({CORE_NODE}{node})"] = wave(time, level) if isinstance(level, list) else np.full(time.size, level)
+    return columns
+
+
 def fast_columns(shares):
     """Supply of 300 uA at 1.2 V on average, output of 50 uA at 4 V, the four forward currents, and the loss split:
     core 300 uA, generator 100 uA, pull-ups 30, 20 and 40 uA, and 10 uA drawn by each line."""
     currents = [forward_current(share) for share in shares]
-    time = grid(SUPPLY, LINE, *currents)
+    time = grid(SUPPLY, LINE, *currents, *TURN_OFF_SHAPES)
     columns = {
         "time": time,
-        "vout": np.full(time.size, 4.0),
-        "vdd": np.full(time.size, 1.2),
+        **turn_off_columns(time),
         "i_out": np.full(time.size, 50e-6),
         "i_supply": wave(time, SUPPLY),
     }
@@ -137,14 +178,17 @@ def test_no_forward_charge_fails(scale):
 # POST SCRIPT
 
 CORE = ROOT / "tests/cases/switch_core.spice"
+CELLS = ROOT / "tests/cases/turnoff_core.spice"
+DECK = ROOT / "tests/cases/turnoff_deck.cir"
 
 
 def switch_arguments(folder):
-    """The case core as the simulated netlist, with the finger include written from it."""
+    """The case core as the simulated netlist, with the finger include written from it, and the hierarchical case core
+    with the fast bench's top level for the turn-off and the junctions."""
     include = folder / "switches.inc"
     if not include.exists():
         switches.main([str(CORE), "-o", str(include)])
-    return ["--netlist", str(CORE), "--switches", str(include)]
+    return ["--netlist", str(CORE), "--switches", str(include), "--cells", str(CELLS), "--deck", str(DECK)]
 
 
 def run_post(folder):
@@ -178,7 +222,8 @@ def test_post_fast(tmp_path):
         "core_ua": 300, "pull_up1_ua": 30, "pull_up2_ua": 20, "pull_up3_ua": 40, "core_rest_ua": 210 - 1e3 * net / 50,
         "reverse_m1_pct": 1, "reverse_m2_pct": 3, "reverse_m3_pct": 7, "reverse_m4_pct": 0.5,
         "reverse_pct": 7,
-    }, rel=1e-5)
+        **TURN_OFF_FIGURES,
+    }, rel=1e-5, abs=1e-9)
 
 
 def test_mean_known_and_empty():
