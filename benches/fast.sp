@@ -112,8 +112,13 @@ alterparam cload = $&cload_measured
 let quarter = period / 4
 alterparam clock_delay = $&quarter
 reset
+* The gates and the shifter latch nodes are for the turn-off margin and the
+* latch junctions.
 save v(vout) v(vdd) i(vsupply) i(vsupply_generator) i(vsense) v(xdut.xcore.n1) v(xdut.xcore.n2) v(xdut.xcore.n3)
 + v(xdut.xcore.plate1) v(xdut.xcore.plate2) v(xdut.xcore.plate3)
++ v(xdut.xcore.g1) v(xdut.xcore.g2) v(xdut.xcore.g3) v(xdut.xcore.g4) v(xdut.xcore.g4_n)
++ v(xdut.xcore.pull_up2) v(xdut.xcore.pull_up2_n) v(xdut.xcore.pull_up3) v(xdut.xcore.pull_up3_n)
++ v(xdut.xcore.pull_down2) v(xdut.xcore.pull_down2_n) v(xdut.xcore.pull_down3) v(xdut.xcore.pull_down3_n)
 foreach line switch_a switch_a_n switch_b switch_b_n plate_a plate_b
   save i(v.xdut.v{$line})
 end
@@ -183,6 +188,11 @@ foreach line switch_a switch_a_n switch_b switch_b_n plate_a plate_b
 end
 write fast.raw v(vout) v(vdd) i_out i_supply i_core i_generator fwd_m1 fwd_m2 fwd_m3 fwd_m4 up1 up2 up3
 + line_switch_a line_switch_a_n line_switch_b line_switch_b_n line_plate_a line_plate_b
++ v(xdut.xcore.n1) v(xdut.xcore.n2) v(xdut.xcore.n3)
++ v(xdut.xcore.plate1) v(xdut.xcore.plate2) v(xdut.xcore.plate3)
++ v(xdut.xcore.g1) v(xdut.xcore.g2) v(xdut.xcore.g3) v(xdut.xcore.g4) v(xdut.xcore.g4_n)
++ v(xdut.xcore.pull_up2) v(xdut.xcore.pull_up2_n) v(xdut.xcore.pull_up3) v(xdut.xcore.pull_up3_n)
++ v(xdut.xcore.pull_down2) v(xdut.xcore.pull_down2_n) v(xdut.xcore.pull_down3) v(xdut.xcore.pull_down3_n)
 
 * FIGURES
 let first_end = window_start + period
