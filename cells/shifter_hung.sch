@@ -18,10 +18,10 @@ C {lab_pin.sym} 320 -70 0 0 {name=l7 lab=out_n}
 C {lab_pin.sym} 320 -100 0 0 {name=l8 lab=rail}
 T {wider, so the latch powers up with out_n high, the off state} 360 -140 0 0 0.2 0.2 {}
 T {KICK STACKS} 0 40 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} 0 150 0 0 {name=C1 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 150 0 0 {name=C1 model=cap_cmim w=34u l=34u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 120 0 0 {name=l9 lab=out_p}
 C {lab_pin.sym} 0 180 0 0 {name=l10 lab=mid_p}
-C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=C2 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 300 0 0 {name=C2 model=cap_cmim w=34u l=34u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 270 0 0 {name=l11 lab=mid_p}
 C {lab_pin.sym} 0 330 0 0 {name=l12 lab=kick_p}
 C {sg13g2_pr/cap_cmim.sym} 300 150 0 0 {name=C3 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
@@ -30,7 +30,9 @@ C {lab_pin.sym} 300 180 0 0 {name=l14 lab=mid_n}
 C {sg13g2_pr/cap_cmim.sym} 300 300 0 0 {name=C4 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 270 0 0 {name=l15 lab=mid_n}
 C {lab_pin.sym} 300 330 0 0 {name=l16 lab=kick_n}
-T {0.6 pF each, 0.3 pF in series against about 35 fF on out_p} 340 200 0 0 0.2 0.2 {}
+T {1.7 pF each, 0.87 pF in series against about 60 fF of wiring and gates on out_p. At ss_cold the
+pull-up runs below threshold, so each 30 mV of kick nearly triples its current.} 40 200 0 0 0.2 0.2 {}
+T {0.6 pF each on out_n, which only helps the flip} 340 240 0 0 0.2 0.2 {}
 T {The rail sits up to four vdd above the kick, so every coupling capacitor is a stack of two.} 0 380 0 0 0.2 0.2 {}
 T {WIRE LOADS} 600 -260 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cpara.sym} 600 -100 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
