@@ -112,6 +112,17 @@ xstand3 switch_b switch_b_n pull_down3 pull_down3_n n1 n1 0 shifter_standing
 xgate3 pull_up3 pull_down3 g3 n3 n1 n1 0 gate_control_iso
 xm3 n3 g3 n2 n3 sg13_hv_pmos w=24u l=0.45u ng=4
 
+* DRAWN WIRING ON M3'S PATH
+* The cells carry only their schematic estimates, so the wiring that the drawn
+* core's extraction adds on these nets is put back here, rounded. Without it
+* the hung latch node is kicked 0.1 V deeper and M3 turns off about 1 ns early.
+cwire_pull_up3 pull_up3 0 20f
+cwire_pull_up3_g pull_up3 g3 5f
+cwire_pull_up3_n pull_up3_n 0 40f
+cwire_pull_down3 pull_down3 0 30f
+cwire_pull_down3_line pull_down3 switch_b 15f
+cwire_g3 g3 n3 5f
+
 * STATE IN THE MIDDLE OF PHASE B
 * The fast range's levels from state_fast.inc, in units of vdd, for the latch
 * nodes, the gates and the kick stack midpoints, which have no DC path.
