@@ -5,18 +5,18 @@ V {}
 S {}
 E {}
 T {LATCH} 0 -260 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -100 0 0 {name=M1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -100 0 0 {name=M1 l=0.45u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -100 0 0 {name=l1 lab=out_n}
 C {lab_pin.sym} 20 -130 0 0 {name=l2 lab=rail}
 C {lab_pin.sym} 20 -70 0 0 {name=l3 lab=out_p}
 C {lab_pin.sym} 20 -100 0 0 {name=l4 lab=rail}
-T {small, the kick does the work} 60 -140 0 0 0.2 0.2 {}
+T {lifts the 0.87 pF out_p stack with its rail as the rail grows at start-up} 60 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -100 0 0 {name=M2 l=0.45u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 -100 0 0 {name=l5 lab=out_p}
 C {lab_pin.sym} 320 -130 0 0 {name=l6 lab=rail}
 C {lab_pin.sym} 320 -70 0 0 {name=l7 lab=out_n}
 C {lab_pin.sym} 320 -100 0 0 {name=l8 lab=rail}
-T {wider, so the latch powers up with out_n high, the off state} 360 -140 0 0 0.2 0.2 {}
+T {out_n carries a third of out_p's stack, so it follows the rising rail first and the latch powers up with out_n high, the off state} 360 -140 0 0 0.2 0.2 {}
 T {KICK STACKS} 0 40 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 0 150 0 0 {name=C1 model=cap_cmim w=34u l=34u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 120 0 0 {name=l9 lab=out_p}
