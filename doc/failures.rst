@@ -97,4 +97,6 @@ Each entry is a failure met while building the pump, with its cause and the fix 
    * - Mapping the control logic's flops to the kit's other reset flops left ``stopped_stress_lv`` at 1.416 V at ff_hot.
      - sg13g2_dfrbp_1 and sg13g2_dfrbpq_2 share the master latch of sg13g2_dfrbpq_1, whose P stack node goes below vss as the reset releases. With sg13g2_dfrbpq_2 ``running_stress_lv`` at ss_cold fell from 1.385 to 1.359 V and was then set by plate buffer 1's gate_n0.
      - None. sg13g2_dfrbpq_1 stays, and both rows stand out of reach with their records in ``doc/attempts/`` (K1 in the design review).
-
+   * - A clk high or low time a little longer than the dead gap gave a runt switch pulse (0.55 V at tt with clk high for 5.5 ns, 0.60 V at ss_cold with 8 ns) and a plate edge 0.45 ns after it, and so did ``run`` rising just before a phase would start (0.64 V, plate edge 0.38 ns later).
+     - A switch phase lasted only as long as the clk half that requested it, and the hold capacitor charged only while the request lasted, so a short phase also cut the hold delay short.
+     - A switch phase that has started stays on for its minimum width, a timer on the hold delay's legs that outlasts the dead gap at every corner and in both ranges, while ``run`` falling still ends it at once. The hold capacitor is then always full. The runt cases of ``benches/blocks/nonoverlap.sp`` (``runt_case``) and the project rows ``runt_*`` cover it.

@@ -11,14 +11,22 @@ Kohva nonoverlap generator, switch and plate phase timing
 * middle of phase A of cycle 10, as an asynchronous enable would, and raises it again just
 * after the clk rising edge of cycle 14. range_test=1 runs the 1 MHz clock and moves
 * long_dead just after the clk rising edges of cycles 2 (to low) and 4 (back to high).
+* runt_case sweeps one input over runt_count cycles from cycle 2, a runt_step longer in
+* each: 1 shortens clk high to clk_short, 2 shortens clk low to clk_short, and 3 drops
+* run just after each clk rising edge and raises it again run_lead before clk falls.
 .param vdd=1.2
 .param slow_range=0
 .param stop_test=0
 .param range_test=0
+.param runt_case=0
+.param clk_short=7n
+.param run_lead=1n
+.param runt_step=0.3n
+.param runt_count=20
 .param slow_clock={max(slow_range, range_test)}
 .param period={slow_clock ? 1000n : 50n}
-.param cycles={stop_test ? 18 : 6}
-.param measure_cycle={stop_test ? 16 : 4}
+.param cycles={stop_test ? 18 : runt_case ? runt_count + 4 : 6}
+.param measure_cycle={stop_test ? 16 : runt_case ? runt_count + 2 : 4}
 .param step={slow_clock ? 200p : 25p}
 .param edge=0.2n
 .param run_delay=0.4n
@@ -35,12 +43,30 @@ Vvdd_bench vdd_bench 0 {vdd}
 * INPUTS THROUGH KIT INVERTERS
 * Each source is the complement of its input, so clk rises at every whole period and
 * run and long_dead move one inverter delay after their source edges.
+* In a runt sweep, high_time gives each cycle's clk high time and run_gap the time
+* for which run is low in it.
+.if (runt_case == 0)
 Vclk clk_source 0 pulse({vdd} 0 {period} {edge} {edge} {period/2-edge} {period})
-Xclk_buffer clk clk_source vdd_bench 0 sg13g2_inv_1
-
 Vrun run_source 0 pwl(0 {vdd} {period+run_delay} {vdd} {period+run_delay+edge} 0
 + {stop_time} 0 {stop_time+edge} {vdd*stop_test}
 + {restart_time} {vdd*stop_test} {restart_time+edge} 0)
+.else
+.param high_sign={runt_case == 1 ? 1 : (runt_case == 2 ? -1 : 0)}
+.param run_sweep={runt_case == 3 ? 1 : 0}
+.func sweep_index() {floor(time/period) - 2}
+.func in_sweep() {(sweep_index() >= 0) * (sweep_index() < runt_count)}
+.func swept() {clk_short + sweep_index()*runt_step}
+.func high_time() {period/2 + in_sweep()*high_sign*(swept() - period/2)}
+.func cycle_time() {time - floor(time/period)*period}
+.func ramp(x) {min(max(x/edge + 0.5, 0), 1)}
+Bclk clk_source 0 V = (time < period) ? vdd : (vdd - vdd*ramp(cycle_time() - edge/2)*ramp(high_time() + edge/2 - cycle_time()))
+.func run_gap() {in_sweep()*run_sweep*(period/2 - run_lead - sweep_index()*runt_step - run_delay)}
+.func run_start() {1 - ramp(cycle_time() - run_delay - edge/2)}
+.func run_stop() {(run_gap() > 0)*ramp(cycle_time() - run_delay)*ramp(run_delay + run_gap() - cycle_time())}
+.func run_low() {(time < period) + (time >= period)*(time < 2*period)*run_start() + (time >= 2*period)*run_stop()}
+Brun run_source 0 V = vdd*run_low()
+.endif
+Xclk_buffer clk clk_source vdd_bench 0 sg13g2_inv_1
 Xrun_buffer run run_source vdd_bench 0 sg13g2_inv_1
 
 Vlong_dead long_dead_source 0 pwl(0 {vdd*(1-slow_clock)}
@@ -67,6 +93,8 @@ Cplate_b plate_b 0 {c_plate_b}
 .csparam measure_cycle={measure_cycle}
 .csparam step={step}
 .csparam stop_test={stop_test}
+.csparam runt_case={runt_case}
+.csparam runt_count={runt_count}
 .csparam stop_time={stop_time}
 .csparam restart_time={restart_time}
 .csparam load_cap={4*c_line+c_plate_a+c_plate_b}
@@ -145,9 +173,9 @@ let own_pf = own_supply_ua * 1e-6 * period / supply * 1e12
 print supply_ua load_ua own_supply_ua own_pf
 
 * EVERY PHASE AND GAP
-* Whole phases only: the stopped cycles 10 to 13 are left out. In each gap the lead
-* runs from the switch phase falling to the first plate edge, the lag from the last
-* plate edge to the next switch phase rising. The skew is the time by which the falling
+* Whole phases only: the stopped cycles 10 to 13 and the cycles of a runt sweep are
+* left out. In each gap the lead runs from the switch phase falling to the first plate
+* edge, the lag from the last plate edge to the next switch phase rising. The skew is the time by which the falling
 * plate line crosses mid-rail after the rising one, negative when it leads.
 let phase_min = period
 let gap_min = period
@@ -156,7 +184,7 @@ let lag_min = period
 let skew_max = -period
 let k = 1
 while k < cycles
-  if (stop_test = 0) | (k < 10) | (k > 13)
+  if ((stop_test = 0) | (k < 10) | (k > 13)) & ((runt_case = 0) | (k > runt_count + 1))
     let t_start = k * period
     meas tran up_a when v(switch_a)=$&middle rise=1 td=$&t_start
     meas tran down_a when v(switch_a)=$&middle fall=1 td=$&up_a
@@ -191,6 +219,60 @@ let min_plate_lead_ns = lead_min * 1e9
 let min_plate_lag_ns = lag_min * 1e9
 let max_plate_skew_ps = skew_max * 1e12
 print min_phase_ns min_gap_ns min_plate_lead_ns min_plate_lag_ns max_plate_skew_ps
+
+* RUNT PHASES
+* Every pulse of a switch or plate line that ends while run is high, found by its
+* crossings of the 10 % level. A pulse is its time above mid-rail, and zero if it never
+* reaches mid-rail. It ends at its mid-rail fall, or at its 10 % fall if it never
+* reaches mid-rail. The lead runs from each counted end of a switch pulse to the next
+* mid-rail crossing of either plate line.
+let shortest_switch = period
+let shortest_plate = period
+let shortest_lead = period
+meas tran plate_a_last when v(plate_a)=$&middle cross=LAST
+meas tran plate_b_last when v(plate_b)=$&middle cross=LAST
+let plate_last = max(plate_a_last, plate_b_last)
+let line_index = 0
+foreach line switch_a switch_b plate_a plate_b
+  let above = v($line) gt low
+  let count = length(above)
+  let change = above[1,count-1] - above[0,count-2]
+  let pulses = floor(mean(change gt 0) * (count - 1) + 0.5)
+  let ends = floor(mean(change lt 0) * (count - 1) + 0.5)
+  let k = 1
+  while k <= ends
+    meas tran pulse_start when v($line)=$&low rise=$&k
+    meas tran pulse_end when v($line)=$&low fall=1 td=$&pulse_start
+    meas tran pulse_top max v($line) from=$&pulse_start to=$&pulse_end
+    let width = 0
+    let off = pulse_end
+    if pulse_top > middle
+      meas tran mid_up when v($line)=$&middle rise=1 td=$&pulse_start
+      meas tran mid_down when v($line)=$&middle fall=1 td=$&mid_up
+      let width = mid_down - mid_up
+      let off = mid_down
+    end
+    meas tran run_at_end find v(run) at=$&off
+    if run_at_end > middle
+      if line_index > 1
+        let shortest_plate = min(shortest_plate, width)
+      else
+        let shortest_switch = min(shortest_switch, width)
+        if off < plate_last
+          meas tran next_a when v(plate_a)=$&middle cross=1 td=$&off
+          meas tran next_b when v(plate_b)=$&middle cross=1 td=$&off
+          let shortest_lead = min(shortest_lead, min(next_a, next_b) - off)
+        end
+      end
+    end
+    let k = k + 1
+  end
+  let line_index = line_index + 1
+end
+let shortest_switch_ns = shortest_switch * 1e9
+let shortest_plate_ns = shortest_plate * 1e9
+let shortest_lead_ns = shortest_lead * 1e9
+print shortest_switch_ns shortest_plate_ns shortest_lead_ns
 
 * STOP AND RESTART
 if stop_test = 1

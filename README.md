@@ -21,7 +21,7 @@ The whole pump runs on transistors at every corner. The pump core (transfer chai
           plate1    plate2    plate3
 ```
 
-Phase A (`switch_a`, M2 and M4 on) has `plate1` and `plate3` high. Phase B (`switch_b`, M1 and M3 on) has `plate2` high. `plate_a` and `plate_b` toggle in the middle of the dead gap between the two.
+Phase A (`switch_a`, M2 and M4 on) has `plate1` and `plate3` high. Phase B (`switch_b`, M1 and M3 on) has `plate2` high. `plate_a` and `plate_b` toggle in the middle of the dead gap between the two. A switch phase that has started stays on for its minimum width, which outlasts the dead gap (6.7 ns at tt and 7.9 ns at ss_cold in the fast range, 27.5 ns at ss_cold in the slow range), whatever `clk` does. `run` falling still ends it at once.
 
 | Block | Cell | Source |
 |---|---|---|
@@ -231,7 +231,7 @@ The figures come from the same `.ci/run` of commit 0daa365 (the die, cells and e
 |---|---|---|---|
 | vdd | supply | 1.08 to 1.32 V | core supply and pump input |
 | vss | ground | 0 V | substrate and ground |
-| clk | input | vdd | pump clock, 20 MHz in the fast range, 1 MHz in the slow range |
+| clk | input | vdd | pump clock, 20 MHz in the fast range, 1 MHz in the slow range. Each high and each low time at least 10 ns in the fast range and 30 ns in the slow range. The generator needs 8.1 ns in the fast range at ss_cold (5.8 ns at tt) and 25.9 ns in the slow range at ss_cold, and a shorter time can move the plates for less than a dead gap. |
 | en | input | vdd | enable, asynchronous. Low stops the pump at once and clears the logic. The pump starts two clock cycles after it rises. |
 | range_slow | input | vdd | 0 selects the fast range (all 8 segments, 5 ns gap), 1 the slow range (one segment, 20 ns gap). Slow the clock to 1 MHz before raising it. To return, lower it and wait three clock cycles before raising the clock to 20 MHz, because the 20 ns gap leaves no switch phase in a 25 ns half period. |
 | vout | output | up to 4 vdd | pumped rail |
