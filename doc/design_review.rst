@@ -116,7 +116,7 @@ Found while building
    * - B3
      - At ss_cold in the fast range M2's gate reaches n2 2.28 ns after ``switch_a`` falls, against 1.5 ns in the plan's timing. The hung latch pulls the pull-up gate only one kick (about 1.05 V) below n2, close to the HV threshold, and the plate edge starts 1.75 ns after the fall, so M2 is still on at its start.
      - serious
-     - The fast-range plate edge moved to the middle of the gap, and the shifter bench takes its plate edge from the generator and buffer at each corner. M2 now turns off 3.06 ns after the fall at ss_cold, before the plate moves.
+     - The fast-range plate edge moved to the middle of the gap, and the shifter bench takes its plate edge from the generator and buffer at each corner. In ``benches/blocks/shifter.sp`` M2 then turned off 3.06 ns after the fall at ss_cold, before the plate moved. That bench drives the stage nodes from ideal sources and carries only the schematic's wire estimates. On the extracted core at ss_cold M2 and M3 were still on when the plates moved, so this fix did not hold. T1 below replaces it.
      - ``benches/blocks/shifter.sp`` at ss_cold (``shifter_pass = 1``), and ``reverse_charge`` at ss_cold in ``signoff run``
    * - B4
      - At every plate edge the hung latch's high node rises up to 0.77 V above its rail, and the standing latch's low node falls up to 0.83 V below its rail, so their drain junctions conduct for a moment. XM2 of ``shifter_hung`` is too small to follow the rail against 0.3 pF of kick stack.
@@ -227,7 +227,7 @@ Standing M2's half-latch on the substrate changes the plan, whose table had put 
      - The standing half of M3 keeps its body on n1, its rail, so its low node still falls a vdd below its body at each plate1 rise. Its junction charge in the stand-in is at most 4.5 fC a cycle (ff, 1.32 V, fast range), against 28 fC for M2 as it was.
      - minor
      - None. A body on vss would put 3 vdd across a pair, and on vdd the start at ss_cold settled at 3.16 V. It stays in ``latch_junctions``.
-     - ``stand_below_v`` of ``benches/blocks/shifter.sp`` for stage 2 only. Stage 3 has no block bench (``stage3_latch_bench`` in the pending list)
+     - ``stand_below_v`` of ``benches/blocks/shifter.sp`` and ``benches/blocks/shifter3.sp``, and ``latch_junction`` in ``signoff run`` (T4)
    * - V3
      - With the rail a vdd above the body, the body effect might keep the latch from holding or flipping at ss_cold and 1.08 V.
      - none
@@ -313,6 +313,46 @@ The model, the logic's benches and flow follow the plan, so they had no review o
      - minor
      - None. Mapped to sg13g2_dfrbp_1 the rows read 1.416 and 1.406 V, mapped to sg13g2_dfrbpq_2 1.416 and 1.359 V (the latter then set by plate buffer 1's gate_n0), so sg13g2_dfrbpq_1 stays. Both rows stand out of reach in the pending list with their attempts.
      - ``stopped_stress_lv`` and ``running_stress_lv`` in ``signoff run``, by ``signoff sim`` of the restart case at ss_cold and ff_hot on this tree with each mapping
+
+The turn-off on the drawn core
+------------------------------
+
+A reading of the tree and its waveforms found that the four-phase clocking did not hold on the extracted core at ss_cold, and three faults that share its cause or its timing (T1 to T4). T5 was met while fixing T1. Unless a row says otherwise, a figure is from ``signoff sim`` of one bench on this tree, with ``pump_core`` extracted and the generator schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 8 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - In the fast bench at ss_cold, after ``switch_b`` falls ``g3`` rose at 0.18 V/ns and ``g2`` at 0.28 V/ns. ``plate1`` passed 10 % of its swing 4.15 ns after the line fell, with M3's source-gate voltage still 1.1 V and M2's 0.85 V. M3 passed 2.10 % of its charge back, M2 0.81 %. The hung latch kicked the pull-up's gate only 0.85 V below its rail, so the pull-up ran below threshold. B3 had claimed the opposite from a block bench.
+     - serious
+     - Below threshold the pull-up's current grows about threefold for every 30 mV of kick, while a wider pull-up takes kick away with its gate. Doubling the pull-up alone left ``g3`` at 0.2 V/ns. So the kick is deepened. The out_p stack of ``shifter_hung`` is two 34 um MIMs (0.87 pF in series, against 0.3 pF), which kick the pull-up's gate 0.95 vdd below its rail, and the pull-up of ``gate_control_iso`` is 14 um (10 um before). The deeper stack draws little more charge from the line, because the line sees it in series with the node. The plate edge still follows the generator's fixed delay (the pending item ``plate_edge_tracking``). A quarter-scale replica of the turn-off path in the generator, set against the old core, held the plates 15.4 ns after the line at ss_cold and cost 2.1 points of efficiency at ff_hot, so it is not in the tree.
+     - the project rows ``switch_off_margin`` at every corner (1.51, 2.03 and 2.09 ns at ss_cold, tt and ff_hot) and ``switch_off_mismatch`` (30 samples at ss_cold, worst 1.525 ns), and ``reverse_charge`` (at most 0.06 %)
+   * - T2
+     - No row measured the turn-off on the core. ``dead_gap_mismatch``, ``plate_lead_mismatch``, ``plate_lag_mismatch`` and ``model_dead_gap`` measure the generator's outputs into capacitors, so T1 passed every row.
+     - serious
+     - The fast bench prints ``switch_off_margin_ns`` (``measure/turnoff.py``), the shortest time from a transfer switch's source-gate voltage falling below 0.3 V to the next plate passing 10 % of its swing. ``benches/blocks/turnoff.sp`` runs the generator, M3's turn-off path and the plate buffers for the 30 mismatch samples at ss_cold. Without the drawn wiring on M3's path it read about 1.3 ns more than the whole pump, so the bench puts that wiring back from the extraction. It then reads 1.64 ns at ss_cold against 1.78 ns for M3 in the fast bench.
+     - ``switch_off_margin`` and ``switch_off_mismatch``, and ``tests/test_measure_turnoff.py``
+   * - T3
+     - In the generator's block bench at tt, ``clk`` high for 5.5 ns gave a 0.55 V ``switch_a`` pulse and a plate edge 0.45 ns later. At ss_cold ``clk`` high for 8 ns gave a 0.60 V pulse and a plate edge 0.53 ns after the line fell. ``run`` rising 0.3 ns before a phase started gave a 0.64 V pulse and a plate edge 0.38 ns later.
+     - serious
+     - A switch phase that has started stays on for its minimum width (6.7 ns at tt, 7.9 ns at ss_cold in the fast range, 27.5 ns at ss_cold in the slow range), whatever ``clk`` does, and ``run`` falling still ends it at once. The hold capacitor is then always full. The pin table gives ``clk`` a minimum high and low time of 10 ns in the fast range and 30 ns in the slow range.
+     - the project rows ``runt_*`` (``benches/blocks/nonoverlap.sp`` with ``runt_case`` 1 to 3) at every corner
+   * - T4
+     - On the extracted core the stage-3 standing node falls 0.99, 1.07 and 1.13 V below its body ``n1`` at every rise of ``plate1`` (ss_cold, tt, ff_hot), and the hung nodes rise about 1.1 V above ``n2`` and ``n3`` at every plate edge that lowers them. The MOS models carry no parasitic bipolars, so the injection is never simulated.
+     - serious
+     - None. Each latch node is held by its kick capacitor to a ground-referenced switch line while its rail steps with its plate. A kick referenced to the stepping rail needs a line of three levels (the plate plus a vdd of switch phase), which no driver on the ground-referenced lines makes, and a holder strong enough to follow a 0.1 to 0.3 ns plate edge takes kick from the turn-off (T1). Six attempts are recorded in ``doc/attempts/``.
+     - the project row ``latch_junction``, out of reach in the pending list (0.99 to 1.23 V, at most 0.3 V)
+   * - T5
+     - With the deeper out_p stack of T1 the start at ss_cold crept to 2.84 V by 5.5 us and was still rising at 8 us, so no settled level could be fitted. In runs with the sizes edited in the extracted netlist, the same held with the pull-up back at 10 um, and not with the old stack.
+     - serious
+     - The 1 um latch PMOS that holds out_p at its rail could not lift 0.87 pF as the rail grows at start-up, so the pull-up stayed on in the wrong phase. It is 3 um. out_n's stack is a third of out_p's and its holder half as wide, so out_n still follows the rising rail first and the latch powers up in the off state. The turn-off margin at ss_cold rose from 1.34 to 1.51 ns with it.
+     - ``startup``, ``startup_latch_on`` and ``settled_latch_on`` at ss_cold in ``signoff run``
 
 Recorded runs
 -------------

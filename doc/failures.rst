@@ -93,10 +93,25 @@ Each entry is a failure met while building the pump, with its cause and the fix 
      - ``scripts/flow.sh`` gives the run a HOME and runtime folder of its own inside its output folder.
    * - The stage-3 driver's block bench misses its hold check at ff_hot in the slow range.
      - At the plate edge from phase A to phase B plate1 pulls n1, the standing half's rail and body, down by 1.27 V. The half comes in with a weak off state, its low node is left 1.01 V above n1, and both pull-down NMOS conduct, so g3 dips 0.136 V below n3 for about 1 ns. With the stack's lower gate tied to n1, or the body on vss, the dip is gone in two copies of the deck that are not in the tree.
-     - None yet. A body on vss puts 3 vdd across a pair (V2) and a body on vdd stalled the start (B4). The miss stands in ``stage3_latch_bench`` in the pending list.
+     - With the 0.87 pF out_p stack and the 3 um holder of T1 and T5 in the design review, the standing half holds: ``hold_ab_vdd`` is -0.053 at ff_hot in the slow range (at least -0.1), and ``shifter_pass = 1`` at the three corners.
    * - Mapping the control logic's flops to the kit's other reset flops left ``stopped_stress_lv`` at 1.416 V at ff_hot.
      - sg13g2_dfrbp_1 and sg13g2_dfrbpq_2 share the master latch of sg13g2_dfrbpq_1, whose P stack node goes below vss as the reset releases. With sg13g2_dfrbpq_2 ``running_stress_lv`` at ss_cold fell from 1.385 to 1.359 V and was then set by plate buffer 1's gate_n0.
      - None. sg13g2_dfrbpq_1 stays, and both rows stand out of reach with their records in ``doc/attempts/`` (K1 in the design review).
    * - A clk high or low time a little longer than the dead gap gave a runt switch pulse (0.55 V at tt with clk high for 5.5 ns, 0.60 V at ss_cold with 8 ns) and a plate edge 0.45 ns after it, and so did ``run`` rising just before a phase would start (0.64 V, plate edge 0.38 ns later).
      - A switch phase lasted only as long as the clk half that requested it, and the hold capacitor charged only while the request lasted, so a short phase also cut the hold delay short.
      - A switch phase that has started stays on for its minimum width, a timer on the hold delay's legs that outlasts the dead gap at every corner and in both ranges, while ``run`` falling still ends it at once. The hold capacitor is then always full. The runt cases of ``benches/blocks/nonoverlap.sp`` (``runt_case``) and the project rows ``runt_*`` cover it.
+   * - At ss_cold on the extracted core M2 and M3 were still on when the plates moved (T1 in the design review), although the stage-3 block bench turned M3 off in 2.5 ns.
+     - The hung latch kicked the pull-up's gate 0.85 V below its rail, so the pull-up ran below threshold, and the block bench lacked the drawn wiring on the latch nodes, which takes about 0.1 V of kick.
+     - The out_p stack is 0.87 pF and the pull-up 14 um. ``switch_off_margin`` holds the turn-off on the whole pump at every corner.
+   * - Doubling the gate control's pull-up to 20 um sped up ``g2`` but left ``g3`` at 0.2 V/ns at ss_cold.
+     - The wider gate took 35 mV of kick from the latch node, and below threshold that costs as much current as the width gives.
+     - The kick was deepened instead, with a 14 um pull-up.
+   * - Growing the out_n stack together with the out_p stack slowed the turn-off at ss_cold (margin 0.37 ns against 1.16 ns without it).
+     - Not traced further. The out_p holder's gate is out_n, so a slower out_n leaves the holder on against the kick for longer, which fits the figures.
+     - Only the out_p stack grew.
+   * - With the deeper out_p stack the start at ss_cold stalled near 2.8 V for 6 us (T5 in the design review).
+     - The 1 um holder could not lift the 0.87 pF stack as the rail grew, so the pull-up stayed on while its transfer switch should conduct.
+     - The holder is 3 um.
+   * - The turnoff block bench read about 1.3 ns more margin than the whole pump at ss_cold.
+     - The schematic cells carry only their wire estimates, about 5 fF on each latch node against 35 to 50 fF drawn.
+     - The bench puts the drawn wiring of M3's path back as capacitors, rounded from the extraction.
