@@ -1,9 +1,3 @@
-"""Forward bias of the drain junctions on the nodes of named cells, found from the schematic netlists.
-
-A PMOS drain sits in an n-well on the device's bulk net, so it conducts when the node rises above it: forward is
-v(node) - v(bulk). An NMOS drain sits in a p-well on its bulk, so forward is v(bulk) - v(node). The junctions of a
-port are those of every MOS device of the cell whose drain or source is on that port and whose bulk is another net.
-"""
 from dataclasses import dataclass
 
 import numpy as np

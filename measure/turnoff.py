@@ -1,17 +1,10 @@
-"""Turn-off margin of the transfer switches against the plate edges.
-
-A PMOS transfer switch counts as off once its source-gate voltage is below OFF_VSG, its source being the higher of
-its two channel terminals. A plate edge counts from the time at which the plate has moved PLATE_FRACTION of its swing
-from its level before the edge. The margin of a switch at an edge is that time less the last time before it at which
-the switch turned off; a switch still on at the edge has a negative margin, minus the time until it turns off (or
-until the record ends).
-"""
 from dataclasses import dataclass
 
 import numpy as np
 
 from measure import MeasureError
 
+# A switch is off once its source-gate voltage is below this, the source being the higher channel terminal.
 OFF_VSG = 0.3
 PLATE_FRACTION = 0.1
 # A plate edge is a move from one side of the middle of the plate's range to the other by more than this share of
