@@ -3,7 +3,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from measure import MeasureError
-from measure.netlist import GROUND, KIT_DEVICES, WIRE_LOADS, flatten, nodes_and_model
+from measure.netlist import GROUND, KIT_DEVICES, WIRE_LOADS, flatten, inner_net, nodes_and_model
 
 # Cells and the ports that are latch nodes or gate drains
 LATCH_CELLS = ("shifter_",)
@@ -67,17 +67,7 @@ def cell_instances(library, prefixes):
             # A subcircuit that the netlists do not define (a standard cell, a generator) holds no cell of these.
             if definition is None or model in stack:
                 continue
-            ports = dict(zip(definition.ports, nets))
-
-            def inner(local, ports=ports, name=name):
-                if local in GROUND:
-                    return "0"
-                if local in ports:
-                    return ports[local]
-                if local in library.globals:
-                    return local
-                return f"{name}.{local}"
-
+            inner = inner_net(library, name, dict(zip(definition.ports, nets)))
             walk(definition.lines, f"{name}.", inner, (*stack, model))
 
     walk(library.top, "", lambda local: "0" if local in GROUND else local, ())

@@ -229,7 +229,8 @@ def _definition(library, name, user):
     raise MeasureError(f"{user} names subcircuit {name}, which is not defined in {files}")
 
 
-def _expand(library, definition, path, ports, devices, stack):
+def inner_net(library, path, ports):
+    """The flat name of a cell's local net, for the instance at path whose ports connect to the nets given."""
     def net(local):
         if local in GROUND:
             return "0"
@@ -238,6 +239,12 @@ def _expand(library, definition, path, ports, devices, stack):
         if local in library.globals:
             return local
         return f"{path}.{local}"
+
+    return net
+
+
+def _expand(library, definition, path, ports, devices, stack):
+    net = inner_net(library, path, ports)
 
     for line in definition.lines:
         element = line.name[0]
