@@ -61,12 +61,12 @@ C {lab_pin.sym} 3200 -30 0 0 {name=lp_wire_long_dead_n_p lab=long_dead_n}
 C {lab_pin.sym} 3200 30 0 0 {name=lp_wire_long_dead_n_m lab=vss}
 T {to all four delay legs} 3220 50 0 0 0.2 0.2 {}
 T {PHASE A REQUEST} 0 400 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=Mrequest_up_clk_a l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=Mrequest_up_clk_a l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 600 0 0 {name=lp_request_up_clk_a_g lab=clk}
 C {lab_pin.sym} 20 570 0 1 {name=lp_request_up_clk_a_s lab=vdd}
-C {lab_pin.sym} 20 630 0 1 {name=lp_request_up_clk_a_d lab=request_clk_a}
+C {lab_pin.sym} 20 630 0 1 {name=lp_request_up_clk_a_d lab=request_a}
 C {lab_pin.sym} 20 600 0 1 {name=lp_request_up_clk_a_b lab=vdd}
-T {5u: in series with the width pair, so switch_a still falls fast} -60 650 0 0 0.2 0.2 {}
+T {2.5u: lifts request_a fast, so switch_a falls fast} -60 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 600 0 0 {name=Mrequest_up_run_a l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 600 0 0 {name=lp_request_up_run_a_g lab=run}
 C {lab_pin.sym} 520 570 0 1 {name=lp_request_up_run_a_s lab=vdd}
@@ -343,12 +343,12 @@ C {lab_pin.sym} 3600 2070 0 0 {name=lp_wire_plate_a_p lab=plate_a}
 C {lab_pin.sym} 3600 2130 0 0 {name=lp_wire_plate_a_m lab=vss}
 T {to two plate buffers} 3620 2150 0 0 0.2 0.2 {}
 T {PHASE B REQUEST} 0 2400 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2600 0 0 {name=Mrequest_up_clk_b l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2600 0 0 {name=Mrequest_up_clk_b l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 2600 0 0 {name=lp_request_up_clk_b_g lab=clk_n}
 C {lab_pin.sym} 20 2570 0 1 {name=lp_request_up_clk_b_s lab=vdd}
-C {lab_pin.sym} 20 2630 0 1 {name=lp_request_up_clk_b_d lab=request_clk_b}
+C {lab_pin.sym} 20 2630 0 1 {name=lp_request_up_clk_b_d lab=request_b}
 C {lab_pin.sym} 20 2600 0 1 {name=lp_request_up_clk_b_b lab=vdd}
-T {5u: in series with the width pair, so switch_b still falls fast} -60 2650 0 0 0.2 0.2 {}
+T {2.5u: lifts request_b fast, so switch_b falls fast} -60 2650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 2600 0 0 {name=Mrequest_up_run_b l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 2600 0 0 {name=lp_request_up_run_b_g lab=run}
 C {lab_pin.sym} 520 2570 0 1 {name=lp_request_up_run_b_s lab=vdd}
@@ -624,229 +624,3 @@ C {sg13g2_pr/cap_cpara.sym} 3600 4100 0 0 {name=Cwire_plate_b model=cparasitic C
 C {lab_pin.sym} 3600 4070 0 0 {name=lp_wire_plate_b_p lab=plate_b}
 C {lab_pin.sym} 3600 4130 0 0 {name=lp_wire_plate_b_m lab=vss}
 T {to one plate buffer} 3620 4150 0 0 0.2 0.2 {}
-T {PHASE A MINIMUM WIDTH} 0 4400 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 4600 0 0 {name=Mrequest_up_young_a l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 4600 0 0 {name=lp_request_up_young_a_g lab=young_a}
-C {lab_pin.sym} 20 4570 0 1 {name=lp_request_up_young_a_s lab=request_clk_a}
-C {lab_pin.sym} 20 4630 0 1 {name=lp_request_up_young_a_d lab=request_a}
-C {lab_pin.sym} 20 4600 0 1 {name=lp_request_up_young_a_b lab=vdd}
-T {5u: same as the clk pull-up} -60 4650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 4600 0 0 {name=Mrequest_up_on_a l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 4600 0 0 {name=lp_request_up_on_a_g lab=request_on_a}
-C {lab_pin.sym} 520 4570 0 1 {name=lp_request_up_on_a_s lab=request_clk_a}
-C {lab_pin.sym} 520 4630 0 1 {name=lp_request_up_on_a_d lab=request_a}
-C {lab_pin.sym} 520 4600 0 1 {name=lp_request_up_on_a_b lab=vdd}
-T {5u: same} 440 4650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 4600 0 0 {name=Mrequest_down_young_a l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 4600 0 0 {name=lp_request_down_young_a_g lab=young_a}
-C {lab_pin.sym} 1020 4570 0 1 {name=lp_request_down_young_a_d lab=request_stack1_a}
-C {lab_pin.sym} 1020 4630 0 1 {name=lp_request_down_young_a_s lab=request_young_a}
-C {lab_pin.sym} 1020 4600 0 1 {name=lp_request_down_young_a_b lab=vss}
-T {3u: holds a started phase beside clk} 940 4650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 4600 0 0 {name=Mrequest_down_on_a l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1480 4600 0 0 {name=lp_request_down_on_a_g lab=request_on_a}
-C {lab_pin.sym} 1520 4570 0 1 {name=lp_request_down_on_a_d lab=request_young_a}
-C {lab_pin.sym} 1520 4630 0 1 {name=lp_request_down_on_a_s lab=request_stack2_a}
-C {lab_pin.sym} 1520 4600 0 1 {name=lp_request_down_on_a_b lab=vss}
-T {3u stack: only a phase already on is held} 1440 4650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 4600 0 0 {name=Mwidth_up_a l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1980 4600 0 0 {name=lp_width_up_a_g lab=request_n_a}
-C {lab_pin.sym} 2020 4570 0 1 {name=lp_width_up_a_s lab=vdd}
-C {lab_pin.sym} 2020 4630 0 1 {name=lp_width_up_a_d lab=width_a}
-C {lab_pin.sym} 2020 4600 0 1 {name=lp_width_up_a_b lab=vdd}
-T {0.6u: width_a is back at vdd well inside the gap} 1940 4650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 4600 0 0 {name=Mwidth_weak_a l=16u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2480 4600 0 0 {name=lp_width_weak_a_g lab=request_n_a}
-C {lab_pin.sym} 2520 4570 0 1 {name=lp_width_weak_a_d lab=width_a}
-C {lab_pin.sym} 2520 4630 0 1 {name=lp_width_weak_a_s lab=vss}
-C {lab_pin.sym} 2520 4600 0 1 {name=lp_width_weak_a_b lab=vss}
-T {0.15u/16u: alone in the slow range, a phase lasts at least 27.5 ns at ss_cold} 2440 4650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 4600 0 0 {name=Mwidth_strong_a l=9u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2980 4600 0 0 {name=lp_width_strong_a_g lab=request_n_a}
-C {lab_pin.sym} 3020 4570 0 1 {name=lp_width_strong_a_d lab=width_leg_a}
-C {lab_pin.sym} 3020 4630 0 1 {name=lp_width_strong_a_s lab=vss}
-C {lab_pin.sym} 3020 4600 0 1 {name=lp_width_strong_a_b lab=vss}
-T {0.4u/9u: added in the fast range, a phase lasts at least 6.7 ns at tt and 7.9 ns at ss_cold} 2940 4650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3500 4600 0 0 {name=Mwidth_enable_a l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3480 4600 0 0 {name=lp_width_enable_a_g lab=long_dead_n}
-C {lab_pin.sym} 3520 4570 0 1 {name=lp_width_enable_a_d lab=width_a}
-C {lab_pin.sym} 3520 4630 0 1 {name=lp_width_enable_a_s lab=width_leg_a}
-C {lab_pin.sym} 3520 4600 0 1 {name=lp_width_enable_a_b lab=vss}
-T {0.3u: switches the strong leg} 3440 4650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 4600 0 0 {name=Mwidth_enable_p_a l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3980 4600 0 0 {name=lp_width_enable_p_a_g lab=long_dead}
-C {lab_pin.sym} 4020 4570 0 1 {name=lp_width_enable_p_a_s lab=width_a}
-C {lab_pin.sym} 4020 4630 0 1 {name=lp_width_enable_p_a_d lab=width_leg_a}
-C {lab_pin.sym} 4020 4600 0 1 {name=lp_width_enable_p_a_b lab=vdd}
-T {0.3u: with the NMOS a full switch, so the leg never floats above the delay node} 3940 4650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4500 4600 0 0 {name=Mwidth_park_a l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4480 4600 0 0 {name=lp_width_park_a_g lab=long_dead}
-C {lab_pin.sym} 4520 4570 0 1 {name=lp_width_park_a_d lab=width_leg_a}
-C {lab_pin.sym} 4520 4630 0 1 {name=lp_width_park_a_s lab=vss}
-C {lab_pin.sym} 4520 4600 0 1 {name=lp_width_park_a_b lab=vss}
-T {0.15u: holds the idle leg at vss} 4440 4650 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 4900 0 0 {name=Cwidth_a model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 4870 0 0 {name=lp_width_a_plus lab=width_a}
-C {lab_pin.sym} 0 4930 0 0 {name=lp_width_a_minus lab=vss}
-T {37 fF MIM: with legs three times as long as the hold delay's, outlasts the dead gap at every corner} 20 4950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 4900 0 0 {name=Mwidth_n_up_a l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 4900 0 0 {name=lp_width_n_up_a_g lab=width_a}
-C {lab_pin.sym} 520 4870 0 1 {name=lp_width_n_up_a_s lab=vdd}
-C {lab_pin.sym} 520 4930 0 1 {name=lp_width_n_up_a_d lab=width_n_a}
-C {lab_pin.sym} 520 4900 0 1 {name=lp_width_n_up_a_b lab=vdd}
-T {0.6u: detector on the slow node} 440 4950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 4900 0 0 {name=Mwidth_n_down_a l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 4900 0 0 {name=lp_width_n_down_a_g lab=width_a}
-C {lab_pin.sym} 1020 4870 0 1 {name=lp_width_n_down_a_d lab=width_n_a}
-C {lab_pin.sym} 1020 4930 0 1 {name=lp_width_n_down_a_s lab=vss}
-C {lab_pin.sym} 1020 4900 0 1 {name=lp_width_n_down_a_b lab=vss}
-T {0.3u: switches near mid-rail} 940 4950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 4900 0 0 {name=Myoung_up_a l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1480 4900 0 0 {name=lp_young_up_a_g lab=width_n_a}
-C {lab_pin.sym} 1520 4870 0 1 {name=lp_young_up_a_s lab=vdd}
-C {lab_pin.sym} 1520 4930 0 1 {name=lp_young_up_a_d lab=young_a}
-C {lab_pin.sym} 1520 4900 0 1 {name=lp_young_up_a_b lab=vdd}
-T {1u: sharp edge for the request gate} 1440 4950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 4900 0 0 {name=Myoung_down_a l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1980 4900 0 0 {name=lp_young_down_a_g lab=width_n_a}
-C {lab_pin.sym} 2020 4870 0 1 {name=lp_young_down_a_d lab=young_a}
-C {lab_pin.sym} 2020 4930 0 1 {name=lp_young_down_a_s lab=vss}
-C {lab_pin.sym} 2020 4900 0 1 {name=lp_young_down_a_b lab=vss}
-T {0.5u: same} 1940 4950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3300 4900 0 0 {name=Mrequest_on_up_a l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3280 4900 0 0 {name=lp_request_on_up_a_g lab=request_a}
-C {lab_pin.sym} 3320 4870 0 1 {name=lp_request_on_up_a_s lab=vdd}
-C {lab_pin.sym} 3320 4930 0 1 {name=lp_request_on_up_a_d lab=request_on_a}
-C {lab_pin.sym} 3320 4900 0 1 {name=lp_request_on_up_a_b lab=vdd}
-T {1u: fast private feedback, so a phase that clk cuts at its start is either held or never seen} 3240 4950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3800 4900 0 0 {name=Mrequest_on_down_a l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3780 4900 0 0 {name=lp_request_on_down_a_g lab=request_a}
-C {lab_pin.sym} 3820 4870 0 1 {name=lp_request_on_down_a_d lab=request_on_a}
-C {lab_pin.sym} 3820 4930 0 1 {name=lp_request_on_down_a_s lab=vss}
-C {lab_pin.sym} 3820 4900 0 1 {name=lp_request_on_down_a_b lab=vss}
-T {0.5u: same} 3740 4950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 4300 4900 0 0 {name=Cwire_request_on_a model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 4300 4870 0 0 {name=lp_wire_request_on_a_p lab=request_on_a}
-C {lab_pin.sym} 4300 4930 0 0 {name=lp_wire_request_on_a_m lab=vss}
-T {short local net} 4320 4950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2500 4900 0 0 {name=Cwire_width_a model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2500 4870 0 0 {name=lp_wire_width_a_p lab=width_a}
-C {lab_pin.sym} 2500 4930 0 0 {name=lp_wire_width_a_m lab=vss}
-T {short local net} 2520 4950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2800 4900 0 0 {name=Cwire_young_a model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2800 4870 0 0 {name=lp_wire_young_a_p lab=young_a}
-C {lab_pin.sym} 2800 4930 0 0 {name=lp_wire_young_a_m lab=vss}
-T {to the request gate} 2820 4950 0 0 0.2 0.2 {}
-T {PHASE B MINIMUM WIDTH} 0 5000 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 5200 0 0 {name=Mrequest_up_young_b l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -20 5200 0 0 {name=lp_request_up_young_b_g lab=young_b}
-C {lab_pin.sym} 20 5170 0 1 {name=lp_request_up_young_b_s lab=request_clk_b}
-C {lab_pin.sym} 20 5230 0 1 {name=lp_request_up_young_b_d lab=request_b}
-C {lab_pin.sym} 20 5200 0 1 {name=lp_request_up_young_b_b lab=vdd}
-T {5u: same as the clk pull-up} -60 5250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 5200 0 0 {name=Mrequest_up_on_b l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 5200 0 0 {name=lp_request_up_on_b_g lab=request_on_b}
-C {lab_pin.sym} 520 5170 0 1 {name=lp_request_up_on_b_s lab=request_clk_b}
-C {lab_pin.sym} 520 5230 0 1 {name=lp_request_up_on_b_d lab=request_b}
-C {lab_pin.sym} 520 5200 0 1 {name=lp_request_up_on_b_b lab=vdd}
-T {5u: same} 440 5250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 5200 0 0 {name=Mrequest_down_young_b l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 5200 0 0 {name=lp_request_down_young_b_g lab=young_b}
-C {lab_pin.sym} 1020 5170 0 1 {name=lp_request_down_young_b_d lab=request_stack1_b}
-C {lab_pin.sym} 1020 5230 0 1 {name=lp_request_down_young_b_s lab=request_young_b}
-C {lab_pin.sym} 1020 5200 0 1 {name=lp_request_down_young_b_b lab=vss}
-T {3u: holds a started phase beside clk_n} 940 5250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 5200 0 0 {name=Mrequest_down_on_b l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1480 5200 0 0 {name=lp_request_down_on_b_g lab=request_on_b}
-C {lab_pin.sym} 1520 5170 0 1 {name=lp_request_down_on_b_d lab=request_young_b}
-C {lab_pin.sym} 1520 5230 0 1 {name=lp_request_down_on_b_s lab=request_stack2_b}
-C {lab_pin.sym} 1520 5200 0 1 {name=lp_request_down_on_b_b lab=vss}
-T {3u stack: only a phase already on is held} 1440 5250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 5200 0 0 {name=Mwidth_up_b l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1980 5200 0 0 {name=lp_width_up_b_g lab=request_n_b}
-C {lab_pin.sym} 2020 5170 0 1 {name=lp_width_up_b_s lab=vdd}
-C {lab_pin.sym} 2020 5230 0 1 {name=lp_width_up_b_d lab=width_b}
-C {lab_pin.sym} 2020 5200 0 1 {name=lp_width_up_b_b lab=vdd}
-T {0.6u: width_b is back at vdd well inside the gap} 1940 5250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2500 5200 0 0 {name=Mwidth_weak_b l=16u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2480 5200 0 0 {name=lp_width_weak_b_g lab=request_n_b}
-C {lab_pin.sym} 2520 5170 0 1 {name=lp_width_weak_b_d lab=width_b}
-C {lab_pin.sym} 2520 5230 0 1 {name=lp_width_weak_b_s lab=vss}
-C {lab_pin.sym} 2520 5200 0 1 {name=lp_width_weak_b_b lab=vss}
-T {0.15u/16u: alone in the slow range, a phase lasts at least 27.5 ns at ss_cold} 2440 5250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 5200 0 0 {name=Mwidth_strong_b l=9u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2980 5200 0 0 {name=lp_width_strong_b_g lab=request_n_b}
-C {lab_pin.sym} 3020 5170 0 1 {name=lp_width_strong_b_d lab=width_leg_b}
-C {lab_pin.sym} 3020 5230 0 1 {name=lp_width_strong_b_s lab=vss}
-C {lab_pin.sym} 3020 5200 0 1 {name=lp_width_strong_b_b lab=vss}
-T {0.4u/9u: added in the fast range, a phase lasts at least 6.7 ns at tt and 7.9 ns at ss_cold} 2940 5250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3500 5200 0 0 {name=Mwidth_enable_b l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3480 5200 0 0 {name=lp_width_enable_b_g lab=long_dead_n}
-C {lab_pin.sym} 3520 5170 0 1 {name=lp_width_enable_b_d lab=width_b}
-C {lab_pin.sym} 3520 5230 0 1 {name=lp_width_enable_b_s lab=width_leg_b}
-C {lab_pin.sym} 3520 5200 0 1 {name=lp_width_enable_b_b lab=vss}
-T {0.3u: switches the strong leg} 3440 5250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4000 5200 0 0 {name=Mwidth_enable_p_b l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3980 5200 0 0 {name=lp_width_enable_p_b_g lab=long_dead}
-C {lab_pin.sym} 4020 5170 0 1 {name=lp_width_enable_p_b_s lab=width_b}
-C {lab_pin.sym} 4020 5230 0 1 {name=lp_width_enable_p_b_d lab=width_leg_b}
-C {lab_pin.sym} 4020 5200 0 1 {name=lp_width_enable_p_b_b lab=vdd}
-T {0.3u: with the NMOS a full switch, so the leg never floats above the delay node} 3940 5250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4500 5200 0 0 {name=Mwidth_park_b l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4480 5200 0 0 {name=lp_width_park_b_g lab=long_dead}
-C {lab_pin.sym} 4520 5170 0 1 {name=lp_width_park_b_d lab=width_leg_b}
-C {lab_pin.sym} 4520 5230 0 1 {name=lp_width_park_b_s lab=vss}
-C {lab_pin.sym} 4520 5200 0 1 {name=lp_width_park_b_b lab=vss}
-T {0.15u: holds the idle leg at vss} 4440 5250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 5500 0 0 {name=Cwidth_b model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 5470 0 0 {name=lp_width_b_plus lab=width_b}
-C {lab_pin.sym} 0 5530 0 0 {name=lp_width_b_minus lab=vss}
-T {37 fF MIM: with legs three times as long as the hold delay's, outlasts the dead gap at every corner} 20 5550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 5500 0 0 {name=Mwidth_n_up_b l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 480 5500 0 0 {name=lp_width_n_up_b_g lab=width_b}
-C {lab_pin.sym} 520 5470 0 1 {name=lp_width_n_up_b_s lab=vdd}
-C {lab_pin.sym} 520 5530 0 1 {name=lp_width_n_up_b_d lab=width_n_b}
-C {lab_pin.sym} 520 5500 0 1 {name=lp_width_n_up_b_b lab=vdd}
-T {0.6u: detector on the slow node} 440 5550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 5500 0 0 {name=Mwidth_n_down_b l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 5500 0 0 {name=lp_width_n_down_b_g lab=width_b}
-C {lab_pin.sym} 1020 5470 0 1 {name=lp_width_n_down_b_d lab=width_n_b}
-C {lab_pin.sym} 1020 5530 0 1 {name=lp_width_n_down_b_s lab=vss}
-C {lab_pin.sym} 1020 5500 0 1 {name=lp_width_n_down_b_b lab=vss}
-T {0.3u: switches near mid-rail} 940 5550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 5500 0 0 {name=Myoung_up_b l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1480 5500 0 0 {name=lp_young_up_b_g lab=width_n_b}
-C {lab_pin.sym} 1520 5470 0 1 {name=lp_young_up_b_s lab=vdd}
-C {lab_pin.sym} 1520 5530 0 1 {name=lp_young_up_b_d lab=young_b}
-C {lab_pin.sym} 1520 5500 0 1 {name=lp_young_up_b_b lab=vdd}
-T {1u: sharp edge for the request gate} 1440 5550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 5500 0 0 {name=Myoung_down_b l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1980 5500 0 0 {name=lp_young_down_b_g lab=width_n_b}
-C {lab_pin.sym} 2020 5470 0 1 {name=lp_young_down_b_d lab=young_b}
-C {lab_pin.sym} 2020 5530 0 1 {name=lp_young_down_b_s lab=vss}
-C {lab_pin.sym} 2020 5500 0 1 {name=lp_young_down_b_b lab=vss}
-T {0.5u: same} 1940 5550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3300 5500 0 0 {name=Mrequest_on_up_b l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3280 5500 0 0 {name=lp_request_on_up_b_g lab=request_b}
-C {lab_pin.sym} 3320 5470 0 1 {name=lp_request_on_up_b_s lab=vdd}
-C {lab_pin.sym} 3320 5530 0 1 {name=lp_request_on_up_b_d lab=request_on_b}
-C {lab_pin.sym} 3320 5500 0 1 {name=lp_request_on_up_b_b lab=vdd}
-T {1u: fast private feedback, so a phase that clk cuts at its start is either held or never seen} 3240 5550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3800 5500 0 0 {name=Mrequest_on_down_b l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3780 5500 0 0 {name=lp_request_on_down_b_g lab=request_b}
-C {lab_pin.sym} 3820 5470 0 1 {name=lp_request_on_down_b_d lab=request_on_b}
-C {lab_pin.sym} 3820 5530 0 1 {name=lp_request_on_down_b_s lab=vss}
-C {lab_pin.sym} 3820 5500 0 1 {name=lp_request_on_down_b_b lab=vss}
-T {0.5u: same} 3740 5550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 4300 5500 0 0 {name=Cwire_request_on_b model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 4300 5470 0 0 {name=lp_wire_request_on_b_p lab=request_on_b}
-C {lab_pin.sym} 4300 5530 0 0 {name=lp_wire_request_on_b_m lab=vss}
-T {short local net} 4320 5550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2500 5500 0 0 {name=Cwire_width_b model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2500 5470 0 0 {name=lp_wire_width_b_p lab=width_b}
-C {lab_pin.sym} 2500 5530 0 0 {name=lp_wire_width_b_m lab=vss}
-T {short local net} 2520 5550 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2800 5500 0 0 {name=Cwire_young_b model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2800 5470 0 0 {name=lp_wire_young_b_p lab=young_b}
-C {lab_pin.sym} 2800 5530 0 0 {name=lp_wire_young_b_m lab=vss}
-T {to the request gate} 2820 5550 0 0 0.2 0.2 {}

@@ -8,7 +8,7 @@ Design
 
 We build the pump as a Dickson chain of four HV transfer PMOS (M1 to M4) between ``vdd``, the stage nodes ``n1``, ``n2`` and ``n3``, and ``vout``. Three MIM flying capacitors of 12 pF sit on the stage nodes. The bottom plates of C1 and C3 swing together on one plate phase and that of C2 on the other, so each stage node steps up by one ``vdd`` from its predecessor. C3 holds three times the supply and is made of two MIMs in series.
 
-In the usual gate-controlled linear pump a transfer switch is still on while its bottom plate moves, and charge flows back into the previous stage. We cure this reversion loss with four-phase clocking. The two switch phases (``switch_a`` for M2 and M4, ``switch_b`` for M1 and M3) never overlap and are both low for a dead gap at every clock edge. The two plate phases (``plate_a`` and ``plate_b``) toggle in the middle of that gap, so every transfer switch is off whenever a bottom plate moves. This is the driving sequence of *High-efficiency linear charge pump with improved gate control strategy*, sections 2.2 and 2.3.
+In the usual gate-controlled linear pump a transfer switch is still on while its bottom plate moves, and charge flows back into the previous stage. We cure this reversion loss with four-phase clocking. The two switch phases (``switch_a`` for M2 and M4, ``switch_b`` for M1 and M3) never overlap and are both low for a dead gap at every clock edge. The two plate phases (``plate_a`` and ``plate_b``) toggle in the middle of that gap, so every transfer switch is off whenever a bottom plate moves. This is the driving sequence of *High-efficiency linear charge pump with improved gate control strategy*, sections 2.2 and 2.3. The fast bench measures it on the whole pump with the extracted core: every transfer switch's source-gate voltage is below 0.3 V at least 1 ns before any plate passes 10 % of its swing, at every corner.
 
 Each transfer PMOS is sized so that 2 Ron (Cfly + Cpar) fits within the on-time of its phase, which is half the period less the dead gap, with slow devices at 1.08 V and -20 C and the MIM at 1.1x. The gate of each switch swings between its off level (its later node) and its on level through a gate-control pair. Capacitively coupled half-latch level shifters, each spanning about one ``vdd`` and referenced to the adjacent stage nodes, drive those pairs from the ground-domain switch phases. M1 takes ``switch_b`` directly. Every device whose terminals can see more than 1.32 V is an ``sg13_hv`` device.
 
@@ -85,7 +85,7 @@ Pins
    * - ``clk``
      - input
      - ``vdd``
-     - Pump clock, 20 MHz in the fast range and 1 MHz in the slow range.
+     - Pump clock, 20 MHz in the fast range and 1 MHz in the slow range. Each high and each low time is at least 10 ns in the fast range. A shorter time can leave a runt switch phase.
    * - ``en``
      - input
      - ``vdd``

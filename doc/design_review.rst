@@ -341,8 +341,8 @@ A reading of the tree and its waveforms found that the four-phase clocking did n
    * - T3
      - In the generator's block bench at tt, ``clk`` high for 5.5 ns gave a 0.55 V ``switch_a`` pulse and a plate edge 0.45 ns later. At ss_cold ``clk`` high for 8 ns gave a 0.60 V pulse and a plate edge 0.53 ns after the line fell. ``run`` rising 0.3 ns before a phase started gave a 0.64 V pulse and a plate edge 0.38 ns later.
      - serious
-     - A switch phase that has started stays on for its minimum width (6.7 ns at tt, 7.9 ns at ss_cold in the fast range, 27.5 ns at ss_cold in the slow range), whatever ``clk`` does, and ``run`` falling still ends it at once. The hold capacitor is then always full. The pin table gives ``clk`` a minimum high and low time of 10 ns in the fast range and 30 ns in the slow range.
-     - the project rows ``runt_*`` (``benches/blocks/nonoverlap.sp`` with ``runt_case`` 1 to 3) at every corner
+     - None in the tree. A timer that held a started switch phase for its minimum width (6.7 ns at tt, 7.9 ns at ss_cold) met every runt case at every corner, but its long timing leg was pulled 0.42 to 0.51 V below vss by its own gate at ff_hot, which put 1.74 V on an LV PMOS in the slow range and 1.83 V after a restart, the stopped pump's operating point failed at tt, the slow run at tt with 1.32 V and no load stopped with too small a time step, and it cost 1.0 point of fast efficiency at tt and 1.4 at ff_hot (38.49 %). It was taken out. ``clk`` must keep each high and low time long enough that no runt forms, which the pin table gives.
+     - the project rows ``runt_*`` (``benches/blocks/nonoverlap.sp`` with ``runt_case`` 1 to 3), run at every corner and listed pending
    * - T4
      - On the extracted core the stage-3 standing node falls 0.99, 1.07 and 1.13 V below its body ``n1`` at every rise of ``plate1`` (ss_cold, tt, ff_hot), and the hung nodes rise about 1.1 V above ``n2`` and ``n3`` at every plate edge that lowers them. The MOS models carry no parasitic bipolars, so the injection is never simulated.
      - serious

@@ -99,7 +99,7 @@ Each entry is a failure met while building the pump, with its cause and the fix 
      - None. sg13g2_dfrbpq_1 stays, and both rows stand out of reach with their records in ``doc/attempts/`` (K1 in the design review).
    * - A clk high or low time a little longer than the dead gap gave a runt switch pulse (0.55 V at tt with clk high for 5.5 ns, 0.60 V at ss_cold with 8 ns) and a plate edge 0.45 ns after it, and so did ``run`` rising just before a phase would start (0.64 V, plate edge 0.38 ns later).
      - A switch phase lasted only as long as the clk half that requested it, and the hold capacitor charged only while the request lasted, so a short phase also cut the hold delay short.
-     - A switch phase that has started stays on for its minimum width, a timer on the hold delay's legs that outlasts the dead gap at every corner and in both ranges, while ``run`` falling still ends it at once. The hold capacitor is then always full. The runt cases of ``benches/blocks/nonoverlap.sp`` (``runt_case``) and the project rows ``runt_*`` cover it.
+     - None in the tree. The pin table bounds the clk high and low times, and the runt rows stand pending (T3 of the design review).
    * - At ss_cold on the extracted core M2 and M3 were still on when the plates moved (T1 in the design review), although the stage-3 block bench turned M3 off in 2.5 ns.
      - The hung latch kicked the pull-up's gate 0.85 V below its rail, so the pull-up ran below threshold, and the block bench lacked the drawn wiring on the latch nodes, which takes about 0.1 V of kick.
      - The out_p stack is 0.87 pF and the pull-up 14 um. ``switch_off_margin`` holds the turn-off on the whole pump at every corner.
@@ -115,3 +115,6 @@ Each entry is a failure met while building the pump, with its cause and the fix 
    * - The turnoff block bench read about 1.3 ns more margin than the whole pump at ss_cold.
      - The schematic cells carry only their wire estimates, about 5 fF on each latch node against 35 to 50 fF drawn.
      - The bench puts the drawn wiring of M3's path back as capacitors, rounded from the extraction.
+   * - A timer that held each started switch phase for its minimum width pulled its own timing leg 0.42 to 0.51 V below vss at ff_hot, and the stopped pump's operating point failed at tt.
+     - The leg's 0.4 um by 9 um NMOS couples its gate edge onto the leg, which only a 0.15 um device holds. The cause of the failed operating point was not traced, beyond that the same deck solves with the generator before the timer.
+     - The timer was taken out, so the runt cases stand pending.

@@ -21,7 +21,7 @@ The whole pump runs on transistors at every corner. The pump core (transfer chai
           plate1    plate2    plate3
 ```
 
-Phase A (`switch_a`, M2 and M4 on) has `plate1` and `plate3` high. Phase B (`switch_b`, M1 and M3 on) has `plate2` high. `plate_a` and `plate_b` toggle in the middle of the dead gap between the two. A switch phase that has started stays on for its minimum width, which outlasts the dead gap (6.7 ns at tt and 7.9 ns at ss_cold in the fast range, 27.5 ns at ss_cold in the slow range), whatever `clk` does. `run` falling still ends it at once.
+Phase A (`switch_a`, M2 and M4 on) has `plate1` and `plate3` high. Phase B (`switch_b`, M1 and M3 on) has `plate2` high. `plate_a` and `plate_b` toggle in the middle of the dead gap between the two.
 
 | Block | Cell | Source |
 |---|---|---|
@@ -97,7 +97,10 @@ Every figure in the table comes from the `signoff run signoff/kohva.toml` inside
 | plate_lag_mismatch (project) | at least 1 ns | 2.342 | | | nonoverlap, 30 samples at tt, worst shown |
 
 - `pump_core.toml` ended SIGNOFF PASS in that run, and `kohva.toml` SIGNOFF OPEN.
-- The project rows `stress_lv`, `stress_lv_unloaded`, `running_stress_lv` and `stopped_stress_lv` are missed and stand in `signoff/pending` with their figures. Each names the records of its attempts in `doc/attempts/` as out of reach. At 1.32 V any LV node kicked past its rail fails them: a plate or a predriver gate of the plate buffers, or a stack node inside the control logic's kit flop, which the kit's other reset flops share.
+- The project rows `stress_lv`, `stress_lv_unloaded`, `running_stress_lv` and `stopped_stress_lv` are missed and stand in `signoff/pending` with their figures. Each names the records of its attempts in `doc/attempts/` as out of reach. At 1.32 V any LV node kicked past its rail fails them: a plate or a predriver gate of the plate buffers, a stack node of the generator's request gate, or a stack node inside the control logic's kit flop, which the kit's other reset flops share.
+- The project row `latch_junction` is missed at every corner and stands in `signoff/pending`, out of reach after six recorded attempts. Each hung latch node that sits at its rail is held by its kick capacitor to a switch line that stands still while the rail steps down with its plate, so it rises about a vdd above the rail, and the stage-3 standing node falls as far below `n1` when `plate1` rises (T4 of the design review). The MOS models carry no parasitic bipolars, so the injection into the wells is not simulated.
+- The plate edge still follows the generator's fixed hold delay, not the HV turn-off, and stands in `signoff/pending` as `plate_edge_tracking`. `switch_off_margin` holds the turn-off against the plate edges on the whole pump at every corner, and `switch_off_mismatch` with 30 samples at ss_cold.
+- The regulated mode's rows (`reg_typical`, `reg_corners`, `reg_slow`, `reg_phase_margin_fast`, `reg_phase_margin_slow`, `reg_startup`) are in the limits and stand in `signoff/pending` as not built yet.
 - Every planted fault was caught in that run. With `tests/faults/top_plate_via.patch` (the TopVia1 to each capacitor's top plate left out) the LVS of `pump_core.toml` fails. With `tests/faults/weak_transfer.patch` (M2 a hundred times longer, drawn and extracted again) the fast run at tt misses `pump_typical`. With `tests/faults/short_dead_time.patch` (the generator's wait-delay legs 0.16 um long instead of 1.6 um) the model's dead gap falls below 4 ns and `model_dead_gap` fails. With `tests/faults/logic_slip.patch` (a one-stage enable synchroniser) `logic_bench` counts failed checks.
 - The stretch row `ripple` is met. The stretch row `efficiency_typical` is missed and stands in `signoff/pending` as a project item with its figure.
 
@@ -231,7 +234,7 @@ The figures come from the same `.ci/run` of commit 0daa365 (the die, cells and e
 |---|---|---|---|
 | vdd | supply | 1.08 to 1.32 V | core supply and pump input |
 | vss | ground | 0 V | substrate and ground |
-| clk | input | vdd | pump clock, 20 MHz in the fast range, 1 MHz in the slow range. Each high and each low time at least 10 ns in the fast range and 30 ns in the slow range. The generator needs 8.1 ns in the fast range at ss_cold (5.8 ns at tt) and 25.9 ns in the slow range at ss_cold, and a shorter time can move the plates for less than a dead gap. |
+| clk | input | vdd | pump clock, 20 MHz in the fast range, 1 MHz in the slow range. Each high and each low time at least 10 ns in the fast range. Swept from 10 to 15.7 ns, every plate edge comes 2.3 ns or more after its switch phase falls and every plate phase lasts 9.8 ns or more at every corner, and the shortest switch phase is 3.0 ns at ss_cold. A shorter time can leave a runt switch phase with a plate edge under 1 ns after it (the `runt_*` rows, pending). The slow range was not swept. |
 | en | input | vdd | enable, asynchronous. Low stops the pump at once and clears the logic. The pump starts two clock cycles after it rises. |
 | range_slow | input | vdd | 0 selects the fast range (all 8 segments, 5 ns gap), 1 the slow range (one segment, 20 ns gap). Slow the clock to 1 MHz before raising it. To return, lower it and wait three clock cycles before raising the clock to 20 MHz, because the 20 ns gap leaves no switch phase in a 25 ns half period. |
 | vout | output | up to 4 vdd | pumped rail |
