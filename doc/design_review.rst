@@ -336,7 +336,7 @@ A reading of the tree and its waveforms found that the four-phase clocking did n
    * - T2
      - No row measured the turn-off on the core. ``dead_gap_mismatch``, ``plate_lead_mismatch``, ``plate_lag_mismatch`` and ``model_dead_gap`` measure the generator's outputs into capacitors, so T1 passed every row.
      - serious
-     - The fast bench prints ``switch_off_margin_ns`` (``measure/turnoff.py``), the shortest time from a transfer switch's source-gate voltage falling below 0.3 V to the next plate passing 10 % of its swing. ``benches/blocks/turnoff.sp`` runs the generator, M3's turn-off path and the plate buffers for the 30 mismatch samples at ss_cold. Without the drawn wiring on M3's path it read about 1.3 ns more than the whole pump, so the bench puts that wiring back from the extraction. It then reads 1.64 ns at ss_cold against 1.78 ns for M3 in the fast bench.
+     - The fast bench prints ``switch_off_margin_ns`` (``measure/turnoff.py``), the shortest time from a transfer switch's source-gate voltage falling below 0.3 V to the next plate passing 10 % of its swing. ``benches/blocks/turnoff.sp`` runs the generator, M3's turn-off path and the plate buffers for the 30 mismatch samples at ss_cold. Without the drawn wiring on M3's path it read about 1.3 ns more than the whole pump, so the bench puts that wiring back from the extraction. Before the holder of T5 grew, it then read 1.64 ns at ss_cold against 1.78 ns for M3 in the fast bench, so it now errs slightly low.
      - ``switch_off_margin`` and ``switch_off_mismatch``, and ``tests/test_measure_turnoff.py``
    * - T3
      - In the generator's block bench at tt, ``clk`` high for 5.5 ns gave a 0.55 V ``switch_a`` pulse and a plate edge 0.45 ns later. At ss_cold ``clk`` high for 8 ns gave a 0.60 V pulse and a plate edge 0.53 ns after the line fell. ``run`` rising 0.3 ns before a phase started gave a 0.64 V pulse and a plate edge 0.38 ns later.
