@@ -243,7 +243,7 @@ Wire loads are estimated on the schematic generator and the logic. Their schemat
 
 The model's own figures (start-up, restart, hold-up, the efficiency and supply curves, and the slow range's output and supply) come from the model alone. Its parameters are taken from block simulations at each corner, and only its output voltage in the fast range is compared with the transistors. The hold-up figures assume that the stopped pump draws only its measured leakage.
 
-The following items stand open in ``signoff/pending``. Each is printed in the results with its figure. The four stress rows name the records of three or more attempts that show them out of reach, and only such rows may stand at a release.
+The following items stand open in ``signoff/pending``. Each is printed in the results with its figure. The four LV stress rows and ``latch_junction`` name the records of three or more attempts that show them out of reach, and only such rows may stand at a release. The figures are from the ``.ci/run`` of commit cd67ff2, extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -253,23 +253,29 @@ The following items stand open in ``signoff/pending``. Each is printed in the re
      - State and figure
      - Limit
    * - ``stress_lv`` (project)
-     - 1.471, 1.464 and 1.556 V at tt, ss_cold and ff_hot (1.32 V supply), extracted core. A plate passes its rail while its buffer is between its two devices and a neighbouring plate moves. Out of reach after four recorded attempts (``doc/attempts/``).
+     - 1.471, 1.463 and 1.552 V at tt, ss_cold and ff_hot (1.32 V supply). A plate passes its rail while its buffer is between its two devices and a neighbouring plate moves. Out of reach after four recorded attempts (``doc/attempts/``).
      - at most 1.32 V
    * - ``stress_lv_unloaded`` (project)
-     - 1.471, 1.464 and 1.555 V with the load removed, the same plate overshoot. Out of reach with the same attempts.
+     - 1.471, 1.464 and 1.552 V with the load removed, the same plate overshoot. Out of reach with the same attempts.
      - at most 1.32 V
    * - ``running_stress_lv`` (project)
-     - 1.385 V at ss_cold and 1.579 V at ff_hot after a restart. At ff_hot plate buffer 1's predriver gate is kicked past vdd, at ss_cold a stack node inside the control logic's kit flop goes below vss as ``en`` rises. Out of reach after three recorded attempts.
+     - 1.495 V at ss_cold and 1.579 V at ff_hot after a restart. At ss_cold a stack node of the generator's request gate, at ff_hot plate buffer 1's predriver gate is kicked past its rail. Out of reach after three recorded attempts.
      - at most 1.32 V
    * - ``stopped_stress_lv`` (project)
-     - 1.301 V at ss_cold and 1.416 V at ff_hot while stopped, set inside the control logic's kit flop as its reset releases. Out of reach after three recorded attempts, two of them the kit's other reset flops.
+     - 1.301 V at ss_cold and 1.397 V at ff_hot while stopped, set inside the control logic's kit flop as its reset releases. Out of reach after three recorded attempts, two of them the kit's other reset flops.
      - at most 1.32 V
+   * - ``latch_junction`` (project)
+     - 1.111, 0.992 and 1.222 V at tt, ss_cold and ff_hot. At each plate edge that lowers its rail a hung latch node rises about a vdd above ``n2`` or ``n3``, and the stage-3 standing node falls as far below ``n1`` when ``plate1`` rises. Out of reach after six recorded attempts.
+     - at most 0.3 V
+   * - ``runt_*`` (project)
+     - A ``clk`` half of 4.5 to 10.2 ns, or ``run`` rising just before ``clk`` falls, leaves a runt switch phase (0 to 0.38 ns) with a plate edge 0.03 to 0.33 ns after it. The pin table bounds the ``clk`` high and low times.
+     - at least 4 ns a phase, 1 ns a lead
    * - ``efficiency_typical`` (stretch)
-     - 43.97 % at tt.
+     - 43.37 % at tt.
      - at least 45 %
-   * - Latch junctions
-     - At each plate edge the hung latch nodes rise up to 1.11 V above ``n2`` and ``n3`` and the stage-3 standing node falls 1.07 V below ``n1`` (extracted core, tt), so their drain junctions conduct for a moment.
+   * - Plate edge tracking
+     - The plate edge follows the generator's fixed hold delay, not the HV turn-off. ``switch_off_margin`` holds the turn-off against the plate edges on the whole pump at every corner.
      -
-   * - Stage-3 latch bench
-     - ``benches/blocks/shifter3.sp`` misses its own hold check at ff_hot in the slow range: ``g3`` dips 0.136 V below ``n3`` for about 1 ns at a plate edge, far below M3's threshold. It passes at tt and ss_cold.
+   * - Regulated mode
+     - ``reg_typical``, ``reg_corners``, ``reg_slow``, ``reg_phase_margin_fast``, ``reg_phase_margin_slow`` and ``reg_startup`` are in the limits and not built yet.
      -

@@ -91,7 +91,7 @@ def read_toml(path):
 
 def read_specs(config):
     """Every [[spec]] of the configuration and the files that it includes, by name, and the corner names."""
-    specs, corners = {}, {}
+    specs, corners, benches = {}, {}, set()
     pending = [(config, True)]
     while pending:
         path, own = pending.pop(0)
@@ -100,6 +100,7 @@ def read_specs(config):
         for include in [includes] if isinstance(includes, str) else includes:
             pending.append((ROOT / include, False))
         corners.update({corner["name"]: corner.get("vdd") for corner in text.get("corner", [])})
+        benches.update(bench["name"] for bench in text.get("bench", []))
         for spec in text.get("spec", []):
             if spec["name"] in specs:
                 raise DatasheetError(f"{path}: row {spec['name']} is defined twice")
@@ -110,6 +111,9 @@ def read_specs(config):
             specs[spec["name"]] = dict(spec, project=own, source=path)
     if not specs:
         raise DatasheetError(f"{config}: no [[spec]] rows")
+    # A row whose bench is not in the configuration yet is printed as not built, and needs no figure.
+    for spec in specs.values():
+        spec["built"] = spec["figure"].split(".")[0] in benches
     return specs, corners
 
 
@@ -430,8 +434,14 @@ def electrical_rows(data):
                      where, limit_text(spec), *cells, status, data["netlists"][name]])
 
     missing = [name for name in specs if name not in {record["row"] for record in records}]
+    unbuilt = [name for name in missing if not specs[name]["built"]]
+    missing = [name for name in missing if specs[name]["built"]]
     if missing:
         raise DatasheetError(f"values.csv has no figure of the rows {', '.join(missing)}")
+    for name in unbuilt:
+        spec = specs[name]
+        label = f"``{name}``" + (" (stretch)" if spec.get("stretch") else "") + (" (project)" if spec["project"] else "")
+        rows.append([label, f"``{spec['figure']}``", "", limit_text(spec), "", "", "", "not built", ""])
     return rows
 
 

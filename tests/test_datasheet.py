@@ -197,3 +197,21 @@ def test_garbled_model_figure_fails(run, tmp_path, capsys, value):
 def test_other_supply_fails(run, tmp_path, capsys):
     (run / "spec" / "slow" / "ss_cold" / "run.sp").write_text(".param vdd=1.2\n")
     fails(run, tmp_path, capsys, "ran at 1.2 V, the model of ss_cold at 1.08 V")
+
+
+def test_row_without_bench_is_not_built(run, tmp_path, capsys):
+    config = tmp_path / "kohva.toml"
+    config.write_text(CONFIG.read_text() + '\n[[spec]]\nname = "regulated"\nfigure = "regfast.vout"\nmin = 2.94\nunit = "V"\n')
+    status = datasheet.main([str(run), str(tmp_path / "doc"), "--config", str(config)])
+    assert status == 0, capsys.readouterr().err
+    _, *rows = table((tmp_path / "doc" / "datasheet_results.rst").read_text(), "Electrical characteristics")
+    found = {row[0]: row for row in rows}
+    assert found["``regulated`` (project)"][4:8] == ["", "", "", "not built"]
+
+
+def test_built_row_without_figure_fails(run, tmp_path, capsys):
+    config = tmp_path / "kohva.toml"
+    config.write_text(CONFIG.read_text() + '\n[[spec]]\nname = "lost"\nfigure = "fast.lost_v"\nmin = 1\nunit = "V"\n')
+    status = datasheet.main([str(run), str(tmp_path / "doc"), "--config", str(config)])
+    assert status != 0
+    assert "no figure of the rows lost" in capsys.readouterr().err

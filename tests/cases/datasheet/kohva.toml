@@ -7,3 +7,12 @@ figure = "slow.stress_v"
 max = 3.6
 unit = "V"
 at = {vdd = 1.32}
+
+[[bench]]
+name = "fast"
+
+[[bench]]
+name = "slow"
+
+[[bench]]
+name = "nonoverlap"

@@ -43,58 +43,69 @@ Phase A (`switch_a`, M2 and M4 on) has `plate1` and `plate3` high. Phase B (`swi
 
 | Figure | Value | Source |
 |---|---|---|
-| Area | 125,184 um2 | `signoff run signoff/pump_core.toml` in the `.ci/run` of commit 0daa365, LVS item |
+| Area | 137,664 um2 | `signoff run signoff/pump_core.toml` in the `.ci/run` of commit cd67ff2, LVS item |
 | Devices, ports | 154 devices and 10 ports match the schematic | the same run |
 | Kit DRC | no violation | the same run (density and antenna rules not run) |
-| Extracted wiring | 2462 fF, no resistors (`parasitics = "c"`) | the same run |
-| Core row `core_output` | 3.41 V at ss_cold, 4.49 V at ff_hot (at least 2.9 V) | the same run, extracted |
-| Our rules (`scripts/layout_rules.py`) | 12 of 12 met. Farthest N+ 6.2 um from a substrate tie (LU.b, at most 20 um), closest wide-line neighbour 0.35 um on Metal2 | `make rules` |
+| Extracted wiring | 2564 fF, no resistors (`parasitics = "c"`) | the same run |
+| Core row `core_output` | 3.44 V at ss_cold, 4.49 V at ff_hot (at least 2.9 V) | the same run, extracted |
+| Our rules (`scripts/layout_rules.py`) | 12 of 12 met. Farthest N+ 6.2 um from a substrate tie (LU.b, at most 20 um), closest wide-line neighbour 0.35 um on Metal2 | `make rules` in the same `.ci/run` |
 
 TopMetal2 is not drawn, so its wide-line rule is reported as not drawn. The isolation boxes of the HV NMOS are left out of the LVS netlist and the extraction, and wire resistance is not extracted in CI. One fast run at tt with resistors moved the output by 4 mV (D2 and D3 of the design review).
 
 ## Results
 
-Every figure in the table comes from the `signoff run signoff/kohva.toml` inside one `.ci/run` on a clean clone of commit 0daa365 on 2026-12-25 (its design is that of the tree; later commits add the attempt records and docs). The `.ci/run` on a clean clone of 8fa1132, with the attempt records, wrote an identical `values.csv`, ended green with the same verdicts and took 2863 s. So did the one on ec0292c, after the model's netlist reading moved onto `measure.netlist`, in 2797 s, with the same table and datasheet tables. `pump_core` is simulated from its extracted layout with wire capacitance, and the generator, the logic and the bench's kit inverters from their schematics (signoff marks such a run "on the schematic", because not every cell is drawn). Each cell is the figure at that corner at the supply the row names. A mismatch row shows its worst sample at tt. A row with fewer corners gives its reason in `signoff/kohva.toml`.
+Every figure in the table comes from the `signoff run signoff/kohva.toml` inside one `.ci/run` on a clean clone of commit cd67ff2 on 2026-12-25 (its design is that of the tree; later commits add docs and the layout picture). `pump_core` is simulated from its extracted layout with wire capacitance, and the generator, the logic and the bench's kit inverters from their schematics (signoff marks such a run "on the schematic", because not every cell is drawn). Each cell is the figure at that corner at the supply the row names. A mismatch row shows its worst sample at tt, or at ss_cold for `switch_off_mismatch`. A row with fewer corners gives its reason in `signoff/kohva.toml`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench, conditions |
 |---|---|---|---|---|---|
-| pump_typical | at least 2.9 V | 4.014 |  |  | fast |
-| pump_corners | at least 2.9 V | 4.014 | 3.449 | 4.538 | fast |
-| output_fast | at least 2.9 V | 3.542 | 3.449 | 3.606 | fast, vdd 1.08 |
-| reverse_charge | at most 5 % | 0.013 | 2.098 | 0.064 | fast |
-| reverse_charge_mismatch | at most 5 % | 0.015 | | | fast, 10 samples at tt, worst shown |
-| efficiency | at least 38 % | 43.97 | 44.69 | 40.38 | fast |
-| startup | at most 8 us | 3.415 | 3.915 | 3.160 | startup, vdd 1.08 |
-| ripple (stretch) | at most 40 mV | 17.10 | 16.29 | 17.85 | fast |
-| efficiency_typical (stretch) | at least 45 % | 43.97 |  |  | fast |
-| output_slow | at least 3.2 V | 3.666 | 3.421 | 3.707 | slow, vdd 1.08 |
-| supply_slow | at most 30 uA | 15.56 |  |  | slow |
+| pump_typical | at least 2.9 V | 4.009 |  |  | fast |
+| pump_corners | at least 2.9 V | 4.009 | 3.454 | 4.531 | fast |
+| output_fast | at least 2.9 V | 3.538 | 3.454 | 3.601 | fast, vdd 1.08 |
+| reverse_charge | at most 5 % | 0.014 | 5.2e-09 | 0.058 | fast |
+| reverse_charge_mismatch | at most 5 % | 0.015 |  |  | fast, 10 samples at tt, worst shown |
+| efficiency | at least 38 % | 43.37 | 44.62 | 39.85 | fast |
+| startup | at most 8 us | 3.465 | 4.061 | 3.168 | startup, vdd 1.08 |
+| ripple (stretch) | at most 40 mV | 17.23 | 16.41 | 17.92 | fast |
+| efficiency_typical (stretch) | at least 45 % | 43.37 |  |  | fast |
+| output_slow | at least 3.2 V | 3.658 | 3.570 | 3.699 | slow, vdd 1.08 |
+| supply_slow | at most 30 uA | 15.78 |  |  | slow |
 | stress | at most 3.6 V | 2.600 | 2.600 | 2.604 | slow, vdd 1.32 |
-| model_agreement | at most 3 % | 0.618 | 1.053 | 1.500 | model |
+| model_agreement | at most 3 % | 0.966 | 1.011 | 1.343 | model |
 | logic_bench | at most 0 | 0 |  |  | logic |
 | logic_reset | at most 0 | 0 |  |  | logic |
 | flow_setup_slack | at least 0 ns | 4.280 |  |  | flow |
 | flow_hold_slack | at least 0 ns | 0.123 |  |  | flow |
 | flow_violations | at most 0 | 0 |  |  | flow |
-| drift_fast (project) | at least -20 and at most 20 mV | 4.294 | 2.427 | 4.810 | fast |
-| drift_slow (project) | at least -20 and at most 20 mV | 0.630 | -4.613 | 1.028 | slow |
-| settled_startup (project) | at least 2.9 V | 3.555 | 3.467 | 3.619 | startup, vdd 1.08 |
-| range_change (project) | at least 2.9 V |  | 3.417 |  | range |
-| stress_lv (project) | at most 1.32 V | 1.471 | 1.464 | 1.556 | slow, vdd 1.32 |
-| stress_unloaded (project) | at most 3.6 V | 2.749 | 2.756 | 2.749 | slow, vdd 1.32, iload 0 |
-| stress_lv_unloaded (project) | at most 1.32 V | 1.471 | 1.464 | 1.555 | slow, vdd 1.32, iload 0 |
-| startup_latch_on (project) | at most 8 us |  | 4.061 |  | startup, vdd 1.08, latch_on 1 |
-| settled_latch_on (project) | at least 2.9 V |  | 3.467 |  | startup, vdd 1.08, latch_on 1 |
-| restart (project) | at most 8 us |  | 0.778 | 1.573 | startup, charged 1, restart_v 2.9 |
+| drift_fast (project) | at least -20 and at most 20 mV | 4.298 | 2.594 | 4.803 | fast |
+| drift_slow (project) | at least -20 and at most 20 mV | 0.570 | -7.245 | 0.973 | slow |
+| settled_startup (project) | at least 2.9 V | 3.551 | 3.465 | 3.614 | startup, vdd 1.08 |
+| range_change (project) | at least 2.9 V |  | 3.437 |  | range |
+| stress_lv (project) | at most 1.32 V | 1.471 | 1.463 | 1.552 | slow, vdd 1.32 |
+| stress_unloaded (project) | at most 3.6 V | 2.747 | 2.757 | 2.749 | slow, vdd 1.32, iload 0 |
+| stress_lv_unloaded (project) | at most 1.32 V | 1.471 | 1.464 | 1.552 | slow, vdd 1.32, iload 0 |
+| startup_latch_on (project) | at most 8 us |  | 4.065 |  | startup, vdd 1.08, latch_on 1 |
+| settled_latch_on (project) | at least 2.9 V |  | 3.465 |  | startup, vdd 1.08, latch_on 1 |
+| restart (project) | at most 8 us |  | 0.741 | 1.580 | startup, charged 1, restart_v 2.9 |
 | stopped_rest (project) | at most 10 mV |  | 0.118 | 0.175 | startup, charged 1, restart_v 2.9 |
-| stopped_stress (project) | at most 3.6 V |  | 1.786 | 2.301 | startup, charged 1, restart_v 2.9 |
-| running_stress (project) | at most 3.6 V |  | 2.132 | 2.615 | startup, charged 1, restart_v 2.9 |
-| running_stress_lv (project) | at most 1.32 V |  | 1.385 | 1.579 | startup, charged 1, restart_v 2.9 |
-| stopped_stress_lv (project) | at most 1.32 V |  | 1.301 | 1.416 | startup, charged 1, restart_v 2.9 |
-| model_dead_gap (project) | at least 4 ns | 4.783 | 6.456 | 4.296 | model |
-| dead_gap_mismatch (project) | at least 4 ns | 4.877 | | | nonoverlap, 30 samples at tt, worst shown |
-| plate_lead_mismatch (project) | at least 1 ns | 2.449 | | | nonoverlap, 30 samples at tt, worst shown |
-| plate_lag_mismatch (project) | at least 1 ns | 2.342 | | | nonoverlap, 30 samples at tt, worst shown |
+| stopped_stress (project) | at most 3.6 V |  | 1.758 | 2.301 | startup, charged 1, restart_v 2.9 |
+| running_stress (project) | at most 3.6 V |  | 2.133 | 2.615 | startup, charged 1, restart_v 2.9 |
+| running_stress_lv (project) | at most 1.32 V |  | 1.495 | 1.579 | startup, charged 1, restart_v 2.9 |
+| stopped_stress_lv (project) | at most 1.32 V |  | 1.301 | 1.397 | startup, charged 1, restart_v 2.9 |
+| model_dead_gap (project) | at least 4 ns | 4.784 | 6.451 | 4.294 | model |
+| dead_gap_mismatch (project) | at least 4 ns | 4.877 |  |  | nonoverlap, 30 samples at tt, worst shown |
+| plate_lead_mismatch (project) | at least 1 ns | 2.449 |  |  | nonoverlap, 30 samples at tt, worst shown |
+| plate_lag_mismatch (project) | at least 1 ns | 2.342 |  |  | nonoverlap, 30 samples at tt, worst shown |
+| switch_off_margin (project) | at least 1 ns | 2.026 | 1.506 | 2.088 | fast |
+| latch_junction (project) | at most 0.3 V | 1.111 | 0.992 | 1.222 | fast |
+| switch_off_mismatch (project) | at least 1 ns |  | 1.415 |  | turnoff, 30 samples at ss_cold, worst shown |
+| runt_clk_high_phase (project) | at least 4 ns | 0.000 | 0.000 | 0.000 | nonoverlap, clk high 4.5 to 10.2 ns |
+| runt_clk_high_lead (project) | at least 1 ns | 0.259 | 0.329 | 0.132 | nonoverlap, clk high 4.5 to 10.2 ns |
+| runt_clk_low_phase (project) | at least 4 ns | 0.376 | 0.000 | 0.376 | nonoverlap, clk low 4.5 to 10.2 ns |
+| runt_clk_low_lead (project) | at least 1 ns | 0.097 | 0.085 | 0.033 | nonoverlap, clk low 4.5 to 10.2 ns |
+| runt_late_run_phase (project) | at least 4 ns | 0.222 | 0.000 | 0.000 | nonoverlap, run 0.5 to 6.2 ns before clk falls |
+| runt_late_run_lead (project) | at least 1 ns | 0.329 | 0.303 | 0.222 | nonoverlap, run 0.5 to 6.2 ns before clk falls |
+| runt_clk_high_plate (project) | at least 4 ns | 9.890 | 9.764 | 10.02 | nonoverlap, clk high 10 to 15.7 ns |
+| runt_clk_low_plate (project) | at least 4 ns | 10.07 | 10.07 | 10.16 | nonoverlap, clk low 10 to 15.7 ns |
 
 - `pump_core.toml` ended SIGNOFF PASS in that run, and `kohva.toml` SIGNOFF OPEN.
 - The project rows `stress_lv`, `stress_lv_unloaded`, `running_stress_lv` and `stopped_stress_lv` are missed and stand in `signoff/pending` with their figures. Each names the records of its attempts in `doc/attempts/` as out of reach. At 1.32 V any LV node kicked past its rail fails them: a plate or a predriver gate of the plate buffers, a stack node of the generator's request gate, or a stack node inside the control logic's kit flop, which the kit's other reset flops share.
@@ -103,6 +114,20 @@ Every figure in the table comes from the `signoff run signoff/kohva.toml` inside
 - The regulated mode's rows (`reg_typical`, `reg_corners`, `reg_slow`, `reg_phase_margin_fast`, `reg_phase_margin_slow`, `reg_startup`) are in the limits and stand in `signoff/pending` as not built yet.
 - Every planted fault was caught in that run. With `tests/faults/top_plate_via.patch` (the TopVia1 to each capacitor's top plate left out) the LVS of `pump_core.toml` fails. With `tests/faults/weak_transfer.patch` (M2 a hundred times longer, drawn and extracted again) the fast run at tt misses `pump_typical`. With `tests/faults/short_dead_time.patch` (the generator's wait-delay legs 0.16 um long instead of 1.6 um) the model's dead gap falls below 4 ns and `model_dead_gap` fails. With `tests/faults/logic_slip.patch` (a one-stage enable synchroniser) `logic_bench` counts failed checks.
 - The stretch row `ripple` is met. The stretch row `efficiency_typical` is missed and stands in `signoff/pending` as a project item with its figure.
+
+### Turn-off against the plate edges
+
+The fast bench measures on the whole pump, with the core extracted, how long before each plate passes 10 % of its swing every transfer switch's source-gate voltage has fallen below 0.3 V. The hung latch kicks each pull-up's gate 0.95 vdd below its rail through a 0.87 pF stack, and the pull-up of M2 and M3 is 14 um. At ss_cold the pull-up runs below threshold, where the kick's depth sets its current far more than its width (T1 of the design review). The figures are from the same run.
+
+| Switch | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| M1 | 2.48 ns | 3.10 ns | 2.32 ns |
+| M2 | 2.03 ns | 1.51 ns | 2.09 ns |
+| M3 | 2.22 ns | 1.86 ns | 2.21 ns |
+| M4 | 2.96 ns | 3.98 ns | 2.65 ns |
+| Reverse charge, worst switch | 0.014 % | 5e-9 % | 0.058 % |
+
+The 30 samples of `benches/blocks/turnoff.sp` at ss_cold (M3's path with the generator and plate buffers, and the drawn wiring of that path) range from 1.415 to 1.699 ns. The plate edge still follows the generator's fixed hold delay and not the HV turn-off (`plate_edge_tracking` in the pending list).
 
 ### Starts and restarts
 
@@ -126,18 +151,18 @@ Supply charge per period at tt, 1.2 V, fast range, 50 uA, from the fast bench of
 
 | Share | Mean current | Charge a period | Of the supply |
 |---|---|---|---|
-| Generator, its own logic and delays | 12.8 uA | 0.640 pC | 3.3 % |
-| Switch lines: shifter kicks, gate controls and M1's gate | 41.9 uA | 2.095 pC | 10.9 % |
+| Generator, its own logic and delays | 11.5 uA | 0.575 pC | 2.9 % |
+| Switch lines: shifter kicks, gate controls and M1's gate | 46.6 uA | 2.329 pC | 11.9 % |
 | Plate lines: plate buffer inputs | 7.6 uA | 0.381 pC | 2.0 % |
-| Plate buffer 1 pull-up (plate1) | 70.9 uA | 3.543 pC | 18.4 % |
-| Plate buffer 2 pull-up (plate2) | 74.1 uA | 3.704 pC | 19.2 % |
-| Plate buffer 3 pull-up (plate3) | 72.0 uA | 3.602 pC | 18.7 % |
-| Rest of the core on vdd: buffer predrivers, M2's standing shifter and gate control | 51.1 uA | 2.554 pC | 13.2 % |
-| Charge into the chain through M1 | 55.2 uA | 2.761 pC | 14.3 % |
-| Supply in all | 385.6 uA | 19.280 pC | 100 % |
+| Plate buffer 1 pull-up (plate1) | 71.0 uA | 3.549 pC | 18.2 % |
+| Plate buffer 2 pull-up (plate2) | 74.5 uA | 3.726 pC | 19.1 % |
+| Plate buffer 3 pull-up (plate3) | 72.8 uA | 3.638 pC | 18.6 % |
+| Rest of the core on vdd: buffer predrivers, M2's standing shifter and gate control | 51.1 uA | 2.554 pC | 13.1 % |
+| Charge into the chain through M1 | 55.3 uA | 2.765 pC | 14.2 % |
+| Supply in all | 390.3 uA | 19.517 pC | 100 % |
 | Delivered to the load | 50.7 uA | 2.534 pC | |
 
-The three plate pull-ups take 56 % of the supply. Most of that charge moves the bottom plates and their parasitics, not the stage charge. The rest of the core (the predrivers and M2's standing shifter and gate control on vdd) comes next, then the switch lines that kick the shifters. The stretch row `efficiency_typical` is missed with 43.97 % at tt (at least 45 %). A smaller out_n kick stack in the hung shifters cut the switch-line share and gave 45.2 %, but it stalled the start at ss_cold and was taken out (see `doc/failures.rst`). The next effort goes to the pull-ups' bottom-plate charge and the predrivers.
+The three plate pull-ups take 56 % of the supply. Most of that charge moves the bottom plates and their parasitics, not the stage charge. The rest of the core (the predrivers and M2's standing shifter and gate control on vdd) comes next, then the switch lines that kick the shifters. The deeper out_p stacks and wider pull-ups of the turn-off raised the switch lines' share from 41.9 to 46.6 uA. The stretch row `efficiency_typical` is missed with 43.37 % at tt (at least 45 %). A smaller out_n kick stack in the hung shifters cut the switch-line share and gave 45.2 %, but it stalled the start at ss_cold and was taken out (see `doc/failures.rst`). The next effort goes to the pull-ups' bottom-plate charge and the predrivers.
 
 ### Bench run times
 
@@ -145,15 +170,16 @@ Each run has one ngspice thread, and the times are the wall times of the run fol
 
 | Bench | Runs | Wall time a run | Netlist |
 |---|---|---|---|
-| startup | 6 | 9.3 to 11.2 min | extracted core, logic |
-| model | 3 | 6.2 min (about 370 CPU-s each: the forced core 55 s in both ranges, the whole pump 308 s) | extracted core |
-| fast | 16 (3 corners, 2 at 1.08 V, 10 mismatch samples and the tt run of `pump_typical`) | 4.9 to 6.2 min | extracted core |
-| slow | 12 | 3.2 to 3.6 min | extracted core |
-| range | 1 | 7.4 min | extracted core, logic |
-| nonoverlap | 30 | 0.1 to 0.2 min | schematic generator |
+| startup | 6 | 10.5 to 13.3 min | extracted core, logic |
+| model | 3 | 7.6 to 7.9 min (about 455 CPU-s at tt) | extracted core |
+| fast | 16 (3 corners, 2 at 1.08 V, 10 mismatch samples and the tt run of `pump_typical`) | 4.8 to 5.3 min | extracted core |
+| slow | 12 | 3.7 to 4.6 min | extracted core |
+| range | 1 | 7.9 min | extracted core, logic |
+| nonoverlap | 45 (30 mismatch samples at tt and the runt sweeps at three corners) | 0.2 to 0.8 min | schematic generator |
+| turnoff | 30 (mismatch samples at ss_cold) | 0.2 min | schematic cells of M3's path |
 | logic | 1 (no corner) | under 1 s | RTL and gates in Icarus |
-| flow | 1 (no corner) | 37 s on two cores | OpenROAD flow |
-| core (`pump_core.toml`) | 3 | 2.6 to 2.8 min | extracted core |
+| flow | 1 (no corner) | 48 s on two cores | OpenROAD flow |
+| core (`pump_core.toml`) | 3 | about 3.2 min (192 s for the three together) | extracted core |
 
 In that run `make check` took 2779 s (46 min): the spec check of `kohva.toml` 1938 s, its three planted faults 644 s (the model bench again at three corners for `short_dead_time`, the fast bench for `weak_transfer`, the logic bench for `logic_slip`), and all of `pump_core.toml` with its DRC, LVS, extraction and planted fault about 180 s. The previous run, before the model, logic and flow, took 2171 s.
 
@@ -180,34 +206,34 @@ The bench runs these block simulations at each corner, then one whole-pump run (
 
 The other loads run on 10 pF so that each settles inside its pass, and the model is evaluated with that Cout there. The bench prints `vout_error_pct` for `model_agreement`, the model's own figures and every parameter, and writes them with its curves to `model.json` in its run folder. A missing or garbled parameter file stops it. `tests/test_model.py` checks the equations against known answers.
 
-Model against transistors, fast range, from the model bench of the same `.ci/run` of commit 0daa365. Transistors are the whole pump with `pump_core` extracted and the generator schematic.
+Model against transistors, fast range, from the model bench of the same `.ci/run` of commit cd67ff2. Transistors are the whole pump with `pump_core` extracted and the generator schematic.
 
 | Load, Cout | tt model | tt transistors | ss_cold model | ss_cold transistors | ff_hot model | ff_hot transistors |
 |---|---|---|---|---|---|---|
-| 50 uA, 100 pF | 4.026 V | 4.001 V | 3.485 V | 3.449 V | 4.585 V | 4.518 V |
-| 75 uA, 10 pF | 3.661 V | 3.683 V | 3.079 V | 3.085 V | 4.251 V | 4.232 V |
-| 25 uA, 10 pF | 4.317 V | 4.285 V | 3.816 V | 3.760 V | 4.848 V | 4.785 V |
-| 10 uA, 10 pF | 4.513 V | 4.476 V | 4.037 V | 3.974 V | 5.027 V | 4.960 V |
-| Error at 50 uA (`model_agreement`, at most 3 %) | 0.62 % | | 1.05 % | | 1.50 % | |
+| 50 uA, 100 pF | 4.035 V | 3.996 V | 3.490 V | 3.455 V | 4.571 V | 4.511 V |
+| 75 uA, 10 pF | 3.670 V | 3.679 V | 3.083 V | 3.092 V | 4.237 V | 4.226 V |
+| 25 uA, 10 pF | 4.325 V | 4.278 V | 3.819 V | 3.756 V | 4.834 V | 4.777 V |
+| 10 uA, 10 pF | 4.521 V | 4.469 V | 4.040 V | 3.969 V | 5.012 V | 4.952 V |
+| Error at 50 uA (`model_agreement`, at most 3 %) | 0.97 % | | 1.01 % | | 1.34 % | |
 
-The model is within 1.6 % at every load and corner, and reads high at all but 75 uA. It leaves out reverse charge through a switch that turns off late, the buffers' own resistance and the stage nodes' movement while the drivers draw.
+The model is within 1.8 % at every load and corner, and reads high at all but 75 uA. It leaves out reverse charge through a switch that turns off late, the buffers' own resistance and the stage nodes' movement while the drivers draw.
 
 These figures come from the model alone, in the same runs. The transistor column is the sign-off's own row at that corner's supply where one exists (the same run).
 
 | Model figure | tt | ss_cold | ff_hot | Transistors (row) |
 |---|---|---|---|---|
-| Ripple, 50 uA, 100 pF | 17.5 mV | 16.5 mV | 18.0 mV | 17.1, 16.3, 17.9 mV (`ripple`) |
-| Efficiency, 50 uA | 43.2 % | 45.1 % | 41.0 % | 43.97, 44.69, 40.38 % (`efficiency`) |
-| Start-up to 90 %, 50 uA | 3.30 us | 3.70 us | 3.05 us | none at the corner's supply (`startup` is at 1.08 V) |
-| Restart from 2.9 V | 1.35 us | 0.70 us | 1.60 us | 0.78 us at ss_cold, 1.57 us at ff_hot (`restart`) |
-| Hold-up above 2.9 V, stopped, 2 uA | 86 us | 63 us | 111 us | none |
-| Hold-up above 2.9 V, stopped, 50 uA | 2.3 us | 1.2 us | 3.4 us | none |
-| Largest load with the output at 2.9 V or above | 141 uA | 92 uA | 200 uA | none |
-| Stopped output leakage | 8.6 nA | 6.5 nA | 12.1 nA | none |
-| Slow range output, 2 uA | 4.133 V | 3.607 V | 4.614 V | none at the corner's supply except ss_cold (3.421 V, `output_slow`) |
-| Slow range supply, 2 uA | 15.7 uA | 14.3 uA | 21.1 uA | 15.56 uA at tt (`supply_slow`) |
+| Ripple, 50 uA, 100 pF | 17.6 mV | 16.7 mV | 18.1 mV | 17.2, 16.4, 17.9 mV (`ripple`) |
+| Efficiency, 50 uA | 43.2 % | 44.9 % | 40.2 % | 43.37, 44.62, 39.85 % (`efficiency`) |
+| Start-up to 90 %, 50 uA | 3.30 us | 3.65 us | 3.05 us | none at the corner's supply (`startup` is at 1.08 V) |
+| Restart from 2.9 V | 1.40 us | 0.70 us | 1.60 us | 0.74 us at ss_cold, 1.58 us at ff_hot (`restart`) |
+| Hold-up above 2.9 V, stopped, 2 uA | 86 us | 63 us | 110 us | none |
+| Hold-up above 2.9 V, stopped, 50 uA | 2.3 us | 1.2 us | 3.3 us | none |
+| Largest load with the output at 2.9 V or above | 142 uA | 92 uA | 199 uA | none |
+| Stopped output leakage | 8.7 nA | 6.6 nA | 12.3 nA | none |
+| Slow range output, 2 uA | 4.117 V | 3.613 V | 4.604 V | none at the corner's supply except ss_cold (3.570 V, `output_slow`) |
+| Slow range supply, 2 uA | 16.1 uA | 14.4 uA | 21.4 uA | 15.78 uA at tt (`supply_slow`) |
 
-The model's start-up treats every switch as a resistor from the first cycle. The transistors' start is slower, because M2 to M4 pump as diodes until their rails have grown. In the slow range the model reads 0.19 V above the transistors at ss_cold.
+The model's start-up treats every switch as a resistor from the first cycle. The transistors' start is slower, because M2 to M4 pump as diodes until their rails have grown. In the slow range the model reads 0.04 V above the transistors at ss_cold.
 
 ## Logic and flow
 
@@ -226,7 +252,7 @@ The model's start-up treats every switch as a resistor from the first cycle. The
 | Routing, DRC and antenna violations, unrouted nets | 0 |
 | Run time | logic about 1 s, flow 40 s |
 
-The figures come from the same `.ci/run` of commit 0daa365 (the die, cells and each corner's slack from the flow's own reports in its run folder). The setup figure is the 5 ns bound on `en` and `range_slow` into the flops' reset and synchroniser inputs. The flow's `make lvs` fails as installed and is not used. The kit's whole-die density and fill rules are not part of `violations`.
+The figures come from the `.ci/run` of commit 0daa365 (the die, cells and each corner's slack from the flow's own reports in its run folder). The RTL has not changed since, and the `.ci/run` of commit cd67ff2 gave the same failed checks, unknown outputs, worst slacks and violations. The setup figure is the 5 ns bound on `en` and `range_slow` into the flops' reset and synchroniser inputs. The flow's `make lvs` fails as installed and is not used. The kit's whole-die density and fill rules are not part of `violations`.
 
 ## Pins
 
