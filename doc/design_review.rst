@@ -332,7 +332,7 @@ A reading of the tree and its waveforms found that the four-phase clocking did n
      - In the fast bench at ss_cold, after ``switch_b`` falls ``g3`` rose at 0.18 V/ns and ``g2`` at 0.28 V/ns. ``plate1`` passed 10 % of its swing 4.15 ns after the line fell, with M3's source-gate voltage still 1.1 V and M2's 0.85 V. M3 passed 2.10 % of its charge back, M2 0.81 %. The hung latch kicked the pull-up's gate only 0.85 V below its rail, so the pull-up ran below threshold. B3 had claimed the opposite from a block bench.
      - serious
      - Below threshold the pull-up's current grows about threefold for every 30 mV of kick, while a wider pull-up takes kick away with its gate. Doubling the pull-up alone left ``g3`` at 0.2 V/ns. So the kick is deepened. The out_p stack of ``shifter_hung`` is two 34 um MIMs (0.87 pF in series, against 0.3 pF), which kick the pull-up's gate 0.95 vdd below its rail, and the pull-up of ``gate_control_iso`` is 14 um (10 um before). The deeper stack draws little more charge from the line, because the line sees it in series with the node. The plate edge still follows the generator's fixed delay (the pending item ``plate_edge_tracking``). A quarter-scale replica of the turn-off path in the generator, set against the old core, held the plates 15.4 ns after the line at ss_cold and cost 2.1 points of efficiency at ff_hot, so it is not in the tree.
-     - the project rows ``switch_off_margin`` at every corner (1.51, 2.03 and 2.09 ns at ss_cold, tt and ff_hot) and ``switch_off_mismatch`` (30 samples at ss_cold, worst 1.525 ns), and ``reverse_charge`` (at most 0.06 %)
+     - the project rows ``switch_off_margin`` at every corner (1.51, 2.03 and 2.09 ns at ss_cold, tt and ff_hot) and ``switch_off_mismatch`` (30 samples at ss_cold, worst 1.415 ns), and ``reverse_charge`` (at most 0.058 %), all in the ``.ci/run`` of commit cd67ff2
    * - T2
      - No row measured the turn-off on the core. ``dead_gap_mismatch``, ``plate_lead_mismatch``, ``plate_lag_mismatch`` and ``model_dead_gap`` measure the generator's outputs into capacitors, so T1 passed every row.
      - serious
