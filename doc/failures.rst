@@ -118,3 +118,6 @@ Each entry is a failure met while building the pump, with its cause and the fix 
    * - A timer that held each started switch phase for its minimum width pulled its own timing leg 0.42 to 0.51 V below vss at ff_hot, and the stopped pump's operating point failed at tt.
      - The leg's 0.4 um by 9 um NMOS couples its gate edge onto the leg, which only a 0.15 um device holds. The cause of the failed operating point was not traced, beyond that the same deck solves with the generator before the timer.
      - The timer was taken out, so the runt cases stand pending.
+   * - With the deeper out_p stacks the planted weak M2 stopped the fast run at tt with too small a time step, 0.42 us into its first pass, on a switch line (``xdut.switch_a_out``), so the fault gave no figure in the ``.ci/run`` of commit cd67ff2.
+     - The same step control that lost a line edge with a 1 ns limit (an entry above) lost it again at 0.5 ns. With 0.25 ns the first pass ran through and the measured pass stopped 0.37 us in.
+     - None yet. The bench keeps 0.5 ns, and the fault stands as a listed miss in the pending list.

@@ -107,12 +107,12 @@ Every figure in the table comes from the `signoff run signoff/kohva.toml` inside
 | runt_clk_high_plate (project) | at least 4 ns | 9.890 | 9.764 | 10.02 | nonoverlap, clk high 10 to 15.7 ns |
 | runt_clk_low_plate (project) | at least 4 ns | 10.07 | 10.07 | 10.16 | nonoverlap, clk low 10 to 15.7 ns |
 
-- `pump_core.toml` ended SIGNOFF PASS in that run, and `kohva.toml` SIGNOFF OPEN.
+- `pump_core.toml` ended SIGNOFF PASS in that run, and `kohva.toml` SIGNOFF FAIL on one planted fault alone: with `tests/faults/weak_transfer.patch` (M2 a hundred times longer, drawn and extracted again) the fast run at tt stopped with too small a time step 0.42 us into its first pass, so `pump_typical` gave no figure and the fault was not caught. Every row was met or open. A 0.25 ns step limit did not carry the patched deck through either, so the fault stands in `signoff/pending` as a listed miss (`kohva:faults:weak_transfer`), and no whole `.ci/run` has run with that entry.
 - The project rows `stress_lv`, `stress_lv_unloaded`, `running_stress_lv` and `stopped_stress_lv` are missed and stand in `signoff/pending` with their figures. Each names the records of its attempts in `doc/attempts/` as out of reach. At 1.32 V any LV node kicked past its rail fails them: a plate or a predriver gate of the plate buffers, a stack node of the generator's request gate, or a stack node inside the control logic's kit flop, which the kit's other reset flops share.
 - The project row `latch_junction` is missed at every corner and stands in `signoff/pending`, out of reach after six recorded attempts. Each hung latch node that sits at its rail is held by its kick capacitor to a switch line that stands still while the rail steps down with its plate, so it rises about a vdd above the rail, and the stage-3 standing node falls as far below `n1` when `plate1` rises (T4 of the design review). The MOS models carry no parasitic bipolars, so the injection into the wells is not simulated.
 - The plate edge still follows the generator's fixed hold delay, not the HV turn-off, and stands in `signoff/pending` as `plate_edge_tracking`. `switch_off_margin` holds the turn-off against the plate edges on the whole pump at every corner, and `switch_off_mismatch` with 30 samples at ss_cold.
 - The regulated mode's rows (`reg_typical`, `reg_corners`, `reg_slow`, `reg_phase_margin_fast`, `reg_phase_margin_slow`, `reg_startup`) are in the limits and stand in `signoff/pending` as not built yet.
-- Every planted fault was caught in that run. With `tests/faults/top_plate_via.patch` (the TopVia1 to each capacitor's top plate left out) the LVS of `pump_core.toml` fails. With `tests/faults/weak_transfer.patch` (M2 a hundred times longer, drawn and extracted again) the fast run at tt misses `pump_typical`. With `tests/faults/short_dead_time.patch` (the generator's wait-delay legs 0.16 um long instead of 1.6 um) the model's dead gap falls below 4 ns and `model_dead_gap` fails. With `tests/faults/logic_slip.patch` (a one-stage enable synchroniser) `logic_bench` counts failed checks.
+- The other planted faults were caught in that run. With `tests/faults/top_plate_via.patch` (the TopVia1 to each capacitor's top plate left out) the LVS of `pump_core.toml` fails. With `tests/faults/short_dead_time.patch` (the generator's wait-delay legs 0.16 um long instead of 1.6 um) the model's dead gap falls below 4 ns and `model_dead_gap` fails. With `tests/faults/logic_slip.patch` (a one-stage enable synchroniser) `logic_bench` counts failed checks.
 - The stretch row `ripple` is met. The stretch row `efficiency_typical` is missed and stands in `signoff/pending` as a project item with its figure.
 
 ### Turn-off against the plate edges
@@ -181,7 +181,7 @@ Each run has one ngspice thread, and the times are the wall times of the run fol
 | flow | 1 (no corner) | 48 s on two cores | OpenROAD flow |
 | core (`pump_core.toml`) | 3 | about 3.2 min (192 s for the three together) | extracted core |
 
-In that run `make check` took 2779 s (46 min): the spec check of `kohva.toml` 1938 s, its three planted faults 644 s (the model bench again at three corners for `short_dead_time`, the fast bench for `weak_transfer`, the logic bench for `logic_slip`), and all of `pump_core.toml` with its DRC, LVS, extraction and planted fault about 180 s. The previous run, before the model, logic and flow, took 2171 s.
+In that run `make check` took 3205 s (53 min): the spec check of `kohva.toml` 2150 s, its three planted faults 838 s, and all of `pump_core.toml` with its DRC, LVS, extraction and planted fault about 200 s.
 
 ## Model
 
