@@ -9,7 +9,7 @@ C {lab_pin.sym} -20 -100 0 0 {name=l1 lab=pull_up}
 C {lab_pin.sym} 20 -130 0 0 {name=l2 lab=hi}
 C {lab_pin.sym} 20 -70 0 0 {name=l3 lab=gate}
 C {lab_pin.sym} 20 -100 0 0 {name=l4 lab=hi}
-T {lifts the gate by two vdd in about 2 ns at ss_cold from a kick 0.95 vdd deep} 60 -140 0 0 0.2 0.2 {}
+T {lifts the gate by two vdd within about 2.6 ns at ss_cold on the drawn core, from a kick 0.95 vdd deep} 60 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=M2 l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 100 0 0 {name=l5 lab=pull_down}
 C {lab_pin.sym} 20 70 0 0 {name=l6 lab=stack}

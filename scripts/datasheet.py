@@ -389,6 +389,10 @@ def list_table(header, rows, widths=None):
     return "\n".join(lines) + "\n"
 
 
+def row_label(name, spec):
+    return f"``{name}``" + (" (stretch)" if spec.get("stretch") else "") + (" (project)" if spec["project"] else "")
+
+
 def electrical_rows(data):
     specs, records = data["specs"], data["records"]
     groups = {}
@@ -425,7 +429,7 @@ def electrical_rows(data):
             values += found
             cells.append(shown(value))
 
-        label = f"``{name}``" + (" (stretch)" if spec.get("stretch") else "") + (" (project)" if spec["project"] else "")
+        label = row_label(name, spec)
         where = condition_text(conditions)
         if spec.get("samples"):
             where = ", ".join(filter(None, [where, f"worst of {spec['samples']} samples"]))
@@ -440,7 +444,7 @@ def electrical_rows(data):
         raise DatasheetError(f"values.csv has no figure of the rows {', '.join(missing)}")
     for name in unbuilt:
         spec = specs[name]
-        label = f"``{name}``" + (" (stretch)" if spec.get("stretch") else "") + (" (project)" if spec["project"] else "")
+        label = row_label(name, spec)
         rows.append([label, f"``{spec['figure']}``", "", limit_text(spec), "", "", "", "not built", ""])
     return rows
 

@@ -103,9 +103,9 @@ xm2 n2 g2 n1 n2 sg13_hv_pmos w=24u l=0.45u ng=4
 * OFF STATE AT TIME ZERO
 * Each low latch node starts one kick of 0.95 vdd from its rail, and each kick
 * stack midpoint at its charge-neutral split of out and kick: two equal MIMs
-* (1.7 pF on out_p, 0.6 pF on out_n) with 45 and 15 fF on the midpoints.
+* (1.7 pF on out_p, 0.6 pF on out_n) with 15 fF on each midpoint.
 .param kick=0.95
-.param split={1.73/(3.46 + 0.045)}
+.param split={1.73/(3.46 + 0.015)}
 .ic v(g2)={n2_low} v(pull_up2_n)={n2_low} v(pull_up2)={n2_low - kick*vdd}
 + v(xhung2.mid_p)={split*(n2_low - kick*vdd)} v(xhung2.mid_n)={split*(n2_low + vdd)}
 + v(pull_down2)=0 v(pull_down2_n)={kick*vdd}

@@ -116,9 +116,9 @@ xm3 n3 g3 n2 n3 sg13_hv_pmos w=24u l=0.45u ng=4
 * OFF STATE AT TIME ZERO
 * Each low latch node starts one kick of 0.95 vdd from its rail, and each kick
 * stack midpoint at its charge-neutral split of out and kick: two equal MIMs
-* (1.7 pF on out_p, 0.6 pF on out_n) with 45 and 15 fF on the midpoints.
+* (1.7 pF on out_p, 0.6 pF on out_n) with 15 fF on each midpoint.
 .param kick=0.95
-.param split={1.73/(3.46 + 0.045)}
+.param split={1.73/(3.46 + 0.015)}
 .ic v(g3)={n3_start} v(pull_up3_n)={n3_start} v(pull_up3)={n3_start - kick*vdd}
 + v(xhung3.mid_p)={split*(n3_start - kick*vdd)} v(xhung3.mid_n)={split*(n3_start + vdd)}
 + v(pull_down3)={n1_start} v(pull_down3_n)={n1_start + kick*vdd} v(g1)=0
