@@ -341,7 +341,7 @@ A reading of the tree and its waveforms found that the four-phase clocking did n
    * - T3
      - In the generator's block bench at tt, ``clk`` high for 5.5 ns gave a 0.55 V ``switch_a`` pulse and a plate edge 0.45 ns later. At ss_cold ``clk`` high for 8 ns gave a 0.60 V pulse and a plate edge 0.53 ns after the line fell. ``run`` rising 0.3 ns before a phase started gave a 0.64 V pulse and a plate edge 0.38 ns later.
      - serious
-     - None in the tree. A timer that held a started switch phase for its minimum width (6.7 ns at tt, 7.9 ns at ss_cold) met every runt case at every corner, but its long timing leg was pulled 0.42 to 0.51 V below vss by its own gate at ff_hot, which put 1.74 V on an LV PMOS in the slow range and 1.83 V after a restart, the stopped pump's operating point failed at tt, the slow run at tt with 1.32 V and no load stopped with too small a time step, and it cost 1.0 point of fast efficiency at tt and 1.4 at ff_hot (38.49 %). It was taken out. ``clk`` must keep each high and low time long enough that no runt forms, which the pin table gives.
+     - None in the tree. A timer that held a started switch phase for its minimum width (6.7 ns at tt, 7.9 ns at ss_cold) met every runt case at every corner, but its long timing leg was pulled 0.42 to 0.51 V below vss by its own gate at ff_hot, which put 1.74 V on an LV PMOS in the slow range and 1.83 V after a restart, the stopped pump's operating point failed at tt, and the slow run at tt with 1.32 V and no load stopped with too small a time step, all in the ``.ci/run`` of commit aebbcb5. It cost 1.0 point of fast efficiency at tt and 1.4 at ff_hot (38.49 %, the same run). It was taken out. ``clk`` must keep each high and low time long enough that no runt forms, which the pin table gives.
      - the project rows ``runt_*`` (``benches/blocks/nonoverlap.sp`` with ``runt_case`` 1 to 3), run at every corner and listed pending
    * - T4
      - On the extracted core the stage-3 standing node falls 0.99, 1.07 and 1.13 V below its body ``n1`` at every rise of ``plate1`` (ss_cold, tt, ff_hot), and the hung nodes rise about 1.1 V above ``n2`` and ``n3`` at every plate edge that lowers them. The MOS models carry no parasitic bipolars, so the injection is never simulated.
@@ -349,7 +349,7 @@ A reading of the tree and its waveforms found that the four-phase clocking did n
      - None. Each latch node is held by its kick capacitor to a ground-referenced switch line while its rail steps with its plate. A kick referenced to the stepping rail needs a line of three levels (the plate plus a vdd of switch phase), which no driver on the ground-referenced lines makes, and a holder strong enough to follow a 0.1 to 0.3 ns plate edge takes kick from the turn-off (T1). Six attempts are recorded in ``doc/attempts/``.
      - the project row ``latch_junction``, out of reach in the pending list (0.99 to 1.23 V, at most 0.3 V)
    * - T5
-     - With the deeper out_p stack of T1 the start at ss_cold crept to 2.84 V by 5.5 us and was still rising at 8 us, so no settled level could be fitted. In runs with the sizes edited in the extracted netlist, the same held with the pull-up back at 10 um, and not with the old stack.
+     - With the deeper out_p stack of T1 the start at ss_cold (``signoff sim`` of the startup bench on commit 74dbeec) crept to 2.84 V by 5.5 us and was still rising at 8 us, so no settled level could be fitted. In runs with the sizes edited in the extracted netlist, the same held with the pull-up back at 10 um, and not with the old stack.
      - serious
      - The 1 um latch PMOS that holds out_p at its rail could not lift 0.87 pF as the rail grows at start-up, so the pull-up stayed on in the wrong phase. It is 3 um. out_n's stack is a third of out_p's and its holder half as wide, so out_n still follows the rising rail first and the latch powers up in the off state. The turn-off margin at ss_cold rose from 1.34 to 1.51 ns with it.
      - ``startup``, ``startup_latch_on`` and ``settled_latch_on`` at ss_cold in ``signoff run``

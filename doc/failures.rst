@@ -115,7 +115,7 @@ Each entry is a failure met while building the pump, with its cause and the fix 
    * - The turnoff block bench read about 1.3 ns more margin than the whole pump at ss_cold.
      - The schematic cells carry only their wire estimates, about 5 fF on each latch node against 35 to 50 fF drawn.
      - The bench puts the drawn wiring of M3's path back as capacitors, rounded from the extraction.
-   * - A timer that held each started switch phase for its minimum width pulled its own timing leg 0.42 to 0.51 V below vss at ff_hot, and the stopped pump's operating point failed at tt.
+   * - A timer that held each started switch phase for its minimum width pulled its own timing leg 0.42 to 0.51 V below vss at ff_hot, and the stopped pump's operating point failed at tt (the ``.ci/run`` of commit aebbcb5).
      - The leg's 0.4 um by 9 um NMOS couples its gate edge onto the leg, which only a 0.15 um device holds. The cause of the failed operating point was not traced, beyond that the same deck solves with the generator before the timer.
      - The timer was taken out, so the runt cases stand pending.
    * - With the deeper out_p stacks the planted weak M2 stopped the fast run at tt with too small a time step, 0.42 us into its first pass, on a switch line (``xdut.switch_a_out``), so the fault gave no figure in the ``.ci/run`` of commit cd67ff2.
