@@ -40,7 +40,7 @@ The blocks are:
      - ``transfer_chain``
      - extracted layout, in ``pump_core``
 
-The logic synchronises ``en`` and ``range_slow`` to ``clk`` and starts the generator two clock cycles after ``en`` rises. While the pump is stopped every bottom plate is held at ``vss`` and every transfer switch is off. In the fast range all eight buffer segments run with a 5 ns dead gap. In the slow range one segment runs with a 20 ns gap.
+The logic synchronises ``en`` and ``range_slow`` to ``clk`` and starts the generator two clock cycles after ``en`` rises. The generator passes each ``clk`` edge on only once the switch phase of the ending half has run for its minimum width (7.1 ns at ff_hot, 10.1 ns at ss_cold). A ``run`` that falls still stops both switch phases at once. The plates move only once both the LV hold delay and an HV replica of the gate controls' pull-up have run from the end of a switch phase, so the plate edge moves later where the HV devices are slow. While the pump is stopped every bottom plate is held at ``vss`` and every transfer switch is off. In the fast range all eight buffer segments run with a 5 ns dead gap. In the slow range one segment runs with a 20 ns gap.
 
 The generator is designed to the following timing. These are design values, and the results below give the measured figures.
 
@@ -85,7 +85,7 @@ Pins
    * - ``clk``
      - input
      - ``vdd``
-     - Pump clock, 20 MHz in the fast range and 1 MHz in the slow range. Each high and each low time is at least 10 ns in the fast range. A shorter time can leave a runt switch phase.
+     - Pump clock, 20 MHz in the fast range and 1 MHz in the slow range. A switch phase that has started runs for its minimum width even if its ``clk`` half ends first, and the next phase waits for it, so a short high or low time stretches the clock inside the generator instead of leaving a runt phase.
    * - ``en``
      - input
      - ``vdd``
@@ -267,15 +267,9 @@ The following items stand open in ``signoff/pending``. Each is printed in the re
    * - ``latch_junction`` (project)
      - 1.111, 0.992 and 1.222 V at tt, ss_cold and ff_hot. At each plate edge that lowers its rail a hung latch node rises about a vdd above ``n2`` or ``n3``, and the stage-3 standing node falls as far below ``n1`` when ``plate1`` rises. Out of reach after six recorded attempts.
      - at most 0.3 V
-   * - ``runt_*`` (project)
-     - A ``clk`` half of 4.5 to 10.2 ns, or ``run`` rising just before ``clk`` falls, leaves a runt switch phase (0 to 0.38 ns) with a plate edge 0.03 to 0.33 ns after it. The pin table bounds the ``clk`` high and low times.
-     - at least 4 ns a phase, 1 ns a lead
    * - ``efficiency_typical`` (stretch)
      - 43.37 % at tt.
      - at least 45 %
-   * - Plate edge tracking
-     - The plate edge follows the generator's fixed hold delay, not the HV turn-off. ``switch_off_margin`` holds the turn-off against the plate edges on the whole pump at every corner.
-     -
    * - Regulated mode
      - ``reg_typical``, ``reg_corners``, ``reg_slow``, ``reg_phase_margin_fast``, ``reg_phase_margin_slow`` and ``reg_startup`` are in the limits and not built yet.
      -

@@ -331,7 +331,7 @@ A reading of the tree and its waveforms found that the four-phase clocking did n
    * - T1
      - In the fast bench at ss_cold, after ``switch_b`` falls ``g3`` rose at 0.18 V/ns and ``g2`` at 0.28 V/ns. ``plate1`` passed 10 % of its swing 4.15 ns after the line fell, with M3's source-gate voltage still 1.1 V and M2's 0.85 V. M3 passed 2.10 % of its charge back, M2 0.81 %. The hung latch kicked the pull-up's gate only 0.85 V below its rail, so the pull-up ran below threshold. B3 had claimed the opposite from a block bench.
      - serious
-     - Below threshold the pull-up's current grows about threefold for every 30 mV of kick, while a wider pull-up takes kick away with its gate. Doubling the pull-up alone left ``g3`` at 0.2 V/ns. So the kick is deepened. The out_p stack of ``shifter_hung`` is two 34 um MIMs (0.87 pF in series, against 0.3 pF), which kick the pull-up's gate 0.95 vdd below its rail, and the pull-up of ``gate_control_iso`` is 14 um (10 um before). The deeper stack draws little more charge from the line, because the line sees it in series with the node. The plate edge still follows the generator's fixed delay (the pending item ``plate_edge_tracking``). A quarter-scale replica of the turn-off path in the generator, set against the old core, held the plates 15.4 ns after the line at ss_cold and cost 2.1 points of efficiency at ff_hot, so it is not in the tree.
+     - Below threshold the pull-up's current grows about threefold for every 30 mV of kick, while a wider pull-up takes kick away with its gate. Doubling the pull-up alone left ``g3`` at 0.2 V/ns. So the kick is deepened. The out_p stack of ``shifter_hung`` is two 34 um MIMs (0.87 pF in series, against 0.3 pF), which kick the pull-up's gate 0.95 vdd below its rail, and the pull-up of ``gate_control_iso`` is 14 um (10 um before). The deeper stack draws little more charge from the line, because the line sees it in series with the node. The plate edge now also waits for a replica of that pull-up in the generator. For each phase a 0.3 um by 0.45 um HV PMOS, with a vdd of gate drive as the pull-up has from its kick, charges 6 fF from the end of the phase, and the plates move only once both it and the LV hold delay have run. In the generator's block bench the replica sets the plate edge at every corner (2.63, 4.33 and 2.49 ns after the line at tt, ss_cold and ff_hot, against 2.51, 3.25 and 2.32 ns from the hold alone), so the edge follows the HV devices over corner, temperature and supply. It does not see the kick's depth or the mismatch of any one switch's path, which ``switch_off_mismatch`` holds. In ``signoff sim`` of the fast bench on top of T3's latch it costs 0.13 points of efficiency at tt and 0.16 at ff_hot (42.92 and 39.28 %), and the margin at ss_cold grows from 1.50 to 2.40 ns. An earlier quarter-scale replica of the whole path (a kick MIM from the line, an HV pull-up, an HV gate as load and an LV detector), set against the old core, held the plates 15.4 ns after the line at ss_cold and cost 2.1 points of efficiency at ff_hot, and was taken out.
      - the project rows ``switch_off_margin`` at every corner (1.51, 2.03 and 2.09 ns at ss_cold, tt and ff_hot) and ``switch_off_mismatch`` (30 samples at ss_cold, worst 1.415 ns), and ``reverse_charge`` (at most 0.058 %), all in the ``.ci/run`` of commit cd67ff2
    * - T2
      - No row measured the turn-off on the core. ``dead_gap_mismatch``, ``plate_lead_mismatch``, ``plate_lag_mismatch`` and ``model_dead_gap`` measure the generator's outputs into capacitors, so T1 passed every row.
@@ -341,8 +341,8 @@ A reading of the tree and its waveforms found that the four-phase clocking did n
    * - T3
      - In the generator's block bench at tt, ``clk`` high for 5.5 ns gave a 0.55 V ``switch_a`` pulse and a plate edge 0.45 ns later. At ss_cold ``clk`` high for 8 ns gave a 0.60 V pulse and a plate edge 0.53 ns after the line fell. ``run`` rising 0.3 ns before a phase started gave a 0.64 V pulse and a plate edge 0.38 ns later.
      - serious
-     - None in the tree. A timer that held a started switch phase for its minimum width (6.7 ns at tt, 7.9 ns at ss_cold) met every runt case at every corner, but its long timing leg was pulled 0.42 to 0.51 V below vss by its own gate at ff_hot, which put 1.74 V on an LV PMOS in the slow range and 1.83 V after a restart, the stopped pump's operating point failed at tt, and the slow run at tt with 1.32 V and no load stopped with too small a time step, all in the ``.ci/run`` of commit aebbcb5. It cost 1.0 point of fast efficiency at tt and 1.4 at ff_hot (38.49 %, the same run). It was taken out. ``clk`` must keep each high and low time long enough that no runt forms, which the pin table gives.
-     - the project rows ``runt_*`` (``benches/blocks/nonoverlap.sp`` with ``runt_case`` 1 to 3), run at every corner and listed pending
+     - A latch passes each ``clk`` edge on as ``clk_r`` only once the switch phase of the ending half has run for its minimum width, and the generator runs on ``clk_r``. Each phase has a timer, a 0.15 um by 4.5 um PMOS charging 9 fF from the fall of its complement line and cleared as the phase ends, so the width is 7.1 ns at ff_hot and 10.1 ns at ss_cold. A phase that has started can no longer be cut, and its hold capacitor charges fully. ``run`` still stops both phases at once. A first cut that held ``clk_r`` from the phase's own request lost the race at the ``clk`` edge and left a 0.27 V pulse at tt. An earlier timer in the tree (the ``.ci/run`` of commit aebbcb5) had pulled its leg below vss and was taken out. The new one has no floating leg, and its operating point needs a guess of the phase-B state in which every bench starts, which the cell carries. In ``signoff sim`` of the fast bench it costs 0.33 points of efficiency at tt and 0.41 at ff_hot (43.04 and 39.44 %). The pin table no longer bounds the ``clk`` high and low times.
+     - the project rows ``runt_*`` (``benches/blocks/nonoverlap.sp`` with ``runt_case`` 1 to 3) at every corner, and ``switch_off_mismatch``, whose bench runs the generator from an operating point
    * - T4
      - On the extracted core the stage-3 standing node falls 0.99, 1.07 and 1.13 V below its body ``n1`` at every rise of ``plate1`` (ss_cold, tt, ff_hot), and the hung nodes rise about 1.1 V above ``n2`` and ``n3`` at every plate edge that lowers them. The MOS models carry no parasitic bipolars, so the injection is never simulated.
      - serious

@@ -99,7 +99,7 @@ Each entry is a failure met while building the pump, with its cause and the fix 
      - None. sg13g2_dfrbpq_1 stays, and both rows stand out of reach with their records in ``doc/attempts/`` (K1 in the design review).
    * - A clk high or low time a little longer than the dead gap gave a runt switch pulse (0.55 V at tt with clk high for 5.5 ns, 0.60 V at ss_cold with 8 ns) and a plate edge 0.45 ns after it, and so did ``run`` rising just before a phase would start (0.64 V, plate edge 0.38 ns later).
      - A switch phase lasted only as long as the clk half that requested it, and the hold capacitor charged only while the request lasted, so a short phase also cut the hold delay short.
-     - None in the tree. The pin table bounds the clk high and low times, and the runt rows stand pending (T3 of the design review).
+     - The generator runs on ``clk_r``, which a latch moves only once the ending half's switch phase has run for its minimum width (T3 of the design review). Every runt row is met at every corner.
    * - At ss_cold on the extracted core M2 and M3 were still on when the plates moved (T1 in the design review), although the stage-3 block bench turned M3 off in 2.5 ns.
      - The hung latch kicked the pull-up's gate 0.85 V below its rail, so the pull-up ran below threshold, and the block bench lacked the drawn wiring on the latch nodes, which takes about 0.1 V of kick.
      - The out_p stack is 0.87 pF and the pull-up 14 um. ``switch_off_margin`` holds the turn-off on the whole pump at every corner.
@@ -117,7 +117,16 @@ Each entry is a failure met while building the pump, with its cause and the fix 
      - The bench puts the drawn wiring of M3's path back as capacitors, rounded from the extraction.
    * - A timer that held each started switch phase for its minimum width pulled its own timing leg 0.42 to 0.51 V below vss at ff_hot, and the stopped pump's operating point failed at tt (the ``.ci/run`` of commit aebbcb5).
      - The leg's 0.4 um by 9 um NMOS couples its gate edge onto the leg, which only a 0.15 um device holds. The cause of the failed operating point was not traced, beyond that the same deck solves with the generator before the timer.
-     - The timer was taken out, so the runt cases stand pending.
+     - That timer was taken out. The timers in the tree now charge a MIM through a long PMOS from the line's complement and have no floating leg.
    * - With the deeper out_p stacks the planted weak M2 stopped the fast run at tt with too small a time step, 0.42 us into its first pass, on a switch line (``xdut.switch_a_out``), so the fault gave no figure in the ``.ci/run`` of commit cd67ff2.
      - The same step control that lost a line edge with a 1 ns limit (an entry above) lost it again at 0.5 ns. With 0.25 ns the first pass ran through and the measured pass stopped 0.37 us in.
      - None yet. The bench keeps 0.5 ns, and the fault stands as a listed miss in the pending list.
+   * - A latch held ``clk_r`` while the phase's own request and its timer said the phase had started but not run its width. With ``clk`` falling just as ``ready_a`` rose, ``switch_a`` still rose to 0.27 V at tt and fell again.
+     - The hold came from the request's pre-driver, two gates after the request, while the falling ``clk`` reached ``clk_r`` through two gates too. The two raced.
+     - The latch now holds each ``clk`` edge until the ending half's phase has run its width, so the start of a phase races nothing.
+   * - With the clock latch in place, the operating point of the turnoff bench failed in 24 of its 30 mismatch samples at ss_cold (gmin and source stepping both failed).
+     - The latch and the phase timers close a loop through the whole generator, and Newton's search from zero did not find its one consistent state. With ``clk_r`` driven straight from ``clk`` the same samples solved.
+     - The latch starts from ``clk_r`` low by an ``.ic`` in the cell, and a ``.nodeset`` starts the search from phase B, where every bench starts. A guess of ``clk_r`` alone did not help. A guess of ``clk_r`` and ``clk_r_n`` solved the 30 samples until the HV replica of T1 was added, and then one sample in 30 failed, a different one with the requests added to the guess. With the ``.ic`` every sample solved. A bench that starts with ``clk`` high would get a full phase B first.
+   * - With the clock latch in place, ``stress_lv`` read 1.570 V at tt in ``signoff sim`` of the slow bench (1.471 V before), across the latch's set stack.
+     - The stack node between the ``clk`` and ``rise_ok`` devices floats while both are off, and the falling ``clk`` kicked it 0.2 V below vss. The fall stack's node went as far above vdd. Swapping the two devices of each stack moved the figure by 10 mV.
+     - Each node carries a 0.6 um by 0.6 um gate as a capacitor, and the latch's worst drops to under 1.46 V in the generator's block bench at 1.32 V, below the generator's own request stack.

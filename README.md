@@ -110,7 +110,7 @@ Every figure in the table comes from the `signoff run signoff/kohva.toml` inside
 - `pump_core.toml` ended SIGNOFF PASS in that run, and `kohva.toml` SIGNOFF FAIL on one planted fault alone: with `tests/faults/weak_transfer.patch` (M2 a hundred times longer, drawn and extracted again) the fast run at tt stopped with too small a time step 0.42 us into its first pass, so `pump_typical` gave no figure and the fault was not caught. Every row was met or open. A 0.25 ns step limit did not carry the patched deck through either, so the fault stands in `signoff/pending` as a listed miss (`kohva:faults:weak_transfer`), and no whole `.ci/run` has run with that entry.
 - The project rows `stress_lv`, `stress_lv_unloaded`, `running_stress_lv` and `stopped_stress_lv` are missed and stand in `signoff/pending` with their figures. Each names the records of its attempts in `doc/attempts/` as out of reach. At 1.32 V any LV node kicked past its rail fails them: a plate or a predriver gate of the plate buffers, a stack node of the generator's request gate, or a stack node inside the control logic's kit flop, which the kit's other reset flops share.
 - The project row `latch_junction` is missed at every corner and stands in `signoff/pending`, out of reach after six recorded attempts. Each hung latch node that sits at its rail is held by its kick capacitor to a switch line that stands still while the rail steps down with its plate, so it rises about a vdd above the rail, and the stage-3 standing node falls as far below `n1` when `plate1` rises (T4 of the design review). The MOS models carry no parasitic bipolars, so the injection into the wells is not simulated.
-- The plate edge still follows the generator's fixed hold delay, not the HV turn-off, and stands in `signoff/pending` as `plate_edge_tracking`. `switch_off_margin` holds the turn-off against the plate edges on the whole pump at every corner, and `switch_off_mismatch` with 30 samples at ss_cold.
+- The plate edge waits for the generator's LV hold delay and for an HV replica of the gate controls' pull-up, whichever runs longer, so it follows the HV devices over corner, temperature and supply. The replica does not see the kick's depth or the mismatch of one switch's path, and `switch_off_mismatch` holds those with 30 samples at ss_cold.
 - The regulated mode's rows (`reg_typical`, `reg_corners`, `reg_slow`, `reg_phase_margin_fast`, `reg_phase_margin_slow`, `reg_startup`) are in the limits and stand in `signoff/pending` as not built yet.
 - The other planted faults were caught in that run. With `tests/faults/top_plate_via.patch` (the TopVia1 to each capacitor's top plate left out) the LVS of `pump_core.toml` fails. With `tests/faults/short_dead_time.patch` (the generator's wait-delay legs 0.16 um long instead of 1.6 um) the model's dead gap falls below 4 ns and `model_dead_gap` fails. With `tests/faults/logic_slip.patch` (a one-stage enable synchroniser) `logic_bench` counts failed checks.
 - The stretch row `ripple` is met. The stretch row `efficiency_typical` is missed and stands in `signoff/pending` as a project item with its figure.
@@ -127,7 +127,7 @@ The fast bench measures on the whole pump, with the core extracted, how long bef
 | M4 | 2.96 ns | 3.98 ns | 2.65 ns |
 | Reverse charge, worst switch | 0.014 % | 5e-9 % | 0.058 % |
 
-The 30 samples of `benches/blocks/turnoff.sp` at ss_cold (M3's path with the generator and plate buffers, and the drawn wiring of that path) range from 1.415 to 1.699 ns. The plate edge still follows the generator's fixed hold delay and not the HV turn-off (`plate_edge_tracking` in the pending list).
+The 30 samples of `benches/blocks/turnoff.sp` at ss_cold (M3's path with the generator and plate buffers, and the drawn wiring of that path) range from 1.415 to 1.699 ns. The plates move once both the generator's LV hold delay and its HV replica of the pull-up have run (T1 of the design review).
 
 ### Starts and restarts
 
@@ -260,7 +260,7 @@ The figures come from the `.ci/run` of commit 0daa365 (the die, cells and each c
 |---|---|---|---|
 | vdd | supply | 1.08 to 1.32 V | core supply and pump input |
 | vss | ground | 0 V | substrate and ground |
-| clk | input | vdd | pump clock, 20 MHz in the fast range, 1 MHz in the slow range. Each high and each low time at least 10 ns in the fast range. Swept from 10 to 15.7 ns, every plate edge comes 2.3 ns or more after its switch phase falls and every plate phase lasts 9.8 ns or more at every corner, and the shortest switch phase is 3.0 ns at ss_cold. A shorter time can leave a runt switch phase with a plate edge under 1 ns after it (the `runt_*` rows, pending). The slow range was not swept. |
+| clk | input | vdd | pump clock, 20 MHz in the fast range, 1 MHz in the slow range. A started switch phase runs for its minimum width even if its clk half ends first, and the next phase waits for it, so a short high or low time stretches the clock inside the generator. Swept from 4.5 ns (the `runt_*` rows), every switch phase lasts 7.1 ns or more and every plate edge comes 2.3 ns or more after its switch phase falls at every corner. The slow range was not swept. |
 | en | input | vdd | enable, asynchronous. Low stops the pump at once and clears the logic. The pump starts two clock cycles after it rises. |
 | range_slow | input | vdd | 0 selects the fast range (all 8 segments, 5 ns gap), 1 the slow range (one segment, 20 ns gap). Slow the clock to 1 MHz before raising it. To return, lower it and wait three clock cycles before raising the clock to 20 MHz, because the 20 ns gap leaves no switch phase in a 25 ns half period. |
 | vout | output | up to 4 vdd | pumped rail |
