@@ -8,6 +8,14 @@ Kohva fast range, 50 uA, converged start
 .include pump_state.inc
 .include ../build/switches.inc
 
+* INTEGRATION
+* Trapezoidal, barely damped, in place of the gear of [spice] options. With M2
+* drawn a hundred times too long, n1 rises 1.65 V above M2's well at each plate
+* edge, and M2's internal junction nodes, behind the kit's junction resistance
+* that grows with length, jump within picoseconds. Gear's step collapsed there.
+* Undamped trapezoidal rings on the generator's line currents.
+.options method=trap xmu=0.48
+
 * CONDITIONS
 .param vdd=1.2
 .param period=50n
@@ -132,7 +140,7 @@ foreach finger $up1_fingers $up2_fingers $up3_fingers
 end
 let run_end = run_periods * period + quarter
 let window_start = (run_periods - window_periods) * period + quarter
-* The same step limit as the first pass keeps a weak switch's tree running.
+* The same step limit as the first pass.
 tran 100p $&run_end $&window_start 0.5n
 
 * WAVEFORMS FOR THE POST SCRIPT
