@@ -267,7 +267,7 @@ The model, the logic's benches and flow follow the plan, so they had no review o
      - Planted: M2 a hundred times longer (``tests/faults/weak_transfer.patch``), drawn and extracted again. The output at tt falls to 1.90 V.
      - serious
      - M2 is 24 um by 0.45 um, as in ``cells/transfer_chain.sch``.
-     - the fault ``weak_transfer`` on ``pump_typical`` in ``signoff run``. Since the deeper out_p stacks of T1 its fast run stops with too small a time step, so it stands as a listed miss in the pending list
+     - the fault ``weak_transfer`` on ``pump_typical`` in ``signoff run``. Since the deeper out_p stacks of T1 its fast run stopped with too small a time step under gear, so the fast bench runs with damped trapezoidal integration, and the faulted run reads 2.080 V at tt
    * - P2
      - Planted: the TopVia1 that drops each capacitor's top plate to its Metal5 island is left out of the layout script (``tests/faults/top_plate_via.patch``), so the top plates of n1 to n3 and of the kick stacks are cut off.
      - serious

@@ -120,7 +120,7 @@ Each entry is a failure met while building the pump, with its cause and the fix 
      - That timer was taken out. The timers in the tree now charge a MIM through a long PMOS from the line's complement and have no floating leg.
    * - With the deeper out_p stacks the planted weak M2 stopped the fast run at tt with too small a time step, 0.42 us into its first pass, on a switch line (``xdut.switch_a_out``), so the fault gave no figure in the ``.ci/run`` of commit cd67ff2.
      - The same step control that lost a line edge with a 1 ns limit (an entry above) lost it again at 0.5 ns. With 0.25 ns the first pass ran through and the measured pass stopped 0.37 us in.
-     - None yet. The bench keeps 0.5 ns, and the fault stands as a listed miss in the pending list.
+     - At each plate edge n1 rose 1.65 V above M2's well, and the kit's junction resistance, 5000 l/w ohms a finger and so about 37.5 kohm at 45 um, let M2's internal junction nodes jump 0.4 to 0.5 V within a 2 ps step, where gear's step collapsed. The node ngspice named is only the first in its order to fail. The fast bench runs with trapezoidal integration, damped by xmu=0.48. The faulted run at tt reads 2.080 V and misses ``pump_typical``, and the clean run at tt moves by 0.05 mV and 0.011 points of efficiency against gear (``signoff sim`` on this tree, with a finer gear run as reference). Plain trapezoidal made the line currents ring, which moved the generator's supply current from 11.5 to 6.9 uA.
    * - A latch held ``clk_r`` while the phase's own request and its timer said the phase had started but not run its width. With ``clk`` falling just as ``ready_a`` rose, ``switch_a`` still rose to 0.27 V at tt and fell again.
      - The hold came from the request's pre-driver, two gates after the request, while the falling ``clk`` reached ``clk_r`` through two gates too. The two raced.
      - The latch now holds each ``clk`` edge until the ending half's phase has run its width, so the start of a phase races nothing.
@@ -130,3 +130,6 @@ Each entry is a failure met while building the pump, with its cause and the fix 
    * - With the clock latch in place, ``stress_lv`` read 1.570 V at tt in ``signoff sim`` of the slow bench (1.471 V before), across the latch's set stack.
      - The stack node between the ``clk`` and ``rise_ok`` devices floats while both are off, and the falling ``clk`` kicked it 0.2 V below vss. The fall stack's node went as far above vdd. Swapping the two devices of each stack moved the figure by 10 mV.
      - Each node carries a 0.6 um by 0.6 um gate as a capacitor, and the latch's worst drops to under 1.46 V in the generator's block bench at 1.32 V, below the generator's own request stack.
+   * - With the HV replica of T1 in the generator, the model's stopped-output deck (``model/blocks.py``) failed its operating point at ss_cold.
+     - The deck never had a DC solution by Newton's search, because the core's stack midpoints have no DC path (the singular-matrix warnings). It had fallen back on ngspice's transient search, which gave 6.6 nA at ss_cold without reaching DC, and with the replica that search stopped too. An LV PMOS in the replica's place, or another size, passed by chance.
+     - The deck gives every node 1 Tohm to ground, so the search is well posed. The operating point then solves at once and gives 0.52 nA at ss_cold, with about 4 pA from the shunt at the output.

@@ -218,6 +218,10 @@ vclock clk 0 0
 xgenerator clk run 0 switch_a switch_a_n switch_b switch_b_n plate_a plate_b vdd 0 nonoverlap
 xcore vdd 0 switch_a switch_a_n switch_b switch_b_n plate_a plate_b vdd vout pump_core
 vhold vout 0 {level}
+* The stack midpoints have no DC path, so every node gets 1 Tohm to ground, which
+* adds about 4 pA at the held output. Without it the operating point fell back on
+* ngspice's transient search, and with the generator's clock latch that failed too.
+.options rshunt=1e12
 .control
 op
 let leakage = -i(vhold)
