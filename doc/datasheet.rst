@@ -243,7 +243,7 @@ Wire loads are estimated on the schematic generator and the logic. Their schemat
 
 The model's own figures (start-up, restart, hold-up, the efficiency and supply curves, and the slow range's output and supply) come from the model alone. Its parameters are taken from block simulations at each corner, and only its output voltage in the fast range is compared with the transistors. The hold-up figures assume that the stopped pump draws only its measured leakage.
 
-The following items stand open in ``signoff/pending``. Each is printed in the results with its figure. The four LV stress rows and ``latch_junction`` name the records of three or more attempts that show them out of reach, and only such rows may stand at a release. The figures are from the ``.ci/run`` of commit cd67ff2, extracted core.
+The following items stand open in ``signoff/pending``. Each is printed in the results with its figure. The four LV stress rows and ``latch_junction`` name the records of three or more attempts that show them out of reach, and only such rows may stand at a release. The figures are from the ``.ci/run`` of commit 24bcebf, extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -253,22 +253,22 @@ The following items stand open in ``signoff/pending``. Each is printed in the re
      - State and figure
      - Limit
    * - ``stress_lv`` (project)
-     - 1.471, 1.463 and 1.552 V at tt, ss_cold and ff_hot (1.32 V supply). A plate passes its rail while its buffer is between its two devices and a neighbouring plate moves. Out of reach after four recorded attempts (``doc/attempts/``).
+     - 1.518, 1.540 and 1.525 V at tt, ss_cold and ff_hot (1.32 V supply). At tt and ss_cold the generator's minimum-width timer node passes its rail as a slow-range phase ends. At ff_hot a plate passes its rail while its buffer is between its two devices and a neighbouring plate moves. Out of reach after four recorded attempts (``doc/attempts/``).
      - at most 1.32 V
    * - ``stress_lv_unloaded`` (project)
-     - 1.471, 1.464 and 1.552 V with the load removed, the same plate overshoot. Out of reach with the same attempts.
+     - 1.516, 1.540 and 1.524 V with the load removed, the same overshoots. Out of reach with the same attempts.
      - at most 1.32 V
    * - ``running_stress_lv`` (project)
-     - 1.495 V at ss_cold and 1.579 V at ff_hot after a restart. At ss_cold a stack node of the generator's request gate, at ff_hot plate buffer 1's predriver gate is kicked past its rail. Out of reach after three recorded attempts.
+     - 1.359 V at ss_cold and 1.579 V at ff_hot after a restart. At ss_cold plate buffer 1's predriver gate ``gate_n0``, at ff_hot its ``gate_p0`` is kicked past its rail. Out of reach after three recorded attempts.
      - at most 1.32 V
    * - ``stopped_stress_lv`` (project)
-     - 1.301 V at ss_cold and 1.397 V at ff_hot while stopped, set inside the control logic's kit flop as its reset releases. Out of reach after three recorded attempts, two of them the kit's other reset flops.
+     - 1.300 V at ss_cold and 1.373 V at ff_hot while stopped, set inside the control logic's kit flop as its reset releases. Out of reach after three recorded attempts, two of them the kit's other reset flops.
      - at most 1.32 V
    * - ``latch_junction`` (project)
-     - 1.111, 0.992 and 1.222 V at tt, ss_cold and ff_hot. At each plate edge that lowers its rail a hung latch node rises about a vdd above ``n2`` or ``n3``, and the stage-3 standing node falls as far below ``n1`` when ``plate1`` rises. Out of reach after six recorded attempts.
+     - 1.108, 0.987 and 1.220 V at tt, ss_cold and ff_hot. At each plate edge that lowers its rail a hung latch node rises about a vdd above ``n2`` or ``n3``, and the stage-3 standing node falls as far below ``n1`` when ``plate1`` rises. Out of reach after six recorded attempts.
      - at most 0.3 V
    * - ``efficiency_typical`` (stretch)
-     - 43.37 % at tt.
+     - 42.93 % at tt.
      - at least 45 %
    * - Regulated mode
      - ``reg_typical``, ``reg_corners``, ``reg_slow``, ``reg_phase_margin_fast``, ``reg_phase_margin_slow`` and ``reg_startup`` are in the limits and not built yet.

@@ -332,7 +332,7 @@ A reading of the tree and its waveforms found that the four-phase clocking did n
      - In the fast bench at ss_cold, after ``switch_b`` falls ``g3`` rose at 0.18 V/ns and ``g2`` at 0.28 V/ns. ``plate1`` passed 10 % of its swing 4.15 ns after the line fell, with M3's source-gate voltage still 1.1 V and M2's 0.85 V. M3 passed 2.10 % of its charge back, M2 0.81 %. The hung latch kicked the pull-up's gate only 0.85 V below its rail, so the pull-up ran below threshold. B3 had claimed the opposite from a block bench.
      - serious
      - Below threshold the pull-up's current grows about threefold for every 30 mV of kick, while a wider pull-up takes kick away with its gate. Doubling the pull-up alone left ``g3`` at 0.2 V/ns. So the kick is deepened. The out_p stack of ``shifter_hung`` is two 34 um MIMs (0.87 pF in series, against 0.3 pF), which kick the pull-up's gate 0.95 vdd below its rail, and the pull-up of ``gate_control_iso`` is 14 um (10 um before). The deeper stack draws little more charge from the line, because the line sees it in series with the node. The plate edge now also waits for a replica of that pull-up in the generator. For each phase a 0.3 um by 0.45 um HV PMOS, with a vdd of gate drive as the pull-up has from its kick, charges 6 fF from the end of the phase, and the plates move only once both it and the LV hold delay have run. In the generator's block bench the replica sets the plate edge at every corner (2.63, 4.33 and 2.49 ns after the line at tt, ss_cold and ff_hot, against 2.51, 3.25 and 2.32 ns from the hold alone), so the edge follows the HV devices over corner, temperature and supply. It does not see the kick's depth or the mismatch of any one switch's path, which ``switch_off_mismatch`` holds. In ``signoff sim`` of the fast bench on top of T3's latch it costs 0.13 points of efficiency at tt and 0.16 at ff_hot (42.92 and 39.28 %), and the margin at ss_cold grows from 1.50 to 2.40 ns. An earlier quarter-scale replica of the whole path (a kick MIM from the line, an HV pull-up, an HV gate as load and an LV detector), set against the old core, held the plates 15.4 ns after the line at ss_cold and cost 2.1 points of efficiency at ff_hot, and was taken out.
-     - the project rows ``switch_off_margin`` at every corner (1.51, 2.03 and 2.09 ns at ss_cold, tt and ff_hot) and ``switch_off_mismatch`` (30 samples at ss_cold, worst 1.415 ns), and ``reverse_charge`` (at most 0.058 %), all in the ``.ci/run`` of commit cd67ff2
+     - the project rows ``switch_off_margin`` at every corner (2.37, 2.17 and 2.25 ns at ss_cold, tt and ff_hot) and ``switch_off_mismatch`` (30 samples at ss_cold, worst 2.267 ns), and ``reverse_charge`` (at most 0.049 %), all in the ``.ci/run`` of commit 24bcebf. Before the replica the ``.ci/run`` of commit cd67ff2 gave 1.51, 2.03 and 2.09 ns and a worst sample of 1.415 ns
    * - T2
      - No row measured the turn-off on the core. ``dead_gap_mismatch``, ``plate_lead_mismatch``, ``plate_lag_mismatch`` and ``model_dead_gap`` measure the generator's outputs into capacitors, so T1 passed every row.
      - serious
@@ -347,7 +347,7 @@ A reading of the tree and its waveforms found that the four-phase clocking did n
      - On the extracted core the stage-3 standing node falls 0.99, 1.07 and 1.13 V below its body ``n1`` at every rise of ``plate1`` (ss_cold, tt, ff_hot), and the hung nodes rise about 1.1 V above ``n2`` and ``n3`` at every plate edge that lowers them. The MOS models carry no parasitic bipolars, so the injection is never simulated.
      - serious
      - None. Each latch node is held by its kick capacitor to a ground-referenced switch line while its rail steps with its plate. A kick referenced to the stepping rail needs a line of three levels (the plate plus a vdd of switch phase), which no driver on the ground-referenced lines makes, and a holder strong enough to follow a 0.1 to 0.3 ns plate edge takes kick from the turn-off (T1). Six attempts are recorded in ``doc/attempts/``.
-     - the project row ``latch_junction``, out of reach in the pending list (0.99 to 1.23 V, at most 0.3 V)
+     - the project row ``latch_junction``, out of reach in the pending list (0.987 to 1.220 V in the ``.ci/run`` of commit 24bcebf, at most 0.3 V)
    * - T5
      - With the deeper out_p stack of T1 the start at ss_cold (``signoff sim`` of the startup bench on commit 74dbeec) crept to 2.84 V by 5.5 us and was still rising at 8 us, so no settled level could be fitted. In runs with the sizes edited in the extracted netlist, the same held with the pull-up back at 10 um, and not with the old stack.
      - serious

@@ -133,3 +133,6 @@ Each entry is a failure met while building the pump, with its cause and the fix 
    * - With the HV replica of T1 in the generator, the model's stopped-output deck (``model/blocks.py``) failed its operating point at ss_cold.
      - The deck never had a DC solution by Newton's search, because the core's stack midpoints have no DC path (the singular-matrix warnings). It had fallen back on ngspice's transient search, which gave 6.6 nA at ss_cold without reaching DC, and with the replica that search stopped too. An LV PMOS in the replica's place, or another size, passed by chance.
      - The deck gives every node 1 Tohm to ground, so the search is well posed. The operating point then solves at once and gives 0.52 nA at ss_cold, with about 4 pA from the shunt at the output.
+   * - In the ``.ci/run`` of commit 24bcebf ``stress_lv`` read 1.518 and 1.540 V at tt and ss_cold (1.471 and 1.463 V before), set on the generator's timer node in the slow range.
+     - The timer's 0.15 um by 4.5 um PMOS holds its channel charge while the long phase lasts, and as the phase ends that charge goes onto the 9 fF timer node, 0.22 V above vdd at ss_cold, before the 0.3 um reset device pulls it down. The block bench at tt in the fast range, where it was checked, showed only 0.14 V.
+     - None yet. The row stands out of reach in the pending list with the new figures. A timer device with less gate area, or a reset that turns on before the PMOS turns off, is the next step.

@@ -43,7 +43,7 @@ Phase A (`switch_a`, M2 and M4 on) has `plate1` and `plate3` high. Phase B (`swi
 
 | Figure | Value | Source |
 |---|---|---|
-| Area | 137,664 um2 | `signoff run signoff/pump_core.toml` in the `.ci/run` of commit cd67ff2, LVS item |
+| Area | 137,664 um2 | `signoff run signoff/pump_core.toml` in the `.ci/run` of commit 24bcebf, LVS item |
 | Devices, ports | 154 devices and 10 ports match the schematic | the same run |
 | Kit DRC | no violation | the same run (density and antenna rules not run) |
 | Extracted wiring | 2564 fF, no resistors (`parasitics = "c"`) | the same run |
@@ -54,80 +54,80 @@ TopMetal2 is not drawn, so its wide-line rule is reported as not drawn. The isol
 
 ## Results
 
-Every figure in the table comes from the `signoff run signoff/kohva.toml` inside one `.ci/run` on a clean clone of commit cd67ff2 on 2026-12-25 (its design is that of the tree; later commits add docs and the layout picture). `pump_core` is simulated from its extracted layout with wire capacitance, and the generator, the logic and the bench's kit inverters from their schematics (signoff marks such a run "on the schematic", because not every cell is drawn). Each cell is the figure at that corner at the supply the row names. A mismatch row shows its worst sample at tt, or at ss_cold for `switch_off_mismatch`. A row with fewer corners gives its reason in `signoff/kohva.toml`.
+Every figure in the table comes from the `signoff run signoff/kohva.toml` inside one `.ci/run` on a clean clone of commit 24bcebf on 2026-12-25 (its design is that of the tree; a later commit adds the docs from that run). `pump_core` is simulated from its extracted layout with wire capacitance, and the generator, the logic and the bench's kit inverters from their schematics (signoff marks such a run "on the schematic", because not every cell is drawn). Each cell is the figure at that corner at the supply the row names. A mismatch row shows its worst sample at tt, or at ss_cold for `switch_off_mismatch`. A row with fewer corners gives its reason in `signoff/kohva.toml`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench, conditions |
 |---|---|---|---|---|---|
 | pump_typical | at least 2.9 V | 4.009 |  |  | fast |
-| pump_corners | at least 2.9 V | 4.009 | 3.454 | 4.531 | fast |
-| output_fast | at least 2.9 V | 3.538 | 3.454 | 3.601 | fast, vdd 1.08 |
-| reverse_charge | at most 5 % | 0.014 | 5.2e-09 | 0.058 | fast |
-| reverse_charge_mismatch | at most 5 % | 0.015 |  |  | fast, 10 samples at tt, worst shown |
-| efficiency | at least 38 % | 43.37 | 44.62 | 39.85 | fast |
-| startup | at most 8 us | 3.465 | 4.061 | 3.168 | startup, vdd 1.08 |
-| ripple (stretch) | at most 40 mV | 17.23 | 16.41 | 17.92 | fast |
-| efficiency_typical (stretch) | at least 45 % | 43.37 |  |  | fast |
-| output_slow | at least 3.2 V | 3.658 | 3.570 | 3.699 | slow, vdd 1.08 |
-| supply_slow | at most 30 uA | 15.78 |  |  | slow |
-| stress | at most 3.6 V | 2.600 | 2.600 | 2.604 | slow, vdd 1.32 |
-| model_agreement | at most 3 % | 0.966 | 1.011 | 1.343 | model |
+| pump_corners | at least 2.9 V | 4.009 | 3.449 | 4.530 | fast |
+| output_fast | at least 2.9 V | 3.537 | 3.449 | 3.600 | fast, vdd 1.08 |
+| reverse_charge | at most 5 % | 0.011 | 5.2e-09 | 0.049 | fast |
+| reverse_charge_mismatch | at most 5 % | 0.012 |  |  | fast, 10 samples at tt, worst shown |
+| efficiency | at least 38 % | 42.93 | 44.24 | 39.30 | fast |
+| startup | at most 8 us | 3.511 | 4.165 | 3.210 | startup, vdd 1.08 |
+| ripple (stretch) | at most 40 mV | 17.21 | 16.61 | 17.91 | fast |
+| efficiency_typical (stretch) | at least 45 % | 42.93 |  |  | fast |
+| output_slow | at least 3.2 V | 3.658 | 3.560 | 3.699 | slow, vdd 1.08 |
+| supply_slow | at most 30 uA | 15.99 |  |  | slow |
+| stress | at most 3.6 V | 2.600 | 2.600 | 2.620 | slow, vdd 1.32 |
+| model_agreement | at most 3 % | 0.397 | 1.111 | 0.693 | model |
 | logic_bench | at most 0 | 0 |  |  | logic |
 | logic_reset | at most 0 | 0 |  |  | logic |
 | flow_setup_slack | at least 0 ns | 4.280 |  |  | flow |
 | flow_hold_slack | at least 0 ns | 0.123 |  |  | flow |
 | flow_violations | at most 0 | 0 |  |  | flow |
-| drift_fast (project) | at least -20 and at most 20 mV | 4.298 | 2.594 | 4.803 | fast |
-| drift_slow (project) | at least -20 and at most 20 mV | 0.570 | -7.245 | 0.973 | slow |
-| settled_startup (project) | at least 2.9 V | 3.551 | 3.465 | 3.614 | startup, vdd 1.08 |
-| range_change (project) | at least 2.9 V |  | 3.437 |  | range |
-| stress_lv (project) | at most 1.32 V | 1.471 | 1.463 | 1.552 | slow, vdd 1.32 |
-| stress_unloaded (project) | at most 3.6 V | 2.747 | 2.757 | 2.749 | slow, vdd 1.32, iload 0 |
-| stress_lv_unloaded (project) | at most 1.32 V | 1.471 | 1.464 | 1.552 | slow, vdd 1.32, iload 0 |
-| startup_latch_on (project) | at most 8 us |  | 4.065 |  | startup, vdd 1.08, latch_on 1 |
-| settled_latch_on (project) | at least 2.9 V |  | 3.465 |  | startup, vdd 1.08, latch_on 1 |
-| restart (project) | at most 8 us |  | 0.741 | 1.580 | startup, charged 1, restart_v 2.9 |
-| stopped_rest (project) | at most 10 mV |  | 0.118 | 0.175 | startup, charged 1, restart_v 2.9 |
-| stopped_stress (project) | at most 3.6 V |  | 1.758 | 2.301 | startup, charged 1, restart_v 2.9 |
-| running_stress (project) | at most 3.6 V |  | 2.133 | 2.615 | startup, charged 1, restart_v 2.9 |
-| running_stress_lv (project) | at most 1.32 V |  | 1.495 | 1.579 | startup, charged 1, restart_v 2.9 |
-| stopped_stress_lv (project) | at most 1.32 V |  | 1.301 | 1.397 | startup, charged 1, restart_v 2.9 |
-| model_dead_gap (project) | at least 4 ns | 4.784 | 6.451 | 4.294 | model |
-| dead_gap_mismatch (project) | at least 4 ns | 4.877 |  |  | nonoverlap, 30 samples at tt, worst shown |
-| plate_lead_mismatch (project) | at least 1 ns | 2.449 |  |  | nonoverlap, 30 samples at tt, worst shown |
-| plate_lag_mismatch (project) | at least 1 ns | 2.342 |  |  | nonoverlap, 30 samples at tt, worst shown |
-| switch_off_margin (project) | at least 1 ns | 2.026 | 1.506 | 2.088 | fast |
-| latch_junction (project) | at most 0.3 V | 1.111 | 0.992 | 1.222 | fast |
-| switch_off_mismatch (project) | at least 1 ns |  | 1.415 |  | turnoff, 30 samples at ss_cold, worst shown |
-| runt_clk_high_phase (project) | at least 4 ns | 0.000 | 0.000 | 0.000 | nonoverlap, clk high 4.5 to 10.2 ns |
-| runt_clk_high_lead (project) | at least 1 ns | 0.259 | 0.329 | 0.132 | nonoverlap, clk high 4.5 to 10.2 ns |
-| runt_clk_low_phase (project) | at least 4 ns | 0.376 | 0.000 | 0.376 | nonoverlap, clk low 4.5 to 10.2 ns |
-| runt_clk_low_lead (project) | at least 1 ns | 0.097 | 0.085 | 0.033 | nonoverlap, clk low 4.5 to 10.2 ns |
-| runt_late_run_phase (project) | at least 4 ns | 0.222 | 0.000 | 0.000 | nonoverlap, run 0.5 to 6.2 ns before clk falls |
-| runt_late_run_lead (project) | at least 1 ns | 0.329 | 0.303 | 0.222 | nonoverlap, run 0.5 to 6.2 ns before clk falls |
-| runt_clk_high_plate (project) | at least 4 ns | 9.890 | 9.764 | 10.02 | nonoverlap, clk high 10 to 15.7 ns |
-| runt_clk_low_plate (project) | at least 4 ns | 10.07 | 10.07 | 10.16 | nonoverlap, clk low 10 to 15.7 ns |
+| drift_fast (project) | at least -20 and at most 20 mV | 4.315 | 2.620 | 4.820 | fast |
+| drift_slow (project) | at least -20 and at most 20 mV | 0.566 | -2.801 | 0.959 | slow |
+| settled_startup (project) | at least 2.9 V | 3.549 | 3.459 | 3.612 | startup, vdd 1.08 |
+| range_change (project) | at least 2.9 V |  | 3.435 |  | range |
+| stress_lv (project) | at most 1.32 V | 1.518 | 1.540 | 1.525 | slow, vdd 1.32 |
+| stress_unloaded (project) | at most 3.6 V | 2.748 | 2.757 | 2.765 | slow, vdd 1.32, iload 0 |
+| stress_lv_unloaded (project) | at most 1.32 V | 1.516 | 1.540 | 1.524 | slow, vdd 1.32, iload 0 |
+| startup_latch_on (project) | at most 8 us |  | 4.213 |  | startup, vdd 1.08, latch_on 1 |
+| settled_latch_on (project) | at least 2.9 V |  | 3.458 |  | startup, vdd 1.08, latch_on 1 |
+| restart (project) | at most 8 us |  | 0.804 | 1.582 | startup, charged 1, restart_v 2.9 |
+| stopped_rest (project) | at most 10 mV |  | 0.122 | 0.233 | startup, charged 1, restart_v 2.9 |
+| stopped_stress (project) | at most 3.6 V |  | 1.720 | 2.300 | startup, charged 1, restart_v 2.9 |
+| running_stress (project) | at most 3.6 V |  | 2.129 | 2.616 | startup, charged 1, restart_v 2.9 |
+| running_stress_lv (project) | at most 1.32 V |  | 1.359 | 1.579 | startup, charged 1, restart_v 2.9 |
+| stopped_stress_lv (project) | at most 1.32 V |  | 1.300 | 1.373 | startup, charged 1, restart_v 2.9 |
+| model_dead_gap (project) | at least 4 ns | 4.944 | 7.526 | 4.456 | model |
+| dead_gap_mismatch (project) | at least 4 ns | 5.039 |  |  | nonoverlap, 30 samples at tt, worst shown |
+| plate_lead_mismatch (project) | at least 1 ns | 2.583 |  |  | nonoverlap, 30 samples at tt, worst shown |
+| plate_lag_mismatch (project) | at least 1 ns | 2.364 |  |  | nonoverlap, 30 samples at tt, worst shown |
+| switch_off_margin (project) | at least 1 ns | 2.173 | 2.372 | 2.250 | fast |
+| latch_junction (project) | at most 0.3 V | 1.108 | 0.987 | 1.220 | fast |
+| switch_off_mismatch (project) | at least 1 ns |  | 2.267 |  | turnoff, 30 samples at ss_cold, worst shown |
+| runt_clk_high_phase (project) | at least 4 ns | 7.958 | 10.11 | 7.164 | nonoverlap, clk high 4.5 to 10.2 ns |
+| runt_clk_high_lead (project) | at least 1 ns | 2.634 | 4.327 | 2.486 | nonoverlap, clk high 4.5 to 10.2 ns |
+| runt_clk_low_phase (project) | at least 4 ns | 7.803 | 9.845 | 7.073 | nonoverlap, clk low 4.5 to 10.2 ns |
+| runt_clk_low_lead (project) | at least 1 ns | 2.634 | 4.327 | 2.486 | nonoverlap, clk low 4.5 to 10.2 ns |
+| runt_late_run_phase (project) | at least 4 ns | 7.959 | 9.965 | 7.165 | nonoverlap, run 0.5 to 6.2 ns before clk falls |
+| runt_late_run_lead (project) | at least 1 ns | 2.634 | 4.327 | 2.486 | nonoverlap, run 0.5 to 6.2 ns before clk falls |
+| runt_clk_high_plate (project) | at least 4 ns | 13.09 | 17.91 | 11.82 | nonoverlap, clk high 10 to 15.7 ns |
+| runt_clk_low_plate (project) | at least 4 ns | 12.88 | 17.66 | 11.72 | nonoverlap, clk low 10 to 15.7 ns |
 
-- `pump_core.toml` ended SIGNOFF PASS in that run, and `kohva.toml` SIGNOFF FAIL on one planted fault alone: with `tests/faults/weak_transfer.patch` (M2 a hundred times longer, drawn and extracted again) the fast run at tt stopped with too small a time step 0.42 us into its first pass, so `pump_typical` gave no figure and the fault was not caught. Every row was met or open. A 0.25 ns step limit did not carry the patched deck through either, so the fault stands in `signoff/pending` as a listed miss (`kohva:faults:weak_transfer`), and no whole `.ci/run` has run with that entry.
-- The project rows `stress_lv`, `stress_lv_unloaded`, `running_stress_lv` and `stopped_stress_lv` are missed and stand in `signoff/pending` with their figures. Each names the records of its attempts in `doc/attempts/` as out of reach. At 1.32 V any LV node kicked past its rail fails them: a plate or a predriver gate of the plate buffers, a stack node of the generator's request gate, or a stack node inside the control logic's kit flop, which the kit's other reset flops share.
+- `pump_core.toml` ended SIGNOFF PASS in that run, and `kohva.toml` SIGNOFF OPEN: every row failed there stands in `signoff/pending`, and all three planted faults of `kohva.toml` were caught. With `tests/faults/weak_transfer.patch` (M2 a hundred times longer, drawn and extracted again) `pump_typical` fails. Its fast run had stopped with too small a time step under gear integration, so the fast bench runs with damped trapezoidal integration (`doc/failures.rst`).
+- The project rows `stress_lv`, `stress_lv_unloaded`, `running_stress_lv` and `stopped_stress_lv` are missed and stand in `signoff/pending` with their figures. Each names the records of its attempts in `doc/attempts/` as out of reach. At 1.32 V any LV node kicked past its rail fails them: a plate or a predriver gate of the plate buffers, the generator's minimum-width timer node (at tt and ss_cold since the clock latch of T3), a stack node of the generator's request gate, or a stack node inside the control logic's kit flop, which the kit's other reset flops share.
 - The project row `latch_junction` is missed at every corner and stands in `signoff/pending`, out of reach after six recorded attempts. Each hung latch node that sits at its rail is held by its kick capacitor to a switch line that stands still while the rail steps down with its plate, so it rises about a vdd above the rail, and the stage-3 standing node falls as far below `n1` when `plate1` rises (T4 of the design review). The MOS models carry no parasitic bipolars, so the injection into the wells is not simulated.
 - The plate edge waits for the generator's LV hold delay and for an HV replica of the gate controls' pull-up, whichever runs longer, so it follows the HV devices over corner, temperature and supply. The replica does not see the kick's depth or the mismatch of one switch's path, and `switch_off_mismatch` holds those with 30 samples at ss_cold.
 - The regulated mode's rows (`reg_typical`, `reg_corners`, `reg_slow`, `reg_phase_margin_fast`, `reg_phase_margin_slow`, `reg_startup`) are in the limits and stand in `signoff/pending` as not built yet.
-- The other planted faults were caught in that run. With `tests/faults/top_plate_via.patch` (the TopVia1 to each capacitor's top plate left out) the LVS of `pump_core.toml` fails. With `tests/faults/short_dead_time.patch` (the generator's wait-delay legs 0.16 um long instead of 1.6 um) the model's dead gap falls below 4 ns and `model_dead_gap` fails. With `tests/faults/logic_slip.patch` (a one-stage enable synchroniser) `logic_bench` counts failed checks.
+- With `tests/faults/top_plate_via.patch` (the TopVia1 to each capacitor's top plate left out) the LVS of `pump_core.toml` fails. With `tests/faults/short_dead_time.patch` (the generator's wait-delay legs 0.16 um long instead of 1.6 um) the model's dead gap falls below 4 ns and `model_dead_gap` fails. With `tests/faults/logic_slip.patch` (a one-stage enable synchroniser) `logic_bench` counts failed checks.
 - The stretch row `ripple` is met. The stretch row `efficiency_typical` is missed and stands in `signoff/pending` as a project item with its figure.
 
 ### Turn-off against the plate edges
 
-The fast bench measures on the whole pump, with the core extracted, how long before each plate passes 10 % of its swing every transfer switch's source-gate voltage has fallen below 0.3 V. The hung latch kicks each pull-up's gate 0.95 vdd below its rail through a 0.87 pF stack, and the pull-up of M2 and M3 is 14 um. At ss_cold the pull-up runs below threshold, where the kick's depth sets its current far more than its width (T1 of the design review). The figures are from the same run.
+The fast bench measures on the whole pump, with the core extracted, how long before each plate passes 10 % of its swing every transfer switch's source-gate voltage has fallen below 0.3 V. The hung latch kicks each pull-up's gate 0.95 vdd below its rail through a 0.87 pF stack, and the pull-up of M2 and M3 is 14 um. At ss_cold the pull-up runs below threshold, where the kick's depth sets its current far more than its width (T1 of the design review). The generator moves the plates only once both its LV hold delay and an HV replica of this pull-up have run, so the plate edge comes later where the HV devices are slow. The figures are from the same run.
 
 | Switch | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| M1 | 2.48 ns | 3.10 ns | 2.32 ns |
-| M2 | 2.03 ns | 1.51 ns | 2.09 ns |
-| M3 | 2.22 ns | 1.86 ns | 2.21 ns |
-| M4 | 2.96 ns | 3.98 ns | 2.65 ns |
-| Reverse charge, worst switch | 0.014 % | 5e-9 % | 0.058 % |
+| M1 | 2.61 ns | 4.20 ns | 2.49 ns |
+| M2 | 2.17 ns | 2.37 ns | 2.25 ns |
+| M3 | 2.35 ns | 2.81 ns | 2.37 ns |
+| M4 | 3.11 ns | 5.05 ns | 2.81 ns |
+| Reverse charge, worst switch | 0.011 % | 5e-9 % | 0.049 % |
 
-The 30 samples of `benches/blocks/turnoff.sp` at ss_cold (M3's path with the generator and plate buffers, and the drawn wiring of that path) range from 1.415 to 1.699 ns. The plates move once both the generator's LV hold delay and its HV replica of the pull-up have run (T1 of the design review).
+The 30 samples of `benches/blocks/turnoff.sp` at ss_cold (M3's path with the generator and plate buffers, and the drawn wiring of that path) range from 2.267 to 3.151 ns. The plates move once both the generator's LV hold delay and its HV replica of the pull-up have run (T1 of the design review).
 
 ### Starts and restarts
 
@@ -151,18 +151,18 @@ Supply charge per period at tt, 1.2 V, fast range, 50 uA, from the fast bench of
 
 | Share | Mean current | Charge a period | Of the supply |
 |---|---|---|---|
-| Generator, its own logic and delays | 11.5 uA | 0.575 pC | 2.9 % |
-| Switch lines: shifter kicks, gate controls and M1's gate | 46.6 uA | 2.329 pC | 11.9 % |
-| Plate lines: plate buffer inputs | 7.6 uA | 0.381 pC | 2.0 % |
-| Plate buffer 1 pull-up (plate1) | 71.0 uA | 3.549 pC | 18.2 % |
-| Plate buffer 2 pull-up (plate2) | 74.5 uA | 3.726 pC | 19.1 % |
-| Plate buffer 3 pull-up (plate3) | 72.8 uA | 3.638 pC | 18.6 % |
-| Rest of the core on vdd: buffer predrivers, M2's standing shifter and gate control | 51.1 uA | 2.554 pC | 13.1 % |
-| Charge into the chain through M1 | 55.3 uA | 2.765 pC | 14.2 % |
-| Supply in all | 390.3 uA | 19.517 pC | 100 % |
-| Delivered to the load | 50.7 uA | 2.534 pC | |
+| Generator, its own logic and delays | 15.0 uA | 0.749 pC | 3.8 % |
+| Switch lines: shifter kicks, gate controls and M1's gate | 47.1 uA | 2.355 pC | 11.9 % |
+| Plate lines: plate buffer inputs | 7.6 uA | 0.381 pC | 1.9 % |
+| Plate buffer 1 pull-up (plate1) | 71.2 uA | 3.559 pC | 18.0 % |
+| Plate buffer 2 pull-up (plate2) | 75.2 uA | 3.758 pC | 19.0 % |
+| Plate buffer 3 pull-up (plate3) | 73.1 uA | 3.655 pC | 18.5 % |
+| Rest of the core on vdd: buffer predrivers, M2's standing shifter and gate control | 51.2 uA | 2.562 pC | 12.9 % |
+| Charge into the chain through M1 | 55.5 uA | 2.775 pC | 14.0 % |
+| Supply in all | 395.9 uA | 19.794 pC | 100 % |
+| Delivered to the load | 50.9 uA | 2.544 pC | |
 
-The three plate pull-ups take 56 % of the supply. Most of that charge moves the bottom plates and their parasitics, not the stage charge. The rest of the core (the predrivers and M2's standing shifter and gate control on vdd) comes next, then the switch lines that kick the shifters. The deeper out_p stacks and wider pull-ups of the turn-off raised the switch lines' share from 41.9 to 46.6 uA. The stretch row `efficiency_typical` is missed with 43.37 % at tt (at least 45 %). A smaller out_n kick stack in the hung shifters cut the switch-line share and gave 45.2 %, but it stalled the start at ss_cold and was taken out (see `doc/failures.rst`). The next effort goes to the pull-ups' bottom-plate charge and the predrivers.
+The three plate pull-ups take 55 % of the supply. Most of that charge moves the bottom plates and their parasitics, not the stage charge. The rest of the core (the predrivers and M2's standing shifter and gate control on vdd) comes next, then the switch lines that kick the shifters. The deeper out_p stacks and wider pull-ups of the turn-off raised the switch lines' share from 41.9 to 46.6 uA. The generator's own share rose from 11.5 to 15.0 uA with the clock latch and its timers (T3 of the design review) and the HV replica (T1). The stretch row `efficiency_typical` is missed with 42.93 % at tt (at least 45 %). A smaller out_n kick stack in the hung shifters cut the switch-line share and gave 45.2 %, but it stalled the start at ss_cold and was taken out (see `doc/failures.rst`). The next effort goes to the pull-ups' bottom-plate charge and the predrivers.
 
 ### Bench run times
 
@@ -170,18 +170,18 @@ Each run has one ngspice thread, and the times are the wall times of the run fol
 
 | Bench | Runs | Wall time a run | Netlist |
 |---|---|---|---|
-| startup | 6 | 10.5 to 13.3 min | extracted core, logic |
-| model | 3 | 7.6 to 7.9 min (about 455 CPU-s at tt) | extracted core |
-| fast | 16 (3 corners, 2 at 1.08 V, 10 mismatch samples and the tt run of `pump_typical`) | 4.8 to 5.3 min | extracted core |
-| slow | 12 | 3.7 to 4.6 min | extracted core |
-| range | 1 | 7.9 min | extracted core, logic |
-| nonoverlap | 45 (30 mismatch samples at tt and the runt sweeps at three corners) | 0.2 to 0.8 min | schematic generator |
-| turnoff | 30 (mismatch samples at ss_cold) | 0.2 min | schematic cells of M3's path |
+| startup | 6 | 12.2 to 15.2 min | extracted core, logic |
+| model | 3 | 9.1 to 9.5 min | extracted core |
+| fast | 16 (3 corners, 2 at 1.08 V, 10 mismatch samples and the tt run of `pump_typical`) | 4.2 to 4.5 min | extracted core |
+| slow | 12 | 4.6 to 5.3 min | extracted core |
+| range | 1 | 9.8 min | extracted core, logic |
+| nonoverlap | 45 (30 mismatch samples at tt and the runt sweeps at three corners) | 0.3 to 1.4 min | schematic generator |
+| turnoff | 30 (mismatch samples at ss_cold) | 0.3 min | schematic cells of M3's path |
 | logic | 1 (no corner) | under 1 s | RTL and gates in Icarus |
-| flow | 1 (no corner) | 48 s on two cores | OpenROAD flow |
-| core (`pump_core.toml`) | 3 | about 3.2 min (192 s for the three together) | extracted core |
+| flow | 1 (no corner) | 42 s on two cores | OpenROAD flow |
+| core (`pump_core.toml`) | 3 | about 2.6 min (158 s for the three together) | extracted core |
 
-In that run `make check` took 3205 s (53 min): the spec check of `kohva.toml` 2150 s, its three planted faults 838 s, and all of `pump_core.toml` with its DRC, LVS, extraction and planted fault about 200 s.
+In that run `make check` took 3496 s (58 min): the spec check of `kohva.toml` 2315 s, its three planted faults 1002 s, and all of `pump_core.toml` with its DRC, LVS, extraction and planted fault about 170 s. That is close to the hour that CI may take on 8 cores.
 
 ## Model
 
@@ -206,34 +206,36 @@ The bench runs these block simulations at each corner, then one whole-pump run (
 
 The other loads run on 10 pF so that each settles inside its pass, and the model is evaluated with that Cout there. The bench prints `vout_error_pct` for `model_agreement`, the model's own figures and every parameter, and writes them with its curves to `model.json` in its run folder. A missing or garbled parameter file stops it. `tests/test_model.py` checks the equations against known answers.
 
-Model against transistors, fast range, from the model bench of the same `.ci/run` of commit cd67ff2. Transistors are the whole pump with `pump_core` extracted and the generator schematic.
+Model against transistors, fast range, from the model bench of the same `.ci/run` of commit 24bcebf. Transistors are the whole pump with `pump_core` extracted and the generator schematic.
 
 | Load, Cout | tt model | tt transistors | ss_cold model | ss_cold transistors | ff_hot model | ff_hot transistors |
 |---|---|---|---|---|---|---|
-| 50 uA, 100 pF | 4.035 V | 3.996 V | 3.490 V | 3.455 V | 4.571 V | 4.511 V |
-| 75 uA, 10 pF | 3.670 V | 3.679 V | 3.083 V | 3.092 V | 4.237 V | 4.226 V |
-| 25 uA, 10 pF | 4.325 V | 4.278 V | 3.819 V | 3.756 V | 4.834 V | 4.777 V |
-| 10 uA, 10 pF | 4.521 V | 4.469 V | 4.040 V | 3.969 V | 5.012 V | 4.952 V |
-| Error at 50 uA (`model_agreement`, at most 3 %) | 0.97 % | | 1.01 % | | 1.34 % | |
+| 50 uA, 100 pF | 4.012 V | 3.996 V | 3.490 V | 3.452 V | 4.541 V | 4.510 V |
+| 75 uA, 10 pF | 3.648 V | 3.679 V | 3.079 V | 3.084 V | 4.207 V | 4.225 V |
+| 25 uA, 10 pF | 4.302 V | 4.277 V | 3.820 V | 3.753 V | 4.803 V | 4.776 V |
+| 10 uA, 10 pF | 4.498 V | 4.469 V | 4.042 V | 3.967 V | 4.982 V | 4.951 V |
+| Error at 50 uA (`model_agreement`, at most 3 %) | 0.40 % | | 1.11 % | | 0.69 % | |
 
-The model is within 1.8 % at every load and corner, and reads high at all but 75 uA. It leaves out reverse charge through a switch that turns off late, the buffers' own resistance and the stage nodes' movement while the drivers draw.
+The model is within 1.9 % at every load and corner, and reads high at all but 75 uA. It leaves out reverse charge through a switch that turns off late, the buffers' own resistance and the stage nodes' movement while the drivers draw.
 
 These figures come from the model alone, in the same runs. The transistor column is the sign-off's own row at that corner's supply where one exists (the same run).
 
 | Model figure | tt | ss_cold | ff_hot | Transistors (row) |
 |---|---|---|---|---|
-| Ripple, 50 uA, 100 pF | 17.6 mV | 16.7 mV | 18.1 mV | 17.2, 16.4, 17.9 mV (`ripple`) |
-| Efficiency, 50 uA | 43.2 % | 44.9 % | 40.2 % | 43.37, 44.62, 39.85 % (`efficiency`) |
-| Start-up to 90 %, 50 uA | 3.30 us | 3.65 us | 3.05 us | none at the corner's supply (`startup` is at 1.08 V) |
-| Restart from 2.9 V | 1.40 us | 0.70 us | 1.60 us | 0.74 us at ss_cold, 1.58 us at ff_hot (`restart`) |
-| Hold-up above 2.9 V, stopped, 2 uA | 86 us | 63 us | 110 us | none |
-| Hold-up above 2.9 V, stopped, 50 uA | 2.3 us | 1.2 us | 3.3 us | none |
-| Largest load with the output at 2.9 V or above | 142 uA | 92 uA | 199 uA | none |
-| Stopped output leakage | 8.7 nA | 6.6 nA | 12.3 nA | none |
-| Slow range output, 2 uA | 4.117 V | 3.613 V | 4.604 V | none at the corner's supply except ss_cold (3.570 V, `output_slow`) |
-| Slow range supply, 2 uA | 16.1 uA | 14.4 uA | 21.4 uA | 15.78 uA at tt (`supply_slow`) |
+| Ripple, 50 uA, 100 pF | 17.6 mV | 16.8 mV | 18.1 mV | 17.2, 16.6, 17.9 mV (`ripple`) |
+| Efficiency, 50 uA | 42.1 % | 44.6 % | 38.7 % | 42.93, 44.24, 39.30 % (`efficiency`) |
+| Start-up to 90 %, 50 uA | 3.30 us | 3.70 us | 3.05 us | none at the corner's supply (`startup` is at 1.08 V) |
+| Restart from 2.9 V | 1.35 us | 0.75 us | 1.60 us | 0.80 us at ss_cold, 1.58 us at ff_hot (`restart`) |
+| Hold-up above 2.9 V, stopped, 2 uA | 85 us | 63 us | 109 us | none |
+| Hold-up above 2.9 V, stopped, 50 uA | 2.2 us | 1.2 us | 3.3 us | none |
+| Largest load with the output at 2.9 V or above | 140 uA | 92 uA | 197 uA | none |
+| Stopped output leakage | 0.56 nA | 0.52 nA | 1.03 nA | none |
+| Slow range output, 2 uA | 4.115 V | 3.618 V | 4.611 V | none at the corner's supply except ss_cold (3.560 V, `output_slow`) |
+| Slow range supply, 2 uA | 16.3 uA | 14.5 uA | 21.6 uA | 15.99 uA at tt (`supply_slow`) |
 
-The model's start-up treats every switch as a resistor from the first cycle. The transistors' start is slower, because M2 to M4 pump as diodes until their rails have grown. In the slow range the model reads 0.04 V above the transistors at ss_cold.
+The stopped output leakage is an operating point of the stopped pump with every node shunted by 1 Tohm, which puts about 4 pA of its own on the held output. Before, the operating point fell back on ngspice's transient search and read 6.6 to 12.3 nA without reaching DC (`doc/failures.rst`).
+
+The model's start-up treats every switch as a resistor from the first cycle. The transistors' start is slower, because M2 to M4 pump as diodes until their rails have grown. In the slow range the model reads 0.06 V above the transistors at ss_cold.
 
 ## Logic and flow
 
@@ -252,7 +254,7 @@ The model's start-up treats every switch as a resistor from the first cycle. The
 | Routing, DRC and antenna violations, unrouted nets | 0 |
 | Run time | logic about 1 s, flow 40 s |
 
-The figures come from the `.ci/run` of commit 0daa365 (the die, cells and each corner's slack from the flow's own reports in its run folder). The RTL has not changed since, and the `.ci/run` of commit cd67ff2 gave the same failed checks, unknown outputs, worst slacks and violations. The setup figure is the 5 ns bound on `en` and `range_slow` into the flops' reset and synchroniser inputs. The flow's `make lvs` fails as installed and is not used. The kit's whole-die density and fill rules are not part of `violations`.
+The figures come from the `.ci/run` of commit 0daa365 (the die, cells and each corner's slack from the flow's own reports in its run folder). The RTL has not changed since, and the `.ci/run` of commit 24bcebf gave the same failed checks, unknown outputs, worst slacks and violations. The setup figure is the 5 ns bound on `en` and `range_slow` into the flops' reset and synchroniser inputs. The flow's `make lvs` fails as installed and is not used. The kit's whole-die density and fill rules are not part of `violations`.
 
 ## Pins
 
