@@ -136,3 +136,12 @@ Each entry is a failure met while building the pump, with its cause and the fix 
    * - In the ``.ci/run`` of commit 24bcebf ``stress_lv`` read 1.518 and 1.540 V at tt and ss_cold (1.471 and 1.463 V before), set on the generator's timer node in the slow range.
      - The timer's 0.15 um by 4.5 um PMOS holds its channel charge while the long phase lasts, and as the phase ends that charge goes onto the 9 fF timer node, 0.22 V above vdd at ss_cold, before the 0.3 um reset device pulls it down. The block bench at tt in the fast range, where it was checked, showed only 0.14 V.
      - None yet. The row stands out of reach in the pending list with the new figures. A timer device with less gate area, or a reset that turns on before the PMOS turns off, is the next step.
+   * - The first minimum-width hold sat in the request gate itself: the NAND3 became an AOI, with the request held low by its own pre-driver and the timer. In plain ngspice runs of the generator's block bench it added 0.18 pF of own charge a period at tt (1.39 to 1.57 pF) and slowed the switch line's fall from 0.316 to 0.348 ns.
+     - The hold's two 8 um series PMOS sat in the request's pull-up, the path that turns the switch off, and their gates and the node between them switched every phase.
+     - Taken out before the tree. The hold moved to a small latch on the clock, ahead of both requests.
+   * - A clock latch that was transparent whenever either phase had run its width, a D latch with one enable, still failed the turnoff bench's operating point in a mismatch sample at ss_cold. The transient fallback then left the hung latch of M3 in another state, and that sample read -0.26 ns of turn-off margin in its first period.
+     - The loop through the phases and the timers stayed, so Newton's search failed as before. The latch form was not the cause.
+     - Not in the tree. The set and reset latch stayed, with the defined start of the entry above.
+   * - An HV NMOS in place of the hold's LV strong leg tracked the corners too far. In plain ngspice runs of the generator's block bench the plate lead fell to 1.63 ns at ff_hot and the dead gap to 3.72 ns, under the 4 ns of ``model_dead_gap``.
+     - Replacing the LV delay lets the HV device shorten the gap where it is fast, as well as lengthen it where it is slow.
+     - Not in the tree. The HV replica of T1 runs beside the LV hold, and the later of the two moves the plates, so the LV hold stays the floor.
