@@ -262,7 +262,7 @@ The figures come from the `.ci/run` of commit 0daa365 (the die, cells and each c
 |---|---|---|---|
 | vdd | supply | 1.08 to 1.32 V | core supply and pump input |
 | vss | ground | 0 V | substrate and ground |
-| clk | input | vdd | pump clock, 20 MHz in the fast range, 1 MHz in the slow range. A started switch phase runs for its minimum width even if its clk half ends first, and the next phase waits for it, so a short high or low time stretches the clock inside the generator. Swept from 4.5 ns (the `runt_*` rows), every switch phase lasts 7.1 ns or more and every plate edge comes 2.3 ns or more after its switch phase falls at every corner. The slow range was not swept. |
+| clk | input | vdd | pump clock, 20 MHz in the fast range, 1 MHz in the slow range. A started switch phase runs for its minimum width even if its clk half ends first, and the next phase waits for it, so a short high or low time stretches the clock inside the generator. Swept from 4.5 ns (the `runt_*` rows, the generator's block bench with capacitor loads in the `.ci/run` of commit 24bcebf), every switch phase lasts 7.0 ns or more and every plate edge comes 2.4 ns or more after its switch phase falls at every corner. No runt clock has been run on the whole pump. The slow range was not swept. |
 | en | input | vdd | enable, asynchronous. Low stops the pump at once and clears the logic. The pump starts two clock cycles after it rises. |
 | range_slow | input | vdd | 0 selects the fast range (all 8 segments, 5 ns gap), 1 the slow range (one segment, 20 ns gap). Slow the clock to 1 MHz before raising it. To return, lower it and wait three clock cycles before raising the clock to 20 MHz, because the 20 ns gap leaves no switch phase in a 25 ns half period. |
 | vout | output | up to 4 vdd | pumped rail |
