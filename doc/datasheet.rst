@@ -40,7 +40,7 @@ The blocks are:
      - ``transfer_chain``
      - extracted layout, in ``pump_core``
 
-The logic synchronises ``en`` and ``range_slow`` to ``clk`` and starts the generator two clock cycles after ``en`` rises. The generator passes each ``clk`` edge on only once the switch phase of the ending half has run for its minimum width (7.1 ns at ff_hot, 10.1 ns at ss_cold, from the generator's block bench with capacitor loads in the ``.ci/run`` of commit 24bcebf, not yet from a runt clock on the whole pump). A ``run`` that falls still stops both switch phases at once. The plates move only once both the LV hold delay and an HV replica of the gate controls' pull-up have run from the end of a switch phase, so the plate edge moves later where the HV devices are slow. While the pump is stopped every bottom plate is held at ``vss`` and every transfer switch is off. In the fast range all eight buffer segments run with a 5 ns dead gap. In the slow range one segment runs with a 20 ns gap.
+The logic synchronises ``en`` and ``range_slow`` to ``clk`` and starts the generator two clock cycles after ``en`` rises. The generator passes each ``clk`` edge on only once the switch phase of the ending half has run for its minimum width (7.07 ns at ff_hot, 9.85 ns at ss_cold at the least, from the generator's block bench with capacitor loads in the ``.ci/run`` of commit 24bcebf, not yet from a runt clock on the whole pump). A ``run`` that falls still stops both switch phases at once. The plates move only once both the LV hold delay and an HV replica of the gate controls' pull-up have run from the end of a switch phase, so the plate edge moves later where the HV devices are slow. While the pump is stopped every bottom plate is held at ``vss`` and every transfer switch is off. In the fast range all eight buffer segments run with a 5 ns dead gap. In the slow range one segment runs with a 20 ns gap.
 
 The generator is designed to the following timing. These are design values, and the results below give the measured figures.
 

@@ -341,7 +341,7 @@ A reading of the tree and its waveforms found that the four-phase clocking did n
    * - T3
      - In the generator's block bench at tt, ``clk`` high for 5.5 ns gave a 0.55 V ``switch_a`` pulse and a plate edge 0.45 ns later. At ss_cold ``clk`` high for 8 ns gave a 0.60 V pulse and a plate edge 0.53 ns after the line fell. ``run`` rising 0.3 ns before a phase started gave a 0.64 V pulse and a plate edge 0.38 ns later.
      - serious
-     - A latch passes each ``clk`` edge on as ``clk_r`` only once the switch phase of the ending half has run for its minimum width, and the generator runs on ``clk_r``. Each phase has a timer, a 0.15 um by 4.5 um PMOS charging 9 fF from the fall of its complement line and cleared as the phase ends, so the width is 7.1 ns at ff_hot and 10.1 ns at ss_cold. A phase that has started can no longer be cut, and its hold capacitor charges fully. ``run`` still stops both phases at once. A first cut that held ``clk_r`` from the phase's own request lost the race at the ``clk`` edge and left a 0.27 V pulse at tt. An earlier timer in the tree (the ``.ci/run`` of commit aebbcb5) had pulled its leg below vss and was taken out. The new one has no floating leg, and its operating point needs a guess of the phase-B state in which every bench starts, which the cell carries. In ``signoff sim`` of the fast bench it costs 0.33 points of efficiency at tt and 0.41 at ff_hot (43.04 and 39.44 %). The pin table no longer bounds the ``clk`` high and low times.
+     - A latch passes each ``clk`` edge on as ``clk_r`` only once the switch phase of the ending half has run for its minimum width, and the generator runs on ``clk_r``. Each phase has a timer, a 0.15 um by 4.5 um PMOS charging 9 fF from the fall of its complement line and cleared as the phase ends, so the width is at least 7.07 ns at ff_hot and 9.85 ns at ss_cold (the runt rows in the ``.ci/run`` of commit 24bcebf, generator block bench). A phase that has started can no longer be cut, and its hold capacitor charges fully. ``run`` still stops both phases at once. A first cut that held ``clk_r`` from the phase's own request lost the race at the ``clk`` edge and left a 0.27 V pulse at tt. An earlier timer in the tree (the ``.ci/run`` of commit aebbcb5) had pulled its leg below vss and was taken out. The new one has no floating leg, and its operating point needs a guess of the phase-B state in which every bench starts, which the cell carries. In ``signoff sim`` of the fast bench it costs 0.33 points of efficiency at tt and 0.41 at ff_hot (43.04 and 39.44 %). The pin table no longer bounds the ``clk`` high and low times.
      - the project rows ``runt_*`` (``benches/blocks/nonoverlap.sp`` with ``runt_case`` 1 to 3) at every corner, and ``switch_off_mismatch``, whose bench runs the generator from an operating point
    * - T4
      - On the extracted core the stage-3 standing node falls 0.99, 1.07 and 1.13 V below its body ``n1`` at every rise of ``plate1`` (ss_cold, tt, ff_hot), and the hung nodes rise about 1.1 V above ``n2`` and ``n3`` at every plate edge that lowers them. The MOS models carry no parasitic bipolars, so the injection is never simulated.
